@@ -1,0 +1,69 @@
+cell16 headroom of one unary cell at full scale
+
+* supply and gates
+Vdda vdda 0 {vdd}
+Vs s 0 0
+Vsb sb 0 {vdd}
+
+* the bias tile will set vcas; a fixed 0.2 V stands in until then
+Vcas vcas 0 0.2
+
+* one-unit bias replica at 2 uA
+Xreplica vdda vbias vbias unit_source
+Ibias vbias 0 2u
+
+* sixteen units on one tail
+Xunit1 vdda vbias tail unit_source
+Xunit2 vdda vbias tail unit_source
+Xunit3 vdda vbias tail unit_source
+Xunit4 vdda vbias tail unit_source
+Xunit5 vdda vbias tail unit_source
+Xunit6 vdda vbias tail unit_source
+Xunit7 vdda vbias tail unit_source
+Xunit8 vdda vbias tail unit_source
+Xunit9 vdda vbias tail unit_source
+Xunit10 vdda vbias tail unit_source
+Xunit11 vdda vbias tail unit_source
+Xunit12 vdda vbias tail unit_source
+Xunit13 vdda vbias tail unit_source
+Xunit14 vdda vbias tail unit_source
+Xunit15 vdda vbias tail unit_source
+Xunit16 vdda vbias tail unit_source
+
+* switch pair, full-scale voltage on both outputs
+Xdut tail s sb vcas outp outn switch_pair
+Voutp outp 0 0.51
+Voutn outn 0 0.51
+
+* knee probe, outside the cell; the source reads as the probe's vsd
+Xprobe vdda vbias probe unit_source
+Vprobe vdda probe 2.0
+
+.control
+* probe sweep; it starts at 0 so a point's index is vsd/step
+let step = 5m
+let near = 2.0
+let far = 2.2
+dc vprobe 0 2.4 $&step
+let vsd = v(vdda) - v(probe)
+let unit = -i(vprobe)
+let unit_near = unit[floor(near/step + 0.5)]
+let unit_far = unit[floor(far/step + 0.5)]
+
+* knee, 1 % under the saturation line
+let line = unit_near + (unit_far - unit_near)*(vsd - near)/(far - near)
+let ratio = unit/line
+meas dc knee_v when ratio=0.99 cross=last to=$&near
+set knee = "$&knee_v"
+
+* cell operating point
+op
+let tail_v = v(tail)
+let unit_vsd_v = v(vdda) - v(tail)
+let unit_margin_v = unit_vsd_v - $knee
+let cascode_vsd_v = v(xdut.xp) - v(outp)
+let cell_ua = i(voutp)*1e6
+print tail_v unit_vsd_v unit_margin_v cascode_vsd_v cell_ua
+.endc
+
+.end

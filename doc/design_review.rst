@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. A second review
+of the plan followed, and the work on the first cells found three more cases. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Where that test is not built yet, the row names the part that will carry it.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 30 pF on VBIAS the ten-unit diode (1/gm of 30 to 39 kohm) gives a time constant
+       of 0.9 to 1.4 us, and release from power-down settles to 0.1 % in 11.8 to 14.2 us. A
+       precharge only shortens the slew, and VBIAS moves 90 mV across corners.
+     - high
+     - 4 pF of decap, about 11 pF in all, which settles in 3.3 to 3.9 us, and a start-up aid
+       that scales the reference and the replica together.
+     - startup row at every corner and the settle-time cross-check, carried by bias_tile and
+       the startup bench (not built)
+   * - 2
+     - VCAS pulled to VDDA in power-down must swing about 3 V after release, and no cell
+       conducts until it is within 0.1 V of its final value.
+     - high
+     - Power-down pulls VCAS to VSS. VBIAS at VDDA already turns every source off.
+     - startup row, carried by bias_tile (not built)
+   * - 3
+     - In power-down the ideal 20 uA reference drives an off NMOS, and the operating point
+       puts IREF at 638 V. The charge kicks VBIAS at release.
+     - high
+     - Power-down diverts IREF to VSS through an NMOS switch and pulls the diode gate to VSS.
+       The pd_iref row holds IREF at 3.6 V or less.
+     - pd_iref row at every corner, carried by bias_tile and the startup bench (not built)
+   * - 4
+     - The feed_strap fault could not fail spread: its strap sat in an ideally fed,
+       "c"-extracted cell, where its drop is common to every cell, and a point feed into a
+       strong mesh gave only 0.03 to 0.12 % spread.
+     - high
+     - The feed lies inside dac10_sources, extracted with "rc", as a comb fed along the whole
+       edge. A resistor-network calculation before layout must show the clean figure under
+       0.05 % and the fault copy over 0.2 %.
+     - feed_strap fault on the spread row and the network calculation, carried by
+       dac10_sources (not built)
+   * - 5
+     - With the switch and cascode wells on VDDA, body effect lifts the cascode source to
+       1.55 to 1.68 V, leaves the unit 1.49 V of Vsd at ss_cold against a knee near 1.2 V,
+       and nearly turns off a switch with its gate at 0 V.
+     - high
+     - One n-well per switch pair, tied to TAIL.
+     - switch_pair layout (one n-well, tapped to TAIL; LVS holds the body of all four devices
+       on TAIL) and the cell16 bench with the knee_margin row: 0.56 V of margin at ss_cold on
+       the extracted cells
+   * - 6
+     - A crossing rule of "below VDDD/2" accepts 1.5 V, where both switches are nearly off at
+       ss_cold, the tail rises to 2.85 V and the cell loses 28 % of its current.
+     - high
+     - S and SB cross at or below 0.3 V at every corner.
+     - switch_cell bench (crossing voltage and current dip) and the sfdr row, carried by
+       latch_driver and switch_cell (not built)
+   * - 7
+     - The ring_removed fault planted a gap, and a check that traces only the rings it finds
+       passes when a ring is absent.
+     - medium
+     - The fault removes the n-well ring. check-rings requires every declared ring to be
+       present, closed and enclosing; a gap stays as a second test case.
+     - ring_removed fault and the check-rings tests, carried by dac10_sources (not built)
+   * - 8
+     - The linearity cross-check compared carry DNLs of a few hundredths of an LSB, so a
+       doubled, negated or zero result passed. The settle-time check at 50 % passed half the
+       value.
+     - medium
+     - linearity.py is held to the hand calculation of a set with one unary cell at 12 units
+       (DNL at code 16 is -4.012 LSB), and the settle-time check to 30 %.
+     - linearity.py test and the startup cross-check (not built)
+   * - 9
+     - The VBIAS corner recomputed from extracted wiring alone (about 1 pF) differs from the
+       AC figure by a factor of about 35, because the decap and the unit gates are devices.
+     - medium
+     - C is the extracted wiring plus the device capacitance from the operating point.
+     - vbias corner cross-check, carried by the sources bench (not built)
+   * - 10
+     - The plan's own CI table summed to 139 core-minutes, over 60 minutes on two cores.
+     - high
+     - bypass=1 in transients, a short carry bench, faults on the cheapest row, and the
+       measured cost of each issue recorded. It stays a tracked risk at about 100
+       core-minutes.
+     - CI time of each issue; this issue's run takes under 3 minutes on a fresh clone
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The dynamic bench takes one sample a period after settling, so a late group of latches
+       leaves no trace. With T32 to T62 switching 0.2 ns late, the second harmonic of the
+       7/128 tone is about 0.344 x 0.01 x 0.424 = 0.00146 of the tone (about 57 dBc), while
+       the bench still reads near 70 dBc. A poor S/SB crossing and glitches hide the same way.
+     - high
+     - SFDR from the continuous differential output over the 128 periods, resampled densely
+       with anti-aliasing, bins up to 25 MHz, with the 60 dBc limit kept. The case holds by
+       construction and was not simulated, because the dynamic bench does not exist yet.
+     - spectrum script test with a late group of cells, carried by the dynamic bench (not
+       built); listed in signoff/pending
+   * - 12
+     - The sources bench drives every VDDA feed label of dac10_sources from one ideal supply.
+       In dac10 a 300 um by 5 um top strap at 0.047 ohm/sq (2.8 ohm) fed from one end drops
+       2.9 mV across 2.05 mA drawn along it, which at gm/I of 1.48 /V gives about 0.4 %
+       spread against the 0.2 % limit. No other row fails.
+     - high
+     - Spread is measured from the dac10 VDDA pin with dac10's extracted supply network, or
+       dac10_sources carries a single VDDA label, so that all metal with a differential drop
+       is inside the simulated cell.
+     - spread row and the feed_strap fault, carried by dac10_sources and the sources bench
+       (not built); listed in signoff/pending
+
+Found while building the first cells
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The plan quotes 4.17 % as the 8-bit budget, but sqrt(2^(N-2) - 1) gives
+       1 / (3 sqrt(63)) = 4.200 %. 4.17 % drops the -1 under the root.
+     - low
+     - The code uses the formula. The 10-bit value, 2.087 %, agrees.
+     - budget tests with both hand values and a fit just past the 10-bit budget
+   * - 14
+     - lef21 0.2 ends the MACRO line with a semicolon, and LEF readers, lef21's own among
+       them, refuse the file.
+     - medium
+     - The LEF writer drops the semicolon.
+     - LEF round-trip test and signoff's lef check
+   * - 15
+     - The unit-fit cross-check against 12 mV um / sqrt(W L) times gm/I allows 20 %, and the
+       fit sits 19 % above the model value, so a fitted sigma low by sqrt(2) would still
+       pass.
+     - low
+     - None yet. The window is the issue's, and the 19 % is real: the saturated lower device
+       carries about 71 % of the stack's threshold sensitivity.
+     - expected-failure test in tests/test_unit_fit.py, listed in signoff/pending

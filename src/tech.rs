@@ -1,0 +1,110 @@
+/// A GDS layer of sky130A, with the name that Magic and LEF use for it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct Layer {
+    pub name: &'static str,
+    pub gds: (i16, i16),
+}
+
+pub const NWELL: Layer = Layer { name: "nwell", gds: (64, 20) };
+pub const DIFF: Layer = Layer { name: "diff", gds: (65, 20) };
+pub const TAP: Layer = Layer { name: "tap", gds: (65, 44) };
+pub const POLY: Layer = Layer { name: "poly", gds: (66, 20) };
+pub const LICON: Layer = Layer { name: "licon1", gds: (66, 44) };
+pub const LI: Layer = Layer { name: "li1", gds: (67, 20) };
+pub const LI_LABEL: Layer = Layer { name: "li1.label", gds: (67, 5) };
+pub const MCON: Layer = Layer { name: "mcon", gds: (67, 44) };
+pub const MET1: Layer = Layer { name: "met1", gds: (68, 20) };
+pub const MET1_LABEL: Layer = Layer { name: "met1.label", gds: (68, 5) };
+pub const MET1_PIN: Layer = Layer { name: "met1.pin", gds: (68, 16) };
+pub const NPC: Layer = Layer { name: "npc", gds: (95, 20) };
+pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
+pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
+pub const NSDM: Layer = Layer { name: "nsdm", gds: (93, 44) };
+pub const BOUNDARY: Layer = Layer { name: "prBoundary", gds: (235, 4) };
+
+/// Label and pin layers of a drawing layer, for the layers that carry ports.
+pub fn label_layers(layer: Layer) -> Option<(Layer, Layer)> {
+    match layer {
+        MET1 => Some((MET1_LABEL, MET1_PIN)),
+        LI => Some((LI_LABEL, LI_LABEL)),
+        _ => None,
+    }
+}
+
+/// One design rule, in nanometres (square nanometres for areas).
+#[derive(Clone, Copy, Debug)]
+pub struct Rule {
+    pub name: &'static str,
+    pub value: i64,
+    pub about: &'static str,
+}
+
+macro_rules! rules {
+    ($($ident:ident = $name:literal, $value:literal, $about:literal;)*) => {
+        $(pub const $ident: Rule = Rule { name: $name, value: $value, about: $about };)*
+        pub const RULES: &[Rule] = &[$($ident),*];
+    };
+}
+
+// thick-oxide rules that the drawing uses; names as in the kit's rule manual
+rules! {
+    GRID = "x.1b", 5, "manufacturing grid";
+    NWELL_8 = "nwell.8", 2000, "spacing of hv n-wells on different nets";
+    HVI_1 = "hvi.1", 600, "hvi width";
+    HVI_2A = "hvi.2a", 700, "hvi spacing";
+    DIFFTAP_3 = "difftap.3", 270, "mv diffusion to mv tap spacing";
+    DIFFTAP_14 = "difftap.14", 290, "mv diffusion width";
+    DIFFTAP_15A = "difftap.15a", 300, "mv diffusion spacing";
+    DIFFTAP_17 = "difftap.17", 330, "n-well enclosure of mv p-diffusion";
+    DIFFTAP_19 = "difftap.19", 330, "n-well enclosure of mv n-tap";
+    PSDM_2 = "psdm.2", 380, "implant width";
+    PSD_5A = "psd.5a", 125, "implant enclosure of diffusion";
+    POLY_1A = "poly.1a", 150, "poly width";
+    POLY_2 = "poly.2", 210, "poly spacing";
+    POLY_4 = "poly.4", 75, "poly spacing to diffusion";
+    POLY_7 = "poly.7", 250, "diffusion extension beyond the gate";
+    POLY_8 = "poly.8", 130, "poly extension beyond the diffusion";
+    POLY_13 = "poly.13", 500, "thick-oxide gate length";
+    LICON_1 = "licon.1", 170, "licon size";
+    LICON_2 = "licon.2", 170, "licon spacing";
+    LICON_5A = "licon.5a", 40, "diffusion enclosure of licon";
+    LICON_5C = "licon.5c", 60, "diffusion enclosure of licon, one direction";
+    LICON_7 = "licon.7", 120, "tap enclosure of licon, one direction";
+    LICON_8 = "licon.8", 50, "poly enclosure of poly licon";
+    LICON_8A = "licon.8a", 80, "poly enclosure of poly licon, one direction";
+    LICON_9 = "licon.9", 235, "poly licon to p-diffusion spacing, with psdm.5a";
+    LICON_11 = "licon.11", 55, "diffusion licon to gate spacing";
+    NPC_1 = "npc.1", 270, "npc width";
+    NPC_ENCLOSURE = "licon.15", 100, "npc enclosure of poly licon";
+    LI_1 = "li.1", 170, "li width";
+    LI_3 = "li.3", 170, "li spacing";
+    LI_5 = "li.5", 80, "li enclosure of licon, one direction";
+    LI_6 = "li.6", 56100, "li area";
+    MCON_1 = "mcon.1", 170, "mcon size";
+    MCON_2 = "mcon.2", 190, "mcon spacing";
+    MET1_1 = "met1.1", 140, "met1 width";
+    MET1_2 = "met1.2", 140, "met1 spacing";
+    MET1_4 = "met1.4", 30, "met1 enclosure of mcon";
+    MET1_5 = "met1.5", 60, "met1 enclosure of mcon, one direction";
+    MET1_6 = "met1.6", 83000, "met1 area";
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lengths_sit_on_grid() {
+        for rule in RULES.iter().filter(|r| r.value < 10_000) {
+            assert_eq!(rule.value % GRID.value, 0, "{} is off the grid", rule.name);
+        }
+    }
+
+    #[test]
+    fn rule_names_are_unique() {
+        let mut names: Vec<_> = RULES.iter().map(|r| r.name).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), RULES.len());
+    }
+}

@@ -1,0 +1,35 @@
+# codtile
+
+codtile compiles matched PMOS current-source arrays and their bias distribution for sky130,
+with the 3.3 V devices `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__nfet_g5v0d10v5`.
+From one description it writes GDS (gds21), LEF (lef21) and SPICE for every cell. The first
+product is the array of a 10-bit segmented current-steering DAC (6 unary MSBs, 4 binary LSBs,
+2 uA unit) with its bias tile. This release holds the compiler, the matching budget, the unit
+fit and the first two cells of the current cell, `unit_source` and `switch_pair`.
+
+## Use
+
+    make        # builds the compiler and writes build/gds, build/lef and build/spice
+    make test   # cargo test, the Python tests, the budget, then signoff run and the pending list
+
+`make test` needs a machine with the sky130A PDK in `$PDK_ROOT`, ngspice, Magic, netgen,
+KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `make test`.
+
+| Command | Does |
+|---|---|
+| `codtile build descriptions/dac10.toml` | writes the views of every cell of the description under `build/` |
+| `codtile budget descriptions/dac10.toml` | recomputes the matching budget and holds the unit fit to it |
+| `make fit` | reruns the unit-source Monte Carlo fit and rewrites `characterisation/unit_fit.toml` |
+| `make update-views` | copies the built LEF into `views/lef`, where signoff holds them to the build |
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, which the project needs and does
+not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
+Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
+project's benches on the extracted netlists at tt, ss_cold and ff_hot. The last line of its
+output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which `make test` prints after the
+run. The specification's limits are the locked copies in `signoff/*.limits.toml`.
+
+The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
