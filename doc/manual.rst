@@ -54,8 +54,9 @@ a met1 pad over the drain contact. The cell is 7.64 um by 2.13 um (16.3 um2).
 
 The cell is the tile that the source matrix will repeat. The n-well, the ``hvi`` marker and
 both rails run to the outline, so that abutted neighbours merge them, and every other shape
-keeps at least half its spacing rule from the outline. A 2 x 2 abutment has not been checked
-in DRC yet; the matrix issue does that.
+keeps at least half its spacing rule from the outline. A 2 x 2 array by abutment, with a
+row mirrored about x above it, was clean in the KLayout deck and in Magic's full rules in a
+one-off run for this release. CI does not run that array; the source matrix will.
 
 switch_pair
 ~~~~~~~~~~~

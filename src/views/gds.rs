@@ -1,5 +1,5 @@
-use crate::geometry::Cell;
-use crate::tech::label_layers;
+use crate::geometry::{Cell, Rect};
+use crate::tech::{label_layers, Layer};
 use chrono::NaiveDate;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
@@ -16,30 +16,27 @@ fn point(x: i64, y: i64) -> GdsPoint {
     GdsPoint::new(x as i32, y as i32)
 }
 
+fn boundary(layer: Layer, r: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.gds.0,
+        datatype: layer.gds.1,
+        xy: vec![point(r.x0, r.y0), point(r.x1, r.y0), point(r.x1, r.y1), point(r.x0, r.y1), point(r.x0, r.y0)],
+        ..Default::default()
+    })
+}
+
 pub fn library(cell: &Cell) -> GdsLibrary {
     let mut structure = GdsStruct::new(cell.name.clone());
     structure.dates = stamp();
 
     for shape in &cell.shapes {
-        let r = shape.rect;
-        structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-            layer: shape.layer.gds.0,
-            datatype: shape.layer.gds.1,
-            xy: vec![point(r.x0, r.y0), point(r.x1, r.y0), point(r.x1, r.y1), point(r.x0, r.y1), point(r.x0, r.y0)],
-            ..Default::default()
-        }));
+        structure.elems.push(boundary(shape.layer, &shape.rect));
     }
 
     for pin in &cell.pins {
         let (label, pin_layer) = label_layers(pin.layer).expect("pin on a layer with no label purpose");
-        let r = pin.rect;
-        structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-            layer: pin_layer.gds.0,
-            datatype: pin_layer.gds.1,
-            xy: vec![point(r.x0, r.y0), point(r.x1, r.y0), point(r.x1, r.y1), point(r.x0, r.y1), point(r.x0, r.y0)],
-            ..Default::default()
-        }));
-        let (cx, cy) = r.centre();
+        structure.elems.push(boundary(pin_layer, &pin.rect));
+        let (cx, cy) = pin.rect.centre();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: pin.name.clone(),
             layer: label.gds.0,
@@ -67,7 +64,6 @@ pub fn bytes(cell: &Cell) -> Result<Vec<u8>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::geometry::Rect;
     use crate::tech::{DIFF, MET1};
 
     #[test]
