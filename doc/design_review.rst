@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. A second review
-of the plan followed, and the work on the first cells found three more cases. Each row gives
+The design described in *codtile architecture* was reviewed before design work by reviewers
+who had no part in it (*Design review of the architecture*). A second review of the same
+document followed, and the work on the first cells found three more cases. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test is not built yet, the row names the part that will carry it.
 
-First review of the plan
-------------------------
+First review of the architecture
+--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -88,15 +89,15 @@ First review of the plan
      - C is the extracted wiring plus the device capacitance from the operating point.
      - vbias corner cross-check, carried by the sources bench (not built)
    * - 10
-     - The plan's own CI table summed to 139 core-minutes, over 60 minutes on two cores.
+     - The architecture's own CI table summed to 139 core-minutes, over 60 minutes on two cores.
      - high
      - bypass=1 in transients, a short carry bench, faults on the cheapest row, and the
        measured cost of each issue recorded. It stays a tracked risk at about 100
        core-minutes.
      - CI time of each issue; this issue's run takes under 3 minutes on a fresh clone
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,7 @@ Found while building the first cells
      - Fix
      - Covered by
    * - 13
-     - The plan quotes 4.17 % as the 8-bit budget, but sqrt(2^(N-2) - 1) gives
+     - The architecture quotes 4.17 % as the 8-bit budget, but sqrt(2^(N-2) - 1) gives
        1 / (3 sqrt(63)) = 4.200 %. 4.17 % drops the -1 under the root.
      - low
      - The code uses the formula. The 10-bit value, 2.087 %, agrees.
@@ -159,6 +160,6 @@ Found while building the first cells
        fit sits 19 % above the model value, so a fitted sigma low by sqrt(2) would still
        pass.
      - low
-     - None yet. The window is the issue's, and the 19 % is real: the saturated lower device
-       carries about 71 % of the stack's threshold sensitivity.
+     - None yet. The 20 % window is the one that the first issue set, and the 19 % is a
+       property of the stack, whose saturated lower device sets most of the current.
      - expected-failure test in tests/test_unit_fit.py, listed in signoff/pending

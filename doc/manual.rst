@@ -132,8 +132,8 @@ W, L (um)      Samples   Seed  sigma (%)  Fitted (%)  gm/I (1/V)  Vsg (V)
 0.42, 3.05     400       105   1.236      1.180       1.323       2.316
 =============  ========  ====  =========  ==========  ==========  ========
 
-L is per device. The fitted A is 14.28 mV um, 19 % above the kit's 12 mV um, because the
-saturated lower device carries about 71 % of the stack's threshold sensitivity. The chosen
+L is per device. The fitted A is 14.28 mV um, 19 % above the kit's 12 mV um, because the two
+devices of a stack do not weigh equally: the saturated lower device sets most of the current. The chosen
 size (0.42 um by 3.05 um, 6.1 um in total) reads 1.18 % on the fit and 1.24 % in its own run,
 against 1.5 % for the stretch row and 2.087 % for the budget. The fit reads low for long
 devices, by up to 9 % at 0.5 um by 4.5 um.
@@ -233,7 +233,7 @@ expected failure and listed in ``signoff/pending``.
 Rules for parts not built yet
 -----------------------------
 
-The second review of the plan gave two rules that the next parts must follow.
+The second review of the architecture gave two rules that the next parts must follow.
 
 The dynamic bench must compute SFDR from the continuous differential output over the 128
 periods, resampled densely and uniformly with anti-aliasing, with bins up to 25 MHz. One
