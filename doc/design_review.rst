@@ -160,6 +160,6 @@ Found while building the first cells
        fit sits 19 % above the model value, so a fitted sigma low by sqrt(2) would still
        pass.
      - low
-     - None yet. The 20 % window is the one that the first issue set, and the 19 % is a
+     - None yet. The 20 % window is the required tolerance of the cross-check, and the 19 % is a
        property of the stack, whose saturated lower device sets most of the current.
      - expected-failure test in tests/test_unit_fit.py, listed in signoff/pending
