@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design described in *codtile architecture* was reviewed before design work by reviewers
-who had no part in it (*Design review of the architecture*). A second review of the same
-document followed, and the work on the first cells found three more cases. Each row gives
+*Design review of the architecture* records the first review of *codtile architecture*, made
+before design work by reviewers who had no part in it. A second review of the same document
+gave two more cases, and the work on the first cells found three. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -94,7 +94,8 @@ First review of the architecture
      - bypass=1 in transients, a short carry bench, faults on the cheapest row, and the
        measured cost of each issue recorded. It stays a tracked risk at about 100
        core-minutes.
-     - CI time of each issue; this issue's run takes under 3 minutes on a fresh clone
+     - CI time of each issue; this issue's .ci/run took 44 s on a fresh clone on 8 cores
+       (2 cores not measured)
 
 Second review of the architecture
 ---------------------------------
