@@ -31,7 +31,7 @@ Xunit15 vdda vbias tail unit_source
 Xunit16 vdda vbias tail unit_source
 
 * switch pair, full-scale voltage on both outputs
-Xdut tail s sb vcas outp outn switch_pair
+Xdut tail s sb vcas outp outn switch_pair_16
 Voutp outp 0 0.51
 Voutn outn 0 0.51
 

@@ -13,27 +13,50 @@ pub struct Views {
     pub spice: String,
 }
 
+/// The weight in a name such as switch_cell_8, where the description has that weight.
+fn weight(description: &Description, name: &str, prefix: &str) -> Option<u32> {
+    let weight = name.strip_prefix(prefix)?.parse().ok()?;
+    description.weights().contains(&weight).then_some(weight)
+}
+
 pub fn layout(description: &Description, name: &str) -> Result<Cell, String> {
+    if let Some(weight) = weight(description, name, "switch_pair_") {
+        return Ok(primitives::switch_pair::draw(description.pair(weight)));
+    }
+    if let Some(weight) = weight(description, name, "switch_cell_") {
+        return Ok(primitives::switch_cell::draw(description, weight));
+    }
     match name {
         "unit_source" => Ok(primitives::unit_source::draw(description.unit)),
-        "switch_pair" => Ok(primitives::switch_pair::draw(description.switch)),
+        "latch_driver" => Ok(primitives::latch_driver::draw(description.latch)),
         _ => Err(format!("no layout generator for cell {}", name)),
     }
 }
 
 pub fn schematic(description: &Description, name: &str) -> Result<Subckt, String> {
+    if let Some(weight) = weight(description, name, "switch_pair_") {
+        return Ok(netlist::switch_pair(description.pair(weight)));
+    }
+    if let Some(weight) = weight(description, name, "switch_cell_") {
+        return Ok(netlist::switch_cell(description.pair(weight), description.load(weight)));
+    }
     match name {
         "unit_source" => Ok(netlist::unit_source(description.unit)),
-        "switch_pair" => Ok(netlist::switch_pair(description.switch)),
+        "latch_driver" => Ok(netlist::latch_driver(description.latch)),
         _ => Err(format!("no netlist for cell {}", name)),
     }
 }
 
-pub fn views(description: &Description) -> Result<Vec<Views>, String> {
+/// Views of the named cells, or of every cell of the description where none is named.
+pub fn views(description: &Description, only: &[String]) -> Result<Vec<Views>, String> {
     let source = description.path.display().to_string();
-    description
-        .cells()
-        .into_iter()
+    let cells = description.cells();
+    if let Some(unknown) = only.iter().find(|name| !cells.contains(name)) {
+        return Err(format!("the description has no cell {}", unknown));
+    }
+    cells
+        .iter()
+        .filter(|name| only.is_empty() || only.contains(name))
         .map(|name| {
             let cell = layout(description, name)?;
             Ok(Views {

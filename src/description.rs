@@ -37,7 +37,9 @@ pub struct Raw {
     pub unary_bits: u32,
     pub unit_current_ua: f64,
     pub unit: RawUnit,
-    pub switch: RawSwitch,
+    pub switch: RawDevice,
+    pub cascode: RawDevice,
+    pub latch: RawLatch,
 }
 
 #[derive(Debug, Deserialize)]
@@ -47,12 +49,26 @@ pub struct RawUnit {
     pub fit: String,
 }
 
+/// A device of the switch pair: width per unit of weight, and length.
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct RawSwitch {
-    pub w_um: f64,
-    pub switch_l_um: f64,
-    pub cascode_l_um: f64,
+pub struct RawDevice {
+    pub unit_w_um: f64,
+    pub l_um: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RawLatch {
+    pub l_um: f64,
+    pub stack_w_um: f64,
+    pub keeper_n_w_um: f64,
+    pub keeper_p_w_um: f64,
+    pub keeper_p_l_um: f64,
+    pub inverter_n_w_um: f64,
+    pub inverter_p_w_um: f64,
+    pub load_unit_w_um: f64,
+    pub load_finger_w_um: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -76,13 +92,48 @@ pub struct UnitSize {
     pub devices: usize,
 }
 
-/// Switch pair sizes in nanometres. Switches and cascodes share one diffusion strip, so one width.
+/// Switch pair sizes of one weight, in nanometres.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct SwitchSize {
-    pub width: i64,
+    pub weight: u32,
+    pub switch_width: i64,
     pub switch_length: i64,
+    pub cascode_width: i64,
     pub cascode_length: i64,
 }
+
+/// Width per unit of weight and length of one switch pair device, in nanometres.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DeviceSize {
+    pub unit_width: i64,
+    pub length: i64,
+}
+
+/// Latch driver sizes in nanometres. Every latch device has the common length but the
+/// PMOS keepers, which are long so that the rising output waits for the falling one.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct LatchSize {
+    pub length: i64,
+    pub stack_width: i64,
+    pub keeper_n_width: i64,
+    pub keeper_p_width: i64,
+    pub keeper_p_length: i64,
+    pub inverter_n_width: i64,
+    pub inverter_p_width: i64,
+}
+
+/// Dummy gate load on each latch output of a binary cell: a PMOS capacitor to VDDD drawn
+/// in equal fingers, at the switch length. A cell with `missing` units fewer than the
+/// unary one gets `unit_width * missing` in as few fingers as the finger width allows.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct LoadSize {
+    pub finger_width: i64,
+    pub fingers: usize,
+    pub length: i64,
+}
+
+/// Least width of a thick-oxide device that the kit's models cover.
+pub const LEAST_WIDTH: i64 = 420;
 
 #[derive(Clone, Debug)]
 pub struct Description {
@@ -94,7 +145,11 @@ pub struct Description {
     pub unit: UnitSize,
     pub unit_sigma_pct: f64,
     pub fit_path: PathBuf,
-    pub switch: SwitchSize,
+    pub switch: DeviceSize,
+    pub cascode: DeviceSize,
+    pub latch: LatchSize,
+    pub load_unit_width: i64,
+    pub load_finger_width: i64,
 }
 
 impl Description {
@@ -102,9 +157,47 @@ impl Description {
         self.bits - self.unary_bits
     }
 
-    /// Cells that the description builds so far, in build order.
-    pub fn cells(&self) -> Vec<&'static str> {
-        vec!["unit_source", "switch_pair"]
+    /// Units of the unary cell, the largest weight.
+    pub fn unary_weight(&self) -> u32 {
+        1 << self.binary_bits()
+    }
+
+    /// Weights of the switch cells, unary first, then the binary ones from the largest.
+    pub fn weights(&self) -> Vec<u32> {
+        let mut weights = vec![self.unary_weight()];
+        weights.extend((0..self.binary_bits()).rev().map(|bit| 1 << bit));
+        weights
+    }
+
+    pub fn pair(&self, weight: u32) -> SwitchSize {
+        SwitchSize {
+            weight,
+            switch_width: self.switch.unit_width * weight as i64,
+            switch_length: self.switch.length,
+            cascode_width: self.cascode.unit_width * weight as i64,
+            cascode_length: self.cascode.length,
+        }
+    }
+
+    /// The dummy gate load of a binary cell; the unary cell has none.
+    pub fn load(&self, weight: u32) -> Option<LoadSize> {
+        let missing = self.unary_weight().checked_sub(weight).filter(|&m| m > 0)? as i64;
+        let total = self.load_unit_width * missing;
+        let fingers = ((total + self.load_finger_width - 1) / self.load_finger_width).max(1);
+        let grid = crate::tech::GRID.value;
+        Some(LoadSize {
+            finger_width: (total / fingers).div_euclid(grid) * grid,
+            fingers: fingers as usize,
+            length: self.switch.length,
+        })
+    }
+
+    /// Cells that the description builds, in build order.
+    pub fn cells(&self) -> Vec<String> {
+        let mut cells = vec!["unit_source".to_string(), "latch_driver".to_string()];
+        cells.extend(self.weights().iter().map(|w| format!("switch_pair_{}", w)));
+        cells.extend(self.weights().iter().map(|w| format!("switch_cell_{}", w)));
+        cells
     }
 }
 
@@ -170,11 +263,42 @@ pub fn read(path: &Path) -> Result<Description, Error> {
     }
 
     let poly_13 = crate::tech::POLY_13.value;
-    let switch = SwitchSize {
-        width: length(path, "switch.w_um", raw.switch.w_um, 420)?,
-        switch_length: length(path, "switch.switch_l_um", raw.switch.switch_l_um, poly_13)?,
-        cascode_length: length(path, "switch.cascode_l_um", raw.switch.cascode_l_um, poly_13)?,
+    let device = |key: &str, raw: &RawDevice| -> Result<DeviceSize, Error> {
+        Ok(DeviceSize {
+            unit_width: length(path, &format!("{}.unit_w_um", key), raw.unit_w_um, 1)?,
+            length: length(path, &format!("{}.l_um", key), raw.l_um, poly_13)?,
+        })
     };
+    let switch = device("switch", &raw.switch)?;
+    let cascode = device("cascode", &raw.cascode)?;
+    // the one-unit cell has the narrowest pair
+    for (key, size) in [("switch", switch), ("cascode", cascode)] {
+        if size.unit_width < LEAST_WIDTH {
+            return Err(error(
+                path,
+                &format!("{}.unit_w_um", key),
+                format!(
+                    "the 1-unit {} would be {} um wide, under the {} um least width",
+                    key,
+                    size.unit_width as f64 / 1000.0,
+                    LEAST_WIDTH as f64 / 1000.0
+                ),
+            ));
+        }
+    }
+
+    let latch = &raw.latch;
+    let latch = LatchSize {
+        length: length(path, "latch.l_um", latch.l_um, poly_13)?,
+        stack_width: length(path, "latch.stack_w_um", latch.stack_w_um, LEAST_WIDTH)?,
+        keeper_n_width: length(path, "latch.keeper_n_w_um", latch.keeper_n_w_um, LEAST_WIDTH)?,
+        keeper_p_width: length(path, "latch.keeper_p_w_um", latch.keeper_p_w_um, LEAST_WIDTH)?,
+        keeper_p_length: length(path, "latch.keeper_p_l_um", latch.keeper_p_l_um, poly_13)?,
+        inverter_n_width: length(path, "latch.inverter_n_w_um", latch.inverter_n_w_um, LEAST_WIDTH)?,
+        inverter_p_width: length(path, "latch.inverter_p_w_um", latch.inverter_p_w_um, LEAST_WIDTH)?,
+    };
+    let load_unit_width = length(path, "latch.load_unit_w_um", raw.latch.load_unit_w_um, 1)?;
+    let load_finger_width = length(path, "latch.load_finger_w_um", raw.latch.load_finger_w_um, LEAST_WIDTH)?;
 
     let base = path.parent().unwrap_or(Path::new("."));
     let fit_path = base.join(&raw.unit.fit);
@@ -204,7 +328,33 @@ pub fn read(path: &Path) -> Result<Description, Error> {
         unit_sigma_pct: fit.chosen.sigma_pct,
         fit_path,
         switch,
+        cascode,
+        latch,
+        load_unit_width,
+        load_finger_width,
     })
+    .and_then(|description| check_loads(path, description))
+}
+
+/// Every binary load must come out at least one finger of the least width.
+fn check_loads(path: &Path, description: Description) -> Result<Description, Error> {
+    for weight in description.weights() {
+        let Some(load) = description.load(weight) else { continue };
+        if load.finger_width < LEAST_WIDTH {
+            let total = description.load_unit_width * (description.unary_weight() - weight) as i64;
+            return Err(error(
+                path,
+                "latch.load_unit_w_um",
+                format!(
+                    "the {}-unit cell's load would be {} um, under one finger of the {} um least width",
+                    weight,
+                    total as f64 / 1000.0,
+                    LEAST_WIDTH as f64 / 1000.0
+                ),
+            ));
+        }
+    }
+    Ok(description)
 }
 
 #[cfg(test)]
@@ -228,6 +378,24 @@ mod tests {
         assert_eq!(description.bits, 10);
         assert_eq!(description.binary_bits(), 4);
         assert_eq!(description.unit, UnitSize { width: 500, length: 3000, devices: 2 });
+        assert_eq!(description.latch.keeper_p_length, 1000);
+    }
+
+    #[test]
+    fn weights_scale_the_pair_and_the_load() {
+        let description = read(&case("good.toml")).unwrap();
+        assert_eq!(description.weights(), vec![16, 8, 4, 2, 1]);
+        let unary = description.pair(16);
+        assert_eq!((unary.switch_width, unary.cascode_width), (6720, 6720));
+        assert_eq!(description.pair(1).switch_width, 420);
+        assert_eq!(description.load(16), None);
+        // 15 missing units of 0.42 um in fingers of 1.6 um or less
+        let load = description.load(1).unwrap();
+        assert_eq!((load.finger_width, load.fingers, load.length), (1575, 4, 500));
+        let load = description.load(8).unwrap();
+        assert_eq!((load.finger_width, load.fingers), (1120, 3));
+        let eight = read(&case("eight_bits.toml")).unwrap();
+        assert_eq!(eight.weights(), vec![16, 8, 4, 2, 1]);
     }
 
     #[test]
@@ -235,8 +403,32 @@ mod tests {
         fails_on("zero_bits.toml", Some("bits"));
         fails_on("too_many_unary.toml", Some("unary_bits"));
         fails_on("zero_current.toml", Some("unit_current_ua"));
-        fails_on("off_grid.toml", Some("switch.w_um"));
-        fails_on("short_switch.toml", Some("switch.switch_l_um"));
+        fails_on("off_grid.toml", Some("switch.unit_w_um"));
+        fails_on("short_switch.toml", Some("switch.l_um"));
+        fails_on("narrow_latch.toml", Some("latch.inverter_n_w_um"));
+        fails_on("narrow_load_finger.toml", Some("latch.load_finger_w_um"));
+    }
+
+    #[test]
+    fn loads_split_into_the_fewest_fingers() {
+        let mut description = read(&case("good.toml")).unwrap();
+        description.load_unit_width = 580;
+        // 8 x 0.58 = 4.64 um in three fingers of 1.545 um (a 5 nm sliver is lost to the grid),
+        // 15 x 0.58 = 8.7 um in six of 1.45 um
+        let load = description.load(8).unwrap();
+        assert_eq!((load.finger_width, load.fingers), (1545, 3));
+        let load = description.load(1).unwrap();
+        assert_eq!((load.finger_width, load.fingers), (1450, 6));
+    }
+
+    #[test]
+    fn weights_with_no_legal_size_fail() {
+        let err = fails_on("narrow_switch.toml", Some("switch.unit_w_um"));
+        assert!(err.message.contains("1-unit switch would be 0.3 um"), "{}", err);
+        fails_on("narrow_cascode.toml", Some("cascode.unit_w_um"));
+        // 8 missing units of 0.02 um make 0.16 um, short of one finger
+        let err = fails_on("tiny_load.toml", Some("latch.load_unit_w_um"));
+        assert!(err.message.contains("8-unit cell's load would be 0.16 um"), "{}", err);
     }
 
     #[test]
@@ -245,6 +437,10 @@ mod tests {
         assert!(err.message.contains("width_um"), "{}", err);
         let err = fails_on("missing_key.toml", None);
         assert!(err.message.contains("unary_bits"), "{}", err);
+        let err = fails_on("unknown_latch_key.toml", Some("latch.stack_width_um"));
+        assert!(err.message.contains("stack_width_um"), "{}", err);
+        let err = fails_on("missing_latch_key.toml", Some("latch"));
+        assert!(err.message.contains("keeper_p_l_um"), "{}", err);
     }
 
     #[test]

@@ -119,6 +119,23 @@ impl Cell {
         self.outline = Some(outline.shift(dx, dy));
     }
 
+    /// Copies the shapes of another cell, moved by (dx, dy), and returns its pins moved alike.
+    /// Outline markers (boundary and the thick-oxide marker) stay behind: the level above
+    /// draws its own over the whole outline.
+    pub fn place(&mut self, other: &Cell, dx: i64, dy: i64, skip: &[Layer]) -> Vec<Pin> {
+        for shape in other.shapes.iter().filter(|s| !skip.contains(&s.layer)) {
+            self.add(shape.layer, shape.rect.shift(dx, dy));
+        }
+        other
+            .pins
+            .iter()
+            .map(|pin| Pin {
+                rect: pin.rect.shift(dx, dy),
+                ..pin.clone()
+            })
+            .collect()
+    }
+
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
@@ -139,6 +156,20 @@ mod tests {
         assert_eq!(cell.outline, Some(Rect::new(0, 0, 900, 600)));
         assert_eq!(cell.shapes[0].rect, Rect::new(100, 100, 800, 500));
         assert_eq!(cell.pins[0].rect, Rect::new(500, 300, 600, 400));
+    }
+
+    #[test]
+    fn place_moves_shapes_and_pins() {
+        let mut part = Cell::new("part");
+        part.add(DIFF, Rect::new(0, 0, 500, 290));
+        part.add(MET1, Rect::new(0, 0, 290, 290));
+        part.pin("A", MET1, Rect::new(0, 0, 290, 290));
+        let mut whole = Cell::new("whole");
+        let pins = whole.place(&part, 1000, -200, &[MET1]);
+        assert_eq!(whole.shapes.len(), 1);
+        assert_eq!(whole.shapes[0].rect, Rect::new(1000, -200, 1500, 90));
+        assert!(whole.pins.is_empty());
+        assert_eq!(pins[0].rect, Rect::new(1000, -200, 1290, 90));
     }
 
     #[test]

@@ -17,14 +17,17 @@ enum Command {
         description: PathBuf,
         #[arg(long, default_value = "build")]
         out: PathBuf,
+        /// Build only these cells of the description
+        #[arg(long = "cell")]
+        cells: Vec<String>,
     },
     /// Recompute the matching budget and hold the unit fit to it
     Budget { description: PathBuf },
 }
 
-fn build(path: &PathBuf, out: &PathBuf) -> Result<(), String> {
+fn build(path: &PathBuf, out: &PathBuf, cells: &[String]) -> Result<(), String> {
     let description = description::read(path).map_err(|e| e.to_string())?;
-    let views = compile::views(&description).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let views = compile::views(&description, cells).map_err(|e| format!("{}: {}", path.display(), e))?;
     for written in compile::write(&views, out)? {
         println!("wrote {}", written.display());
     }
@@ -46,7 +49,7 @@ fn report_budget(path: &PathBuf) -> Result<bool, String> {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
-        Command::Build { description, out } => build(description, out).map(|_| true),
+        Command::Build { description, out, cells } => build(description, out, cells).map(|_| true),
         Command::Budget { description } => report_budget(description),
     };
     match result {

@@ -16,6 +16,10 @@ pub const MCON: Layer = Layer { name: "mcon", gds: (67, 44) };
 pub const MET1: Layer = Layer { name: "met1", gds: (68, 20) };
 pub const MET1_LABEL: Layer = Layer { name: "met1.label", gds: (68, 5) };
 pub const MET1_PIN: Layer = Layer { name: "met1.pin", gds: (68, 16) };
+pub const VIA: Layer = Layer { name: "via", gds: (68, 44) };
+pub const MET2: Layer = Layer { name: "met2", gds: (69, 20) };
+pub const MET2_LABEL: Layer = Layer { name: "met2.label", gds: (69, 5) };
+pub const MET2_PIN: Layer = Layer { name: "met2.pin", gds: (69, 16) };
 pub const NPC: Layer = Layer { name: "npc", gds: (95, 20) };
 pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
 pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
@@ -26,6 +30,7 @@ pub const BOUNDARY: Layer = Layer { name: "prBoundary", gds: (235, 4) };
 pub fn label_layers(layer: Layer) -> Option<(Layer, Layer)> {
     match layer {
         MET1 => Some((MET1_LABEL, MET1_PIN)),
+        MET2 => Some((MET2_LABEL, MET2_PIN)),
         LI => Some((LI_LABEL, LI_LABEL)),
         _ => None,
     }
@@ -49,14 +54,19 @@ macro_rules! rules {
 // thick-oxide rules that the drawing uses; names as in the kit's rule manual
 rules! {
     GRID = "x.1b", 5, "manufacturing grid";
+    NWELL_1 = "nwell.1", 840, "n-well width";
     NWELL_8 = "nwell.8", 2000, "spacing of hv n-wells on different nets";
     HVI_1 = "hvi.1", 600, "hvi width";
     HVI_2A = "hvi.2a", 700, "hvi spacing";
     DIFFTAP_3 = "difftap.3", 270, "mv diffusion to mv tap spacing";
+    DIFFTAP_9 = "difftap.9", 340, "n-diffusion to n-well spacing";
     DIFFTAP_14 = "difftap.14", 290, "mv diffusion width";
     DIFFTAP_15A = "difftap.15a", 300, "mv diffusion spacing";
+    DIFFTAP_15B = "difftap.15b", 370, "mv n-diffusion to mv p-tap spacing";
     DIFFTAP_17 = "difftap.17", 330, "n-well enclosure of mv p-diffusion";
     DIFFTAP_19 = "difftap.19", 330, "n-well enclosure of mv n-tap";
+    DIFFTAP_20 = "difftap.20", 760, "mv diffusion in n-well to p-tap spacing, with difftap.17";
+    NSDM_1 = "nsdm.1", 380, "implant spacing";
     PSDM_2 = "psdm.2", 380, "implant width";
     PSD_5A = "psd.5a", 125, "implant enclosure of diffusion";
     POLY_1A = "poly.1a", 150, "poly width";
@@ -87,6 +97,15 @@ rules! {
     MET1_4 = "met1.4", 30, "met1 enclosure of mcon";
     MET1_5 = "met1.5", 60, "met1 enclosure of mcon, one direction";
     MET1_6 = "met1.6", 83000, "met1 area";
+    VIA_1A = "via.1a", 150, "via size";
+    VIA_2 = "via.2", 170, "via spacing";
+    VIA_4A = "via.4a", 55, "met1 enclosure of via";
+    VIA_5A = "via.5a", 85, "met1 enclosure of via, one direction";
+    MET2_1 = "met2.1", 140, "met2 width";
+    MET2_2 = "met2.2", 140, "met2 spacing";
+    MET2_4 = "met2.4", 55, "met2 enclosure of via";
+    MET2_5 = "met2.5", 85, "met2 enclosure of via, one direction";
+    MET2_6 = "met2.6", 67600, "met2 area";
 }
 
 #[cfg(test)]

@@ -1,4 +1,4 @@
-use codtile::{description, netlist, views::spice};
+use codtile::{compile, description, views::spice};
 use std::path::Path;
 
 fn root() -> &'static Path {
@@ -6,7 +6,8 @@ fn root() -> &'static Path {
 }
 
 fn hand_written(cell: &str) -> Vec<String> {
-    let text = std::fs::read_to_string(root().join("cells").join(format!("{}.spice", cell))).unwrap();
+    let path = root().join("cells").join(format!("{}.spice", cell));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {}", path.display(), e));
     spice::device_lines(&text)
 }
 
@@ -14,8 +15,8 @@ fn hand_written(cell: &str) -> Vec<String> {
 #[test]
 fn cells_match_the_description() {
     let description = description::read(&root().join("descriptions/dac10.toml")).unwrap();
-    for subckt in [netlist::unit_source(description.unit), netlist::switch_pair(description.switch)] {
-        let generated: Vec<String> = subckt.devices.iter().map(spice::device_line).collect();
-        assert_eq!(hand_written(&subckt.name), generated, "cells/{}.spice", subckt.name);
+    for name in description.cells() {
+        let subckt = compile::schematic(&description, &name).unwrap();
+        assert_eq!(hand_written(&name), spice::body_lines(&subckt), "cells/{}.spice", name);
     }
 }

@@ -24,7 +24,12 @@ fn build_writes_three_views_of_each_cell() {
     let out = scratch("good");
     let result = codtile(&["build", &case("good.toml"), "--out", out.to_str().unwrap()]);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    for cell in ["unit_source", "switch_pair"] {
+    let mut cells = vec!["unit_source".to_string(), "latch_driver".to_string()];
+    for weight in [16, 8, 4, 2, 1] {
+        cells.push(format!("switch_pair_{}", weight));
+        cells.push(format!("switch_cell_{}", weight));
+    }
+    for cell in &cells {
         for (folder, extension) in [("gds", "gds"), ("lef", "lef"), ("spice", "spice")] {
             assert!(out.join(folder).join(format!("{}.{}", cell, extension)).is_file());
         }
@@ -46,6 +51,11 @@ fn bad_descriptions_stop_with_file_and_key_and_write_nothing() {
         ("too_many_unary.toml", "key unary_bits"),
         ("zero_current.toml", "key unit_current_ua"),
         ("missing_fit.toml", "key unit.fit"),
+        ("narrow_switch.toml", "key switch.unit_w_um"),
+        ("narrow_cascode.toml", "key cascode.unit_w_um"),
+        ("tiny_load.toml", "key latch.load_unit_w_um"),
+        ("missing_latch_key.toml", "keeper_p_l_um"),
+        ("unknown_latch_key.toml", "key latch.stack_width_um"),
     ] {
         let out = scratch(name);
         let result = codtile(&["build", &case(name), "--out", out.to_str().unwrap()]);
@@ -55,6 +65,22 @@ fn bad_descriptions_stop_with_file_and_key_and_write_nothing() {
         assert!(message.contains(key), "{}: {}", name, message);
         assert!(!out.exists(), "{} left output behind", name);
     }
+}
+
+#[test]
+fn build_of_named_cells_writes_only_those() {
+    let out = scratch("named");
+    let result = codtile(&["build", &case("good.toml"), "--out", out.to_str().unwrap(), "--cell", "switch_pair_1"]);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let written: Vec<_> = std::fs::read_dir(out.join("gds")).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(written, vec![std::ffi::OsString::from("switch_pair_1.gds")]);
+    std::fs::remove_dir_all(&out).unwrap();
+
+    let out = scratch("unknown");
+    let result = codtile(&["build", &case("good.toml"), "--out", out.to_str().unwrap(), "--cell", "switch_cell_3"]);
+    assert_eq!(result.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&result.stderr).contains("no cell switch_cell_3"));
+    assert!(!out.exists());
 }
 
 #[test]

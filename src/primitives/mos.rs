@@ -15,10 +15,26 @@ pub const GATE_EXTENSION: i64 = 150;
 pub const GATE_CONTACT_OFFSET: i64 = 370;
 
 /// Half height of the li and poly pads over a row of poly licons.
-const PAD_HALF_HEIGHT: i64 = LICON_1.value / 2 + LI_5.value + 10;
+pub const PAD_HALF_HEIGHT: i64 = LICON_1.value / 2 + LI_5.value + 10;
 
 pub fn snap(value: i64) -> i64 {
     value.div_euclid(GRID.value) * GRID.value
+}
+
+/// Device type of a row; it sets the source and drain implant.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Polarity {
+    Nmos,
+    Pmos,
+}
+
+impl Polarity {
+    pub fn implant(self) -> Layer {
+        match self {
+            Polarity::Nmos => NSDM,
+            Polarity::Pmos => PSDM,
+        }
+    }
 }
 
 pub enum Piece<'a> {
@@ -57,8 +73,25 @@ pub fn cut_offsets(length: i64, margin: i64, size: i64, pitch: i64) -> Vec<i64> 
     (0..count).map(|i| start + i * pitch).collect()
 }
 
+/// Diffusion length of a row of pieces.
+pub fn row_length(pieces: &[Piece]) -> i64 {
+    pieces
+        .iter()
+        .map(|piece| match piece {
+            Piece::Contact(_) => CONTACT_SPAN,
+            Piece::Gate(_, length) => *length,
+            Piece::Joint => JOINT_SPAN,
+        })
+        .sum()
+}
+
 /// Draws a row of thick-oxide PMOS devices that share one diffusion strip, left to right.
 pub fn draw_row(cell: &mut Cell, x0: i64, y0: i64, width: i64, pieces: &[Piece]) -> Row {
+    draw_row_of(cell, Polarity::Pmos, x0, y0, width, pieces)
+}
+
+/// Draws a row of thick-oxide devices of either type on one diffusion strip, left to right.
+pub fn draw_row_of(cell: &mut Cell, polarity: Polarity, x0: i64, y0: i64, width: i64, pieces: &[Piece]) -> Row {
     let pitch = LICON_1.value + LICON_2.value;
     let mut x = x0;
     let mut contacts = Vec::new();
@@ -101,7 +134,7 @@ pub fn draw_row(cell: &mut Cell, x0: i64, y0: i64, width: i64, pieces: &[Piece])
 
     let diff = Rect::new(x0, y0, x, y0 + width);
     cell.add(DIFF, diff);
-    cell.add(PSDM, diff.grow(PSD_5A.value, PSD_5A.value));
+    cell.add(polarity.implant(), diff.grow(PSD_5A.value, PSD_5A.value));
     Row {
         diff,
         contacts,
@@ -111,19 +144,24 @@ pub fn draw_row(cell: &mut Cell, x0: i64, y0: i64, width: i64, pieces: &[Piece])
 
 /// Contacts a gate above (`above` true) or below its diffusion. Returns the li pad and the cuts.
 pub fn gate_contact(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool) -> (Rect, Vec<Rect>) {
+    let cy = gate_stub(cell, gate, diff, above);
+    poly_contact(cell, gate.poly.x0, gate.poly.x1, cy)
+}
+
+/// As gate_contact, with one licon at the middle of the gate, so that the pad of a long
+/// gate is no wider than that of a short one.
+pub fn gate_contact_single(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool) -> (Rect, Vec<Rect>) {
+    let cy = gate_stub(cell, gate, diff, above);
+    poly_contact_single(cell, gate.poly.centre().0, cy)
+}
+
+/// Poly from the gate to its contact row. Returns the row's centre.
+fn gate_stub(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool) -> i64 {
     let cy = if above {
         diff.y1 + GATE_CONTACT_OFFSET
     } else {
         diff.y0 - GATE_CONTACT_OFFSET
     };
-    let pitch = LICON_1.value + LICON_2.value;
-    let cuts: Vec<Rect> = cut_offsets(gate.poly.width(), LICON_8.value, LICON_1.value, pitch)
-        .into_iter()
-        .map(|dx| Rect::centred(gate.poly.x0 + dx + LICON_1.value / 2, cy, LICON_1.value, LICON_1.value))
-        .collect();
-    let first = *cuts.first().expect("gate too short for a contact");
-    let last = *cuts.last().unwrap();
-
     let pad_edge = if above {
         cy + LICON_1.value / 2 + LICON_8A.value
     } else {
@@ -135,6 +173,28 @@ pub fn gate_contact(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool) -> (
         Rect::new(gate.poly.x0, pad_edge, gate.poly.x1, gate.poly.y0)
     };
     cell.add(POLY, stub);
+    cy
+}
+
+/// Least poly width that takes one licon with licon.8 on both sides.
+pub const SINGLE_CUT_SPAN: i64 = LICON_1.value + 2 * LICON_8.value;
+
+/// One poly licon centred near (cx, cy), on the grid. Returns the li pad and the cut.
+pub fn poly_contact_single(cell: &mut Cell, cx: i64, cy: i64) -> (Rect, Vec<Rect>) {
+    let x0 = snap(cx) - SINGLE_CUT_SPAN / 2;
+    poly_contact(cell, x0, x0 + SINGLE_CUT_SPAN, cy)
+}
+
+/// Contacts poly that spans x0..x1 and covers cy with licon.8a to spare. Returns the li pad
+/// and the cuts.
+pub fn poly_contact(cell: &mut Cell, x0: i64, x1: i64, cy: i64) -> (Rect, Vec<Rect>) {
+    let pitch = LICON_1.value + LICON_2.value;
+    let cuts: Vec<Rect> = cut_offsets(x1 - x0, LICON_8.value, LICON_1.value, pitch)
+        .into_iter()
+        .map(|dx| Rect::centred(x0 + dx + LICON_1.value / 2, cy, LICON_1.value, LICON_1.value))
+        .collect();
+    let first = *cuts.first().expect("gate too short for a contact");
+    let last = *cuts.last().unwrap();
 
     for cut in &cuts {
         cell.add(LICON, *cut);
@@ -186,10 +246,19 @@ pub fn strap(cell: &mut Cell, cuts: &[Rect], vertical: bool) -> Rect {
 
 /// Contacted n-tap strip in the n-well, for the well tie. Returns the li strip and the cuts.
 pub fn ntap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
+    tap_strip(cell, NSDM, x0, y0, x1)
+}
+
+/// Contacted p-tap strip on the substrate. Returns the li strip and the cuts.
+pub fn ptap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
+    tap_strip(cell, PSDM, x0, y0, x1)
+}
+
+fn tap_strip(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
     let height = DIFFTAP_14.value;
     let tap = Rect::new(x0, y0, x1, y0 + height);
     cell.add(TAP, tap);
-    cell.add(NSDM, tap.grow(PSD_5A.value, PSD_5A.value));
+    cell.add(implant, tap.grow(PSD_5A.value, PSD_5A.value));
     let pitch = LICON_1.value + LICON_2.value;
     let cy = y0 + height / 2;
     let cuts: Vec<Rect> = cut_offsets(x1 - x0, LICON_7.value, LICON_1.value, pitch)
@@ -204,6 +273,55 @@ pub fn ntap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect
     let li = Rect::new(first.x0 - LI_5.value, first.y0, last.x1 + LI_5.value, last.y1);
     cell.add(LI, li);
     (li, cuts)
+}
+
+/// Half width of met1 beyond the centre of an mcon that it covers with met1.5.
+pub const MCON_REACH: i64 = MCON_1.value / 2 + MET1_5.value;
+
+/// One mcon centred on (cx, cy); the li under it is the caller's.
+pub fn mcon_at(cell: &mut Cell, cx: i64, cy: i64) -> Rect {
+    let mcon = Rect::centred(cx, cy, MCON_1.value, MCON_1.value);
+    cell.add(MCON, mcon);
+    mcon
+}
+
+/// Horizontal met1 track of the given half height between two mcon centres.
+pub fn track(cell: &mut Cell, from: i64, to: i64, cy: i64, half_height: i64) -> Rect {
+    assert!(half_height >= MCON_1.value / 2 + MET1_4.value, "track too thin for its mcons");
+    let metal = Rect::new(from.min(to) - MCON_REACH, cy - half_height, from.max(to) + MCON_REACH, cy + half_height);
+    cell.add(MET1, metal);
+    metal
+}
+
+/// Size of the met1 and met2 pads around a via: via.4a on two sides, via.5a on the others.
+pub const VIA_PAD: (i64, i64) = (VIA_1A.value + 2 * VIA_5A.value, VIA_1A.value + 2 * VIA_4A.value);
+
+/// A via centred on (cx, cy). The met1 and met2 that enclose it are the caller's.
+pub fn via_at(cell: &mut Cell, cx: i64, cy: i64) -> Rect {
+    let via = Rect::centred(cx, cy, VIA_1A.value, VIA_1A.value);
+    cell.add(VIA, via);
+    via
+}
+
+/// mcon and via stacked on li at (cx, cy), with the met1 pad between them. Returns the via.
+pub fn li_to_met2(cell: &mut Cell, cx: i64, cy: i64) -> Rect {
+    mcon_at(cell, cx, cy);
+    cell.add(MET1, Rect::centred(cx, cy, VIA_PAD.0, VIA_PAD.1));
+    via_at(cell, cx, cy)
+}
+
+/// Vertical met2 stripe over a via, with met2.4 on its sides and met2.5 at the via end,
+/// running to the height `to`.
+pub fn stripe(cell: &mut Cell, via: &Rect, to: i64) -> Rect {
+    let (cx, _) = via.centre();
+    let half = VIA_1A.value / 2 + MET2_4.value;
+    let metal = if to >= via.y1 {
+        Rect::new(cx - half, via.y0 - MET2_5.value, cx + half, to)
+    } else {
+        Rect::new(cx - half, to, cx + half, via.y1 + MET2_5.value)
+    };
+    cell.add(MET2, metal);
+    metal
 }
 
 #[cfg(test)]
@@ -237,5 +355,80 @@ mod tests {
         let spacing = row.gates[0].poly.x0 - row.contacts[0].cuts[0].x1;
         assert!(spacing >= LICON_11.value);
         assert!(JOINT_SPAN >= POLY_7.value && JOINT_SPAN >= POLY_2.value);
+    }
+    #[test]
+    fn polarity_picks_the_implant() {
+        let pieces = [Piece::Contact("S"), Piece::Gate("G", 500), Piece::Contact("D")];
+        let mut cell = Cell::new("row");
+        let row = draw_row_of(&mut cell, Polarity::Nmos, 0, 0, 420, &pieces);
+        assert_eq!(cell.shapes_on(NSDM).count(), 1);
+        assert_eq!(cell.shapes_on(PSDM).count(), 0);
+        assert_eq!(row.diff.width(), row_length(&pieces));
+
+        let mut cell = Cell::new("row");
+        draw_row(&mut cell, 0, 0, 420, &pieces);
+        assert_eq!(cell.shapes_on(PSDM).count(), 1);
+        assert_eq!(cell.shapes_on(NSDM).count(), 0);
+    }
+
+    #[test]
+    fn taps_take_the_opposite_implant() {
+        let mut cell = Cell::new("taps");
+        let (li, cuts) = ptap_strip(&mut cell, 0, 0, 2000);
+        ntap_strip(&mut cell, 0, 2000, 2000);
+        assert_eq!(cell.shapes_on(PSDM).count(), 1);
+        assert_eq!(cell.shapes_on(NSDM).count(), 1);
+        let tap = cell.shapes_on(TAP).next().unwrap();
+        assert!(cuts[0].x0 - tap.x0 >= LICON_7.value);
+        assert!(li.x0 <= cuts[0].x0 - LI_5.value);
+    }
+
+    #[test]
+    fn single_contact_stays_narrow_on_long_gates() {
+        let mut cell = Cell::new("gate");
+        let row = draw_row(&mut cell, 0, 0, 500, &[Piece::Contact("S"), Piece::Gate("G", 1505), Piece::Contact("D")]);
+        let (pad, cuts) = gate_contact_single(&mut cell, &row.gates[0], &row.diff, false);
+        assert_eq!(cuts.len(), 1);
+        assert_eq!(pad.width(), LICON_1.value);
+        let poly = row.gates[0].poly;
+        assert!(cuts[0].x0 - poly.x0 >= LICON_8.value && poly.x1 - cuts[0].x1 >= LICON_8.value);
+        for value in [cuts[0].x0, cuts[0].x1, pad.y0, pad.y1] {
+            assert_eq!(value % GRID.value, 0);
+        }
+        let (_, cuts) = gate_contact(&mut cell, &row.gates[0], &row.diff, true);
+        assert!(cuts.len() > 1);
+    }
+
+    #[test]
+    fn via_stack_meets_the_enclosures() {
+        let mut cell = Cell::new("via");
+        let via = li_to_met2(&mut cell, 1000, 1000);
+        let up = stripe(&mut cell, &via, 3000);
+        let pad = *cell.shapes_on(MET1).next().unwrap();
+        let mcon = *cell.shapes_on(MCON).next().unwrap();
+        let enclosure = |outer: &Rect, inner: &Rect| {
+            let sides = [inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1];
+            (*sides.iter().min().unwrap(), sides[0].min(sides[1]).max(sides[2].min(sides[3])))
+        };
+        assert_eq!(enclosure(&pad, &via), (VIA_4A.value, VIA_5A.value));
+        let (least, _) = enclosure(&pad, &mcon);
+        assert!(least >= MET1_4.value);
+        assert!(pad.area() >= MET1_6.value);
+        assert_eq!(enclosure(&up, &via), (MET2_4.value, MET2_5.value));
+        assert_eq!(up.y1, 3000);
+        let down = stripe(&mut cell, &via, 0);
+        assert_eq!(down.y0, 0);
+        assert!(down.area() >= MET2_6.value);
+    }
+
+    #[test]
+    fn track_covers_its_mcons() {
+        let mut cell = Cell::new("track");
+        let a = mcon_at(&mut cell, 0, 0);
+        let b = mcon_at(&mut cell, 2000, 0);
+        let metal = track(&mut cell, 2000, 0, 0, 130);
+        assert_eq!(a.x0 - metal.x0, MET1_5.value);
+        assert_eq!(metal.x1 - b.x1, MET1_5.value);
+        assert!(metal.y1 - a.y1 >= MET1_4.value);
     }
 }

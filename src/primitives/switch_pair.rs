@@ -12,7 +12,8 @@ const RAIL_HALF: i64 = 145;
 /// Draws the switch pair: cascode, switch, shared tail, switch, cascode on one strip,
 /// in one n-well that the tail ties.
 pub fn draw(size: SwitchSize) -> Cell {
-    let mut cell = Cell::new("switch_pair");
+    assert_eq!(size.switch_width, size.cascode_width, "switch and cascode widths differ");
+    let mut cell = Cell::new(&crate::netlist::switch_pair_name(size.weight));
     let pieces = [
         Piece::Contact("OUTP"),
         Piece::Gate("VCAS", size.cascode_length),
@@ -24,7 +25,7 @@ pub fn draw(size: SwitchSize) -> Cell {
         Piece::Gate("VCAS", size.cascode_length),
         Piece::Contact("OUTN"),
     ];
-    let row = draw_row(&mut cell, 0, 0, size.width, &pieces);
+    let row = draw_row(&mut cell, 0, 0, size.switch_width, &pieces);
 
     // outline
     let tap_y0 = row.diff.y1 + TAP_OFFSET;
@@ -45,14 +46,9 @@ pub fn draw(size: SwitchSize) -> Cell {
         mcons(&mut cell, &cuts, false);
         cascode_cuts.extend(cuts);
     }
-    let first = cascode_cuts.first().unwrap();
-    let last = cascode_cuts.last().unwrap();
-    let vcas = Rect::new(
-        first.x0 - MET1_5.value,
-        cascode_y - RAIL_HALF,
-        last.x1 + MET1_5.value,
-        cascode_y + RAIL_HALF,
-    );
+    // the rail runs the full width, under the output straps, to screen them from the
+    // S and SB routes that the switch cell brings up from below
+    let vcas = Rect::new(outline.x0, cascode_y - RAIL_HALF, outline.x1, cascode_y + RAIL_HALF);
     cell.add(MET1, vcas);
     cell.pin("VCAS", MET1, vcas);
 
@@ -89,8 +85,10 @@ mod tests {
 
     fn cell() -> Cell {
         draw(SwitchSize {
-            width: 6000,
+            weight: 16,
+            switch_width: 6720,
             switch_length: 500,
+            cascode_width: 6720,
             cascode_length: 500,
         })
     }

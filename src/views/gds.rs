@@ -64,7 +64,7 @@ pub fn bytes(cell: &Cell) -> Result<Vec<u8>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::tech::{DIFF, MET1};
+    use crate::tech::{DIFF, MET1, MET2};
 
     #[test]
     fn round_trip_keeps_shapes_and_labels() {
@@ -77,5 +77,21 @@ mod tests {
         assert_eq!(back.structs[0].name, "probe");
         assert_eq!(back.structs[0].elems.len(), 3);
         assert_eq!(bytes(&cell).unwrap(), data);
+    }
+    #[test]
+    fn met2_pins_take_their_label_and_pin_layers() {
+        let mut cell = Cell::new("probe");
+        cell.add(MET2, Rect::new(0, 0, 260, 1000));
+        cell.pin("S", MET2, Rect::new(0, 0, 260, 1000));
+        let back = GdsLibrary::from_bytes(bytes(&cell).unwrap()).unwrap();
+        let mut found = (false, false);
+        for elem in &back.structs[0].elems {
+            match elem {
+                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (69, 16) => found.0 = true,
+                GdsElement::GdsTextElem(t) if (t.layer, t.texttype) == (69, 5) && t.string == "S" => found.1 = true,
+                _ => {}
+            }
+        }
+        assert_eq!(found, (true, true));
     }
 }

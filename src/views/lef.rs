@@ -1,5 +1,5 @@
 use crate::geometry::{Cell, Rect};
-use crate::tech::{LI, MET1};
+use crate::tech::{LI, MET1, MET2};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
@@ -13,8 +13,8 @@ fn rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-/// Ports whose LEF use is a supply.
-const SUPPLIES: &[&str] = &["VDDA", "VDDD", "VSS"];
+const SUPPLIES: &[&str] = &["VDDA", "VDDD"];
+const GROUNDS: &[&str] = &["VSS"];
 
 pub fn library(cell: &Cell) -> LefLibrary {
     let outline = cell.outline.expect("cell without an outline");
@@ -38,18 +38,24 @@ pub fn library(cell: &Cell) -> LefLibrary {
                 }),
             }
         }
-        let supply = SUPPLIES.contains(&name);
+        let use_ = if SUPPLIES.contains(&name) {
+            LefPinUse::Power
+        } else if GROUNDS.contains(&name) {
+            LefPinUse::Ground
+        } else {
+            LefPinUse::Analog
+        };
         lef_macro.pins.push(LefPin {
             name: name.to_string(),
             ports: vec![LefPort { class: None, layers }],
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if supply { LefPinUse::Power } else { LefPinUse::Analog }),
+            use_: Some(use_),
             ..Default::default()
         });
     }
 
-    // every li and every met1 shape that is not a pin is an obstruction
-    for layer in [LI, MET1] {
+    // every metal shape that is not a pin is an obstruction
+    for layer in [LI, MET1, MET2] {
         let geometries: Vec<LefGeometry> = cell
             .shapes_on(layer)
             .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r))
@@ -109,5 +115,24 @@ mod tests {
         let back = LefLibrary::open(&path).unwrap();
         std::fs::remove_file(&path).unwrap();
         assert_eq!(back.macros[0].pins.len(), 1);
+    }
+    #[test]
+    fn met2_is_pinned_or_obstructed() {
+        let mut cell = Cell::new("probe");
+        cell.add(MET2, Rect::new(0, 0, 260, 1000));
+        cell.pin("S", MET2, Rect::new(0, 0, 260, 1000));
+        cell.add(MET2, Rect::new(600, 0, 860, 1000));
+        cell.add(MET1, Rect::new(0, 1200, 1000, 1490));
+        cell.pin("VSS", MET1, Rect::new(0, 1200, 1000, 1490));
+        cell.outline = Some(Rect::new(0, 0, 1000, 1500));
+        let text = text(&cell, "probe.toml").unwrap();
+        let pin = &text[text.find("PIN S").unwrap()..text.find("END S").unwrap()];
+        assert!(pin.contains("LAYER met2"));
+        assert!(pin.contains("USE ANALOG"));
+        let ground = &text[text.find("PIN VSS").unwrap()..text.find("END VSS").unwrap()];
+        assert!(ground.contains("USE GROUND"));
+        let obstruction = &text[text.find("OBS").unwrap()..];
+        assert!(obstruction.contains("LAYER met2"));
+        assert!(obstruction.contains("RECT 0.6 0 0.86 1"));
     }
 }

@@ -1,4 +1,4 @@
-use crate::netlist::{Device, Subckt};
+use crate::netlist::{Device, Instance, Subckt};
 
 fn um(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
@@ -7,7 +7,7 @@ fn um(nm: i64) -> String {
 
 pub fn device_line(device: &Device) -> String {
     format!(
-        "{} {} {} {} {} {} W={} L={} nf=1 m=1",
+        "{} {} {} {} {} {} W={} L={} nf=1 m={}",
         device.name,
         device.drain,
         device.gate,
@@ -15,22 +15,33 @@ pub fn device_line(device: &Device) -> String {
         device.body,
         device.model,
         um(device.width),
-        um(device.length)
+        um(device.length),
+        device.multiplier
     )
+}
+
+pub fn instance_line(instance: &Instance) -> String {
+    format!("{} {} {}", instance.name, instance.nets.join(" "), instance.cell)
+}
+
+/// Instance lines first, then device lines, as the netlister writes them.
+pub fn body_lines(subckt: &Subckt) -> Vec<String> {
+    let instances = subckt.instances.iter().map(instance_line);
+    instances.chain(subckt.devices.iter().map(device_line)).collect()
 }
 
 pub fn text(subckt: &Subckt, source: &str) -> String {
     let mut out = format!("* {} written by codtile from {}; do not edit\n\n", subckt.name, source);
     out += &format!(".subckt {} {}\n", subckt.name, subckt.ports.join(" "));
-    for device in &subckt.devices {
-        out += &device_line(device);
+    for line in body_lines(subckt) {
+        out += &line;
         out.push('\n');
     }
     out += ".ends\n";
     out
 }
 
-/// Device lines of the first subcircuit in a SPICE file, continuation lines joined.
+/// Instance and device lines of the first subcircuit in a SPICE file, continuation lines joined.
 pub fn device_lines(text: &str) -> Vec<String> {
     let mut lines: Vec<String> = Vec::new();
     for raw in text.lines() {

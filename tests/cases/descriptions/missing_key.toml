@@ -6,6 +6,20 @@ unit_current_ua = 2.0
 fit = "unit_fit.toml"
 
 [switch]
-w_um = 6.0
-switch_l_um = 0.5
-cascode_l_um = 0.5
+unit_w_um = 0.42
+l_um = 0.5
+
+[cascode]
+unit_w_um = 0.42
+l_um = 0.5
+
+[latch]
+l_um = 0.5
+stack_w_um = 4.0
+keeper_n_w_um = 2.0
+keeper_p_w_um = 0.42
+keeper_p_l_um = 1.0
+inverter_n_w_um = 0.5
+inverter_p_w_um = 1.0
+load_unit_w_um = 0.42
+load_finger_w_um = 1.6

@@ -1,8 +1,0 @@
-* switch_pair: PMOS switches with a cascode after each, one n-well on TAIL
-
-.subckt switch_pair TAIL S SB VCAS OUTP OUTN
-XM1 XP S TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
-XM2 XN SB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
-XM3 OUTP VCAS XP TAIL sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
-XM4 OUTN VCAS XN TAIL sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
-.ends

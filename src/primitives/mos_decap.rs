@@ -1,0 +1,104 @@
+use super::mos::*;
+use crate::description::LoadSize;
+use crate::geometry::{Cell, Rect};
+use crate::tech::*;
+
+/// Bottom-plate bar below the strip, clear of the contacts' li by li.3.
+pub const BAR_DROP: i64 = 400;
+
+/// Drawn capacitor: the li that joins the gates (top plate) and the one that joins every
+/// contact (bottom plate), and the n-well that the caller must tie to the bottom plate.
+pub struct Decap {
+    pub top: Rect,
+    pub top_cuts: Vec<Rect>,
+    pub bottom: Rect,
+    pub diff: Rect,
+    pub well: Rect,
+}
+
+/// Length of the strip, n-well enclosure included.
+pub fn well_width(size: LoadSize) -> i64 {
+    let fingers = size.fingers as i64;
+    (fingers + 1) * CONTACT_SPAN + fingers * size.length + 2 * DIFFTAP_17.value
+}
+
+/// Height from the bottom-plate bar to the top of the gate pads.
+pub fn height(size: LoadSize) -> i64 {
+    BAR_DROP + size.finger_width + GATE_CONTACT_OFFSET + PAD_HALF_HEIGHT
+}
+
+/// Draws a PMOS capacitor of equal fingers with its bottom-plate bar's lower edge at y0 and
+/// its well's left edge at x0. The gates are contacted above the strip.
+pub fn draw_into(cell: &mut Cell, x0: i64, y0: i64, size: LoadSize) -> Decap {
+    let mut pieces = vec![Piece::Contact("BOTTOM")];
+    for _ in 0..size.fingers {
+        pieces.push(Piece::Gate("TOP", size.length));
+        pieces.push(Piece::Contact("BOTTOM"));
+    }
+    let diff_x0 = x0 + DIFFTAP_17.value;
+    let diff_y0 = y0 + BAR_DROP;
+    let row = draw_row(cell, diff_x0, diff_y0, size.finger_width, &pieces);
+
+    // top plate
+    let mut top: Option<Rect> = None;
+    let mut top_cuts = Vec::new();
+    for gate in &row.gates {
+        let (li, cuts) = gate_contact(cell, gate, &row.diff, true);
+        top = Some(top.map_or(li, |all| all.union(&li)));
+        top_cuts.extend(cuts);
+    }
+    let top = top.expect("a capacitor with no finger");
+    cell.add(LI, top);
+    // the gates sit closer than npc.2, so one npc covers them all
+    let span = top_cuts.iter().fold(top_cuts[0], |acc, c| acc.union(c));
+    cell.add(NPC, span.grow(NPC_ENCLOSURE.value, NPC_ENCLOSURE.value));
+
+    // bottom plate
+    let bottom = Rect::new(row.diff.x0, y0, row.diff.x1, y0 + LI_1.value);
+    cell.add(LI, bottom);
+    for contact in &row.contacts {
+        cell.add(LI, Rect::new(contact.li.x0, bottom.y0, contact.li.x1, contact.li.y1));
+    }
+
+    let well = Rect::new(x0, row.diff.y0 - DIFFTAP_17.value, row.diff.x1 + DIFFTAP_17.value, row.diff.y1 + DIFFTAP_17.value);
+    cell.add(NWELL, well);
+    Decap {
+        top,
+        top_cuts,
+        bottom,
+        diff: row.diff,
+        well,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn size() -> LoadSize {
+        LoadSize {
+            finger_width: 1575,
+            fingers: 4,
+            length: 500,
+        }
+    }
+
+    #[test]
+    fn strip_fills_the_well_width() {
+        let mut cell = Cell::new("probe");
+        let decap = draw_into(&mut cell, 0, 0, size());
+        assert_eq!(decap.well.width(), well_width(size()));
+        assert_eq!(decap.diff.height(), 1575);
+        assert_eq!(cell.shapes_on(POLY).filter(|p| p.height() > 1575).count(), 4);
+        assert_eq!(decap.top.y1 - decap.bottom.y0, height(size()));
+    }
+
+    #[test]
+    fn plates_keep_li_spacing() {
+        let mut cell = Cell::new("probe");
+        let decap = draw_into(&mut cell, 0, 0, size());
+        // the contacts' li reach down to the bottom bar and stop short of the top plate
+        let highest_contact = cell.shapes_on(LI).filter(|r| r.y0 == decap.bottom.y0 && r.height() > LI_1.value).map(|r| r.y1).max().unwrap();
+        assert!(decap.top.y0 - highest_contact >= LI_3.value);
+    }
+}
