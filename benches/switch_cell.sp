@@ -130,7 +130,11 @@ Vheld_sb1 held_sb1 0 {vdd}
 Vheld1p held1p 0 0.51
 Vheld1n held1n 0 0.51
 
-.options reltol=1e-4
+* the charge of a transition is a few ps of cell current against excursions of hundreds,
+* so the tolerance is tight and bypass stays off: with bypass=1 the unary cell read 17 ps
+* instead of 2.3 ps; gear at 5 ps steps read within 0.14 ps of trapezoidal 1 ps runs at all
+* three corners, where trapezoidal 5 ps steps were 0.6 ps off at ff_hot
+.options reltol=1e-4 method=gear
 
 .control
 * settled state from the held pairs, all steering to OUTP; with "c" parasitics a switch
@@ -152,12 +156,11 @@ set settled_ua8 = "$&settled_ua8"
 set settled_ua4 = "$&settled_ua4"
 set settled_ua2 = "$&settled_ua2"
 set settled_ua1 = "$&settled_ua1"
-set tail_v16 = "$&tail_v16"
 
-tran 2p 85n
+tran 5p 85n
 let half = v(vddd)[0]/2
 
-* clock edges of the measured transitions
+* clock edges of the measured transitions; rise and fall name the edge of S
 meas tran edge_rise when v(clk)=$&half rise=1 from=44n to=46n
 meas tran edge_fall when v(clk)=$&half rise=1 from=64n to=66n
 

@@ -3,7 +3,9 @@ Design review
 
 *Design review of the architecture* records the first review of *codtile architecture*, made
 before design work by reviewers who had no part in it. A second review of the same document
-gave two more cases, and the work on the first cells found three. Each row gives
+gave two more cases, and a third review, of steps 2 to 4, gave five, of which the switch
+cells answer two. The work on the first cells found three more cases and the work on the
+switch cells seven. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -65,8 +67,9 @@ First review of the architecture
        ss_cold, the tail rises to 2.85 V and the cell loses 28 % of its current.
      - high
      - S and SB cross at or below 0.3 V at every corner.
-     - switch_cell bench (crossing voltage and current dip) and the sfdr row, carried by
-       latch_driver and switch_cell (not built)
+     - switch_cell bench: the crossing row (at most 0.3 V; 0.08 to 0.19 V measured) and the
+       static_current row (at least 95 % with both gates at the crossing; 100.16 % or more
+       measured), every weight and corner on the extracted cells; the sfdr row is not built
    * - 7
      - The ring_removed fault planted a gap, and a check that traces only the rings it finds
        passes when a ring is absent.
@@ -132,6 +135,39 @@ Second review of the architecture
      - spread row and the feed_strap fault, carried by dac10_sources and the sources bench
        (not built); listed in signoff/pending
 
+Third review of the architecture
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - A row on the largest fall of the output current during a transition (at most 5 %)
+       cannot be met and cannot tell crossings apart: the falling gate pulls TAIL down by
+       about 0.47 V through the switch, and the output sum goes negative for about 150 ps,
+       114 % down for a 0.3 V crossing and 112 to 114 % at VDDD/2.
+     - high
+     - Crossing voltage kept, and two rows added: the current kept with both gates held at the
+       crossing voltage (static_pct, at least 95 %) and the net charge of a transition
+       (transition_ps, at most 5 ps in magnitude).
+     - switch_cell bench rows crossing, static_current and transition_charge on the extracted
+       cells at tt, ss_cold and ff_hot; transition charge -0.7 to 3.6 ps
+   * - 3.2
+     - Binary pairs scaled in width sit 41 to 132 mV below the unary tail because the kit bins
+       its models by width, which a 10 mV row would fail while the carry rows cannot see it.
+       The latch loads differ 16 to 1, which gives 16 to 31 ps of skew.
+     - medium
+     - Width scaling kept, tail offset printed as tail_mv without a limit, and a dummy gate
+       load on each latch output of the binary cells, held by weight_skew_ps at most 20 ps.
+     - switch_cell bench: tail_mv printed (+4.9 to -132 mV over the corners) and the
+       weight_skew row (2.5 to 9.9 ps)
+
 Found while building the first cells
 ------------------------------------
 
@@ -164,3 +200,74 @@ Found while building the first cells
      - None yet. The 20 % window is the required tolerance of the cross-check, and the 19 % is a
        property of the stack, whose saturated lower device sets most of the current.
      - expected-failure test in tests/test_unit_fit.py, listed in signoff/pending
+
+Found while building the switch cells
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The architecture sets bypass=1 in transient decks. In the switch_cell deck on schematics
+       at tt, bypass=1 put the unary cell's net charge at 17.2 ps and without it at 2.3 ps, so
+       a solver option would decide the transition_charge row.
+     - high
+     - The switch_cell deck leaves bypass off and sets reltol to 1e-4. Its 5 ps time step reads
+       within 0.13 ps of a 1 ps one. Later transient benches must check bypass the same way
+       before counting on its speed.
+     - switch_cell deck; the step comparison was a one-off run at tt on the extracted cells
+   * - 17
+     - An instance multiplier (m=16) on an extracted ``unit_source`` reached none of its
+       devices, so the unary held pair carried 2.0 uA and the binary cells read 43 to 298 ps
+       of net charge.
+     - high
+     - The benches instantiate each unit once.
+     - switch_cell bench; settled_ua figures of 31.8, 15.9, 7.9, 4.0 and 2.0 uA at tt
+   * - 18
+     - With PMOS keepers 1 um long the extracted latch crossed at about 0.05 V, where both gate
+       waveforms are nearly flat. The crossing time then followed the tail's kick into S, and
+       the unary cell crossed 50 ps after the one-unit cell at tt.
+     - medium
+     - PMOS keepers 0.5 um long; crossings 0.08 to 0.19 V.
+     - switch_cell bench, weight_skew row
+   * - 19
+     - S and SB coupled to TAIL and the outputs unequally where the SB route crossed the TAIL
+       rail and where the loads stood on one side. The difference changes sign with the
+       edge, and the one-unit cell read +7.5 and -4.8 ps on its two edges at tt.
+     - high
+     - Everything that S and SB reach near the pair is mirror-symmetric about the pair's
+       middle, walls of li, met1 and met2 on VDDD stand either side of the pair, and the
+       VCAS rail runs under the output straps. S and SB now differ by at most 1.2 aF to
+       TAIL.
+     - transition_charge row; 3.6 ps worst, in the one-unit cell at ss_cold
+   * - 20
+     - A load of 0.42 um per missing unit, with wiring out to it that only the binary cells
+       had, made the binary cells 13 to 31 ps slower than the unary one.
+     - medium
+     - Every weight has the same S and SB wiring, the unary cell without loads, and the load
+       is 0.55 um per missing unit.
+     - weight_skew row
+   * - 21
+     - With the one-unit replica alone on VBIAS, each edge kicked VBIAS through the units'
+       gate-drain capacitance and it drifted 0.14 mV in 130 ns, so the net charge of
+       successive edges fell from 3.9 to 2.6 ps. The settled current of the cell's own first
+       operating point depended on where its latches came to rest.
+     - medium
+     - A 1 nF capacitor stands in for the array's decoupled VBIAS line, and the settled current
+       comes from held switch pairs in an operating point before the transient.
+     - switch_cell deck; equal charges on the edges at 45 and 65 ns
+   * - 22
+     - The cross-check of transition_ps against the units' charge along the tail waveform
+       compared the worse edge, which also holds the coupling part of opposite sign on the
+       two edges, and read 1.5 at tt while the layout was asymmetric.
+     - low
+     - The check compares the mean of the two edges with the mean of the hand estimates.
+     - transition_cross_check row (0.7 to 1.4; 1.03 to 1.12 measured) and
+       tests/test_switch_cell.py, where a doubled charge reads 2 and a negated one -1
+

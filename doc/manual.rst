@@ -6,9 +6,10 @@ distribution for sky130A. Every transistor is a thick-oxide device
 (``sky130_fd_pr__pfet_g5v0d10v5`` or ``sky130_fd_pr__nfet_g5v0d10v5``) at a 3.3 V supply,
 drawn inside the ``hvi`` marker. The first product is the 10-bit array (6 unary MSBs in 63
 cells of 16 units, 4 binary LSBs, 2 uA unit) with its bias tile. This release contains the
-compiler, the matching budget, the unit fit and the first two cells of the current cell,
-``unit_source`` and ``switch_pair``. Each is clean in the kit's KLayout DRC deck, in Magic's
-full rules and in LVS with device sizes, and is extracted for the benches.
+compiler, the matching budget, the unit fit and the current cell: ``unit_source``, the switch
+pair of every weight, ``latch_driver`` and the switch cell of every weight. Each is clean in
+the kit's KLayout DRC deck, in Magic's full rules and in LVS with device sizes, and is
+extracted for the benches.
 
 Operating conditions
 --------------------
@@ -58,8 +59,8 @@ keeps at least half its spacing rule from the outline. A 2 x 2 array by abutment
 row mirrored about x above it, was clean in the KLayout deck and in Magic's full rules in a
 one-off run for this release. CI does not run that array; the source matrix will.
 
-switch_pair
-~~~~~~~~~~~
+switch_pair_16, switch_pair_8, switch_pair_4, switch_pair_2, switch_pair_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The switch pair of one weight: a PMOS switch from TAIL and a PMOS cascode after each switch,
 as in the thesis section on the current cell. All four devices share one n-well, which is
@@ -76,19 +77,126 @@ OUTP    output of the S side
 OUTN    output of the SB side
 ======  ====================================================
 
-==============================  ===========
-Device                          W / L (um)
-==============================  ===========
-XM1, XM2 (switches)             6 / 0.5
-XM3, XM4 (cascodes)             6 / 0.5
-==============================  ===========
+========  ==============================  ===============================  ==================
+Cell      XM1, XM2 (switches) W / L (um)  XM3, XM4 (cascodes) W / L (um)   Size (um)
+========  ==============================  ===============================  ==================
+16 units  6.72 / 0.5                      6.72 / 0.5                       4.13 x 8.93
+8 units   3.36 / 0.5                      3.36 / 0.5                       4.13 x 5.57
+4 units   1.68 / 0.5                      1.68 / 0.5                       4.13 x 3.89
+2 units   0.84 / 0.5                      0.84 / 0.5                       4.13 x 3.05
+1 unit    0.42 / 0.5                      0.42 / 0.5                       4.13 x 2.63
+========  ==============================  ===============================  ==================
 
-The four devices stand on one diffusion strip in the order OUTP contact, cascode, joint,
-switch, TAIL contact, switch, joint, cascode, OUTN contact. The inner nodes XP and XN are the
-uncontacted joints. Switches and cascodes share the strip, so they share one width. The
-cascode gates are contacted below the strip and joined by the met1 VCAS rail, the switch gates
-above it, and the n-tap strip with the met1 TAIL rail runs along the top. The cell is 4.13 um
-by 8.21 um (33.9 um2). These sizes serve the 16-unit cell; the binary cells will scale them.
+The widths scale with the weight at the unary length, one device each. The four devices stand
+on one diffusion strip in the order OUTP contact, cascode, joint, switch, TAIL contact, switch,
+joint, cascode, OUTN contact, and the inner nodes XP and XN are the uncontacted joints. The
+cascode gates are contacted below the strip and joined by the met1 VCAS rail, which runs the
+full width of the cell under the output straps. The switch gates are contacted above the
+strip, and the n-tap strip with the met1 TAIL rail runs along the top.
+
+The kit bins its models by width, so the narrow pairs do not sit at the unary tail voltage at
+equal current density. The switch cell bench prints the offset as ``tail_mv`` without a limit
+(third review of the architecture, case 2).
+
+latch_driver
+~~~~~~~~~~~~
+
+A master-slave latch of two clocked cross-coupled latches, after the thesis section on the
+master-slave latch, on VDDD and VSS. Each latch is a pair of cross-coupled inverters with an
+NMOS stack on each output, the clock device at the output and the data device at VSS. The
+master is open while CLK is low and takes D and its complement from a local inverter. The
+slave is open while CLK is high, so S and SB change only at the rising edge. S falls after a
+rising edge at which D was high, which steers the cell's current to OUTP.
+
+The stacks are strong and the PMOS keepers weak, so that the falling output is pulled down
+before the rising one is let go. S and SB therefore cross low, which keeps one switch on
+through every transition. A crossing at VDDD/2 would leave both switches off at every edge.
+
+======  ===============================================
+Port    Use
+======  ===============================================
+D       data, sampled at the rising edge of CLK
+CLK     clock
+S, SB   switch gate drives, rail to rail
+VDDD    supply, n-well of the PMOS devices
+VSS     ground, p-taps of the NMOS devices
+======  ===============================================
+
+=========================================  ==============  ====================
+Devices                                    Type            W / L (um)
+=========================================  ==============  ====================
+XM1, XM3 (inverters for DB and CLKB)       nfet_g5v0d10v5  0.5 / 0.5
+XM2, XM4                                   pfet_g5v0d10v5  1 / 0.5
+XM5..XM8 (master stacks, CLKB and data)    nfet_g5v0d10v5  4 / 0.5
+XM9, XM10 (master NMOS keepers)            nfet_g5v0d10v5  2 / 0.5
+XM11, XM12 (master PMOS keepers)           pfet_g5v0d10v5  0.42 / 0.5
+XM13..XM16 (slave stacks, CLK and data)    nfet_g5v0d10v5  4 / 0.5
+XM17, XM18 (slave NMOS keepers)            nfet_g5v0d10v5  2 / 0.5
+XM19, XM20 (slave PMOS keepers)            pfet_g5v0d10v5  0.42 / 0.5
+=========================================  ==============  ====================
+
+The cell is 10.47 um by 13.24 um. Its three columns hold the master latch, the two inverters
+and the slave latch. The PMOS devices stand in one n-well along the top, under the VDDD rail
+and its n-tap, and the NMOS devices stand on the substrate above the p-tap and the VSS rail at
+the bottom. S and SB leave on met2 stripes at the top edge, and D and CLK enter on met2 at the
+bottom edge. The n-well keeps half of nwell.8 from every edge.
+
+A first sizing with PMOS keepers of 1 um length crossed at about 0.05 V after extraction. At
+such a crossing both gate waveforms are nearly flat, so the crossing time followed the
+coupling from the tail into S rather than the switching, and the unary cell crossed 50 ps
+after the one-unit cell. The 0.5 um keepers raise the crossing to 0.08 to 0.19 V, where the
+rising gate is steep.
+
+switch_cell_16, switch_cell_8, switch_cell_4, switch_cell_2, switch_cell_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The current cell of one weight without its unit sources: ``latch_driver`` and the switch
+pair of the same weight. S and SB of a binary cell also carry a dummy gate load, a
+``pfet_g5v0d10v5`` capacitor with its source, drain and well on VDDD, so that its latch sees
+about the unary cell's load and every weight switches at the same time.
+
+======  ===============================================
+Port    Use
+======  ===============================================
+TAIL    joined drains of the cell's unit sources
+D, CLK  latch data and clock
+VCAS    cascode gates
+OUTP    output, carries the current while D was high
+OUTN    output, carries the current while D was low
+VDDD    latch supply
+VSS     ground
+======  ===============================================
+
+========  ======================================  =======================
+Cell      Load on each of S and SB (XC1, XC2)     Gate width (um)
+========  ======================================  =======================
+16 units  none                                    0
+8 units   2 fingers of 2.2 / 0.5                  4.4
+4 units   2 fingers of 3.3 / 0.5                  6.6
+2 units   2 fingers of 3.85 / 0.5                 7.7
+1 unit    2 fingers of 4.125 / 0.5                8.25
+========  ======================================  =======================
+
+The load is 0.55 um of gate for each unit that the cell has fewer than the unary one. A unit
+of load counts for less than a unit of switch, because the capacitor to VDDD is depleted
+where the switch gate is accumulated, and 0.55 um made the extracted delays of all weights
+agree best over the three corners.
+
+Every weight has the same outline, 16.41 um by 24.17 um, so that the cells stand in one row.
+The latch is at the bottom, and the pair sits above it behind the 2 um that n-wells on
+different nets need. Every shape that S and SB reach near the pair is mirror-symmetric about
+the pair's middle: the latch is placed so that its S and SB stripes stand either side of
+that line, the two jogs up to the switch gates are mirror images, S's load stands on the
+left and SB's on the right, and both branches to the loads leave their stripes inside the
+latch. The unary cell carries the same branches without loads, so that all weights have the
+same wiring. Walls of li, met1 and met2 on VDDD stand 0.5 um either side of the pair.
+
+The symmetry matters because S and SB each couple about 0.25 fF to TAIL and up to 0.14 fF to
+an output. Charge coupled through a difference between them changes sign with the direction
+of the transition and goes to the outputs. In the one-unit cell 1 aF of difference is about
+1.6 ps of net charge against the 5 ps row. With both loads stacked on one side the one-unit
+cell read 6.8 ps, and after extraction S and SB now differ by at most 1.2 aF to TAIL and
+0.6 aF to the outputs.
 
 Unit source sizing
 ------------------
@@ -142,61 +250,172 @@ Measured headroom
 -----------------
 
 The ``cell16`` bench is one unary cell at full scale: 16 ``unit_source`` on one tail, one
-``switch_pair`` with S at 0 V and SB at VDDA, and both outputs held at 0.51 V, the full-scale
+``switch_pair_16`` with S at 0 V and SB at VDDA, and both outputs held at 0.51 V, the full-scale
 voltage on 250 ohm. VBIAS comes from one diode-connected ``unit_source`` fed by an ideal
 2 uA sink, and VCAS is a fixed 0.2 V until the bias tile sets it. The knee is the Vsd at which
 a separate probe unit falls 1 % below the line through its currents at 2.0 V and 2.2 V.
 
-The figures below come from ``signoff sim signoff/dac10.toml cell16`` on the netlists that
-signoff extracted from this release's layouts (parasitics "c").
+The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
+extracted from this release's layouts (parasitics "c").
 
 =========  ========  ============  ========  ==========  ===============  =============
 Corner     Tail (V)  Unit Vsd (V)  Knee (V)  Margin (V)  Cascode Vsd (V)  Cell (uA)
 =========  ========  ============  ========  ==========  ===============  =============
-tt         1.581     1.719         1.140     0.579       0.962            31.76
-ss_cold    1.700     1.601         1.039     0.562       1.096            31.70
-ff_hot     1.427     1.873         1.299     0.574       0.791            31.82
+tt         1.552     1.748         1.140     0.608       0.942            31.77
+ss_cold    1.674     1.626         1.039     0.587       1.077            31.71
+ff_hot     1.396     1.904         1.299     0.605       0.769            31.83
 =========  ========  ============  ========  ==========  ===============  =============
 
-The margin over the knee is at least 0.56 V at every corner, and the project's row
+The unary switches are 6.72 um wide in this release, against 6 um in the first cells, which
+lowers the tail by about 30 mV. The margin over the knee is at least 0.59 V at every corner, and the project's row
 ``knee_margin`` holds it at 0.3 V or more. The highest knee is at ff_hot, not ss_cold. The
 cell carries 0.6 to 0.9 % less than 16 x 2 uA because the replica runs at Vsd = Vsg (2.2 to
 2.3 V) while the cell's units sit at 1.6 to 1.9 V. The bias tile's replica must account for
 this, or the full-scale row loses that much of its 3 % window.
 
+Switch cell bench
+-----------------
+
+The ``switch_cell`` bench runs the switch cell of every weight on its own extracted unit
+sources, each unit a separate instance, with both outputs held at 0.51 V. VBIAS comes from
+cell16's one-unit replica, with a 1 nF capacitor standing in for the array's decoupled VBIAS
+line (about 11 pF behind the bias tile), and VCAS is a fixed 0.2 V until the bias tile sets
+it. CLK runs at 50 MHz with 200 ps edges, and D changes at the falling edges, so S rises at
+the rising edge at 45 ns and falls at the one at 65 ns. A second switch pair of every weight,
+on units of its own, has its gates held by sources for the operating points.
+
+=================  ==========================================================================
+Figure             Meaning
+=================  ==========================================================================
+crossing_v         voltage at which S and SB cross, the higher of the two edges
+static_pct         cell current with both gates held at the crossing voltage, in % of the
+                   settled current, the lower of the two edges
+transition_ps      integral of OUTP plus OUTN current over one clock period from 0.5 ns
+                   before the edge, less the settled current times the period, in ps of
+                   settled current; of the two edges the one larger in magnitude
+tail_mv            settled tail voltage less that of the unary cell
+delay_ps           rising CLK edge at VDDD/2 to the crossing, the later of the two edges
+weight_skew_ps     largest less smallest delay over the weights, the larger of the two edges
+transition_ratio   the unary cell's mean charge of the two edges over the hand estimate
+=================  ==========================================================================
+
+The settled current and tail voltage come from the held pairs, steering to OUTP, in an
+operating point before the transient. With "c" parasitics a switch cell carries the same
+DC current, and its own latches may rest anywhere before the first clock edge. The transition
+window holds the whole period, because the newly off side's inner node (XN or XP) bleeds its
+charge to the output through the cascode for many nanoseconds. ``benches/switch_cell.py``
+takes the worst of the two edges and the skew and prints ``crossing_v``, ``static_pct`` and
+``transition_ps`` once for each weight, so that signoff holds every weight to the rows.
+
+========================  ====================  =============
+Project row               Figure                Limit
+========================  ====================  =============
+crossing                  crossing_v            at most 0.3 V
+static_current            static_pct            at least 95 %
+transition_charge         transition_ps         -5 to 5 ps
+weight_skew               weight_skew_ps        at most 20 ps
+transition_cross_check    transition_ratio      0.7 to 1.4
+========================  ====================  =============
+
+The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
+extracted from this release's layouts (parasitics "c").
+
+=======  ======  ============  ==========  ===============  =========  ==========
+Corner   Weight  Crossing (V)  Static (%)  Transition (ps)  Tail (mV)  Delay (ps)
+=======  ======  ============  ==========  ===============  =========  ==========
+tt       16      0.105         100.18      1.45             0          208.6
+tt       8       0.126         100.18      1.63             -0.7       207.0
+tt       4       0.141         100.17      1.96             -19.8      206.1
+tt       2       0.149         100.17      2.27             -55.9      206.1
+tt       1       0.153         100.16      3.29             -83.0      206.2
+ss_cold  16      0.080         100.17      1.66             0          197.2
+ss_cold  8       0.100         100.17      1.85             +4.9       190.8
+ss_cold  4       0.115         100.17      2.30             -7.3       188.1
+ss_cold  2       0.123         100.17      2.54             -30.4      187.4
+ss_cold  1       0.127         100.16      3.50             -40.6      187.2
+ff_hot   16      0.145         100.21      1.43             0          232.8
+ff_hot   8       0.167         100.20      1.57             -12.1      237.8
+ff_hot   4       0.181         100.19      1.87             -39.7      239.3
+ff_hot   2       0.188         100.18      1.92             -87.3      240.4
+ff_hot   1       0.192         100.16      3.11             -131.9     241.1
+=======  ======  ============  ==========  ===============  =========  ==========
+
+==========  ===============  =========================  ================
+Corner      Skew (ps)        Hand estimate, unary (ps)  Transition ratio
+==========  ===============  =========================  ================
+tt          2.5              1.41                       1.00
+ss_cold     10.0             1.56                       1.04
+ff_hot      9.9              1.40                       1.00
+==========  ===============  =========================  ================
+
+Both gates at the crossing keep slightly more than the settled current, because the tail
+then sits lower and the units see more Vsd. The charge of the one-unit cell differs between
+its two edges by about 4 ps (-0.8 and +3.3 ps at tt). That part changes sign with the
+direction of the transition and comes from the remaining difference of about 1 aF between
+the coupling of S and of SB to TAIL, so it is the part that the layout's symmetry holds down.
+
+Most of the net charge is the extra current that the units give while the falling gate
+holds the tail down. At tt the unary tail dips by 0.55 V, an area of 0.12 V ns, and the units'
+output conductance turns that into charge. The post script recomputes it by hand from the unary
+tail waveform, which the deck writes, and from one unit's current against its Vsd, which a DC
+sweep of a lone unit gives in the same deck. A coupled charge that changes sign with the
+edge cancels in the mean of the two edges, so the check compares means. A doubled charge
+would read 2 and a negated one -1.
+
+The deck integrates with gear at 5 ps steps, which read within 0.14 ps of trapezoidal runs at
+1 ps steps at all three corners. Trapezoidal runs at 5 ps steps were 0.6 ps off at ff_hot, and
+bypass=1 gave the unary cell 17 ps instead of 2.3 ps, so the deck leaves bypass off. One
+corner takes about 1.5 minutes of one core.
+
 Compiler
 --------
 
-================================  ===================================================
-Command                           Does
-================================  ===================================================
-``codtile build DESCRIPTION``     writes build/gds, build/lef and build/spice of every cell
-``codtile budget DESCRIPTION``    prints the required and fitted sigma(Iu)/Iu, exit 1 if missed
-================================  ===================================================
+==========================================  ==============================================
+Command                                     Does
+==========================================  ==============================================
+``codtile build DESCRIPTION``               writes build/gds, build/lef and build/spice of
+                                            every cell
+``codtile build DESCRIPTION --cell NAME``   the same for the named cells only
+``codtile budget DESCRIPTION``              prints the required and fitted sigma(Iu)/Iu,
+                                            exit 1 if missed
+==========================================  ==============================================
 
 A description is TOML. Paths in it are relative to the description.
 
-==========================  ==============================================
-Key                         Meaning
-==========================  ==============================================
-name                        array name (dac10)
-bits, unary_bits            resolution and unary MSBs
-unit_current_ua             unit current
-unit.fit                    unit fit result, which gives W, L and devices
-switch.w_um                 width of the switches and cascodes
-switch.switch_l_um          switch length
-switch.cascode_l_um         cascode length
-==========================  ==============================================
+================================  ==========================================================
+Key                               Meaning
+================================  ==========================================================
+name                              array name (dac10)
+bits, unary_bits                  resolution and unary MSBs
+unit_current_ua                   unit current
+unit.fit                          unit fit result, which gives W, L and devices
+switch.unit_w_um, switch.l_um     switch width per unit of weight, and length
+cascode.unit_w_um, cascode.l_um   cascode width per unit of weight, and length
+latch.l_um                        length of every latch device but the PMOS keepers
+latch.stack_w_um                  NMOS stack devices
+latch.keeper_n_w_um               NMOS keepers
+latch.keeper_p_w_um, _l_um        PMOS keepers
+latch.inverter_n_w_um, _p_w_um    inverters for DB and CLKB
+latch.load_unit_w_um              binary load gate width per unit short of the unary weight
+latch.load_finger_w_um            widest load finger
+================================  ==========================================================
 
-A missing, unreadable or garbled description, an unknown key, 0 bits, more unary bits than
-bits, a unit current of 0 or a length off the 5 nm grid stops the compiler with a message that
-names the file and the key, exit status 2, and no output. Views are written to temporary
+The cells are unit_source, latch_driver, switch_pair_W and switch_cell_W for every weight W:
+the unary weight 2^(bits - unary_bits) and each binary weight below it. The unary switch
+width is 16 x 0.42 = 6.72 um for dac10.
+
+A missing, unreadable or garbled description, an unknown or missing key, 0 bits, more unary
+bits than bits, a unit current of 0 or a length off the 5 nm grid stops the compiler with a
+message that names the file and the key, exit status 2, and no output. So does a weight with
+no legal size: a one-unit switch or cascode under the 0.42 um that the models cover, or a
+binary load that would come out under one 0.42 um finger. Views are written to temporary
 names and renamed only when every cell has been built.
 
 The layout generators live in ``src/primitives`` and the netlister in ``src/netlist.rs``. They
 share nothing below the description, so a drawing error does not reappear in the schematic.
 The schematics that LVS uses are the hand-written ``cells/*.spice``, and a cargo test holds
-them to the netlister's output. ``src/tech.rs`` holds the GDS layers and the thick-oxide rules
+them to the netlister's output. A switch cell's schematic instantiates ``latch_driver`` and
+its switch pair from their own files. ``src/tech.rs`` holds the GDS layers and the thick-oxide rules
 that the drawing uses, each under its rule name.
 
 Note that lef21 0.2 ends the MACRO line with a semicolon, which LEF readers refuse. The LEF
@@ -213,8 +432,11 @@ corners. Rows not met yet, and cells, faults and checks not built yet, stand in
 ===========  ===================================  ===========================================
 Bench        Cells                                Figures
 ===========  ===================================  ===========================================
-cell16       16 x unit_source, switch_pair        tail_v, unit_vsd_v, knee_v, unit_margin_v,
+cell16       16 x unit_source, switch_pair_16     tail_v, unit_vsd_v, knee_v, unit_margin_v,
                                                   cascode_vsd_v, cell_ua
+switch_cell  switch_cell and switch_pair of       crossing_v, static_pct, transition_ps,
+             every weight, 62 x unit_source       tail_mv, delay_ps, weight_skew_ps,
+                                                  transition_ratio
 ===========  ===================================  ===========================================
 
 =================  =====================  ===================================================
@@ -224,6 +446,8 @@ codtile budget     required sigma         hand values for 10 and 8 bits, and a f
                                           the 10-bit budget, which must fail
 unit fit           sigma at chosen size   12 mV um / sqrt(W L) times the simulated gm/I,
                                           within 20 %
+switch_cell.py     transition_ps          the units' charge along the tail waveform, within
+                                          0.7 to 1.4 (the transition_cross_check row)
 =================  =====================  ===================================================
 
 The 20 % window of the unit-fit cross-check catches a factor of 2, but not a fitted sigma low

@@ -5,7 +5,8 @@ with the 3.3 V devices `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__nfet_g5
 From one description it writes GDS (gds21), LEF (lef21) and SPICE for every cell. The first
 product is the array of a 10-bit segmented current-steering DAC (6 unary MSBs, 4 binary LSBs,
 2 uA unit) with its bias tile. This release holds the compiler, the matching budget, the unit
-fit and the first two cells of the current cell, `unit_source` and `switch_pair`.
+fit and the current cell: `unit_source`, `latch_driver`, and the switch pair and switch cell of
+every weight (16, 8, 4, 2 and 1 units).
 
 ## Use
 
@@ -18,6 +19,7 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 | Command | Does |
 |---|---|
 | `codtile build descriptions/dac10.toml` | writes the views of every cell of the description under `build/` |
+| `codtile build descriptions/dac10.toml --cell latch_driver` | writes the views of the named cells only |
 | `codtile budget descriptions/dac10.toml` | recomputes the matching budget and holds the unit fit to it |
 | `make fit` | reruns the unit-source Monte Carlo fit and rewrites `characterisation/unit_fit.toml` |
 | `make update-views` | copies the built LEF into `views/lef`, where signoff holds them to the build |
@@ -27,8 +29,8 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 The project's sign-off is the machine's `signoff` command, which the project needs and does
 not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
 Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
-project's benches on the extracted netlists at tt, ss_cold and ff_hot. The last line of its
-output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+project's benches (cell16 and switch_cell) on the extracted netlists at tt, ss_cold and
+ff_hot. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
 run. The specification's limits are the locked copies in `signoff/*.limits.toml`.
 
