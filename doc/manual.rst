@@ -408,7 +408,9 @@ A missing, unreadable or garbled description, an unknown or missing key, 0 bits,
 bits than bits, a unit current of 0 or a length off the 5 nm grid stops the compiler with a
 message that names the file and the key, exit status 2, and no output. So does a weight with
 no legal size: a one-unit switch or cascode under the 0.42 um that the models cover, or a
-binary load that would come out under one 0.42 um finger. Views are written to temporary
+binary load that would come out under one 0.42 um finger. A cascode width other than the
+switch width is refused too, because the pair is drawn on one diffusion strip; the lengths
+may differ. Views are written to temporary
 names and renamed only when every cell has been built.
 
 The layout generators live in ``src/primitives`` and the netlister in ``src/netlist.rs``. They

@@ -287,6 +287,18 @@ pub fn read(path: &Path) -> Result<Description, Error> {
         }
     }
 
+    // one diffusion strip carries both, so they share a width; lengths may differ
+    if cascode.unit_width != switch.unit_width {
+        return Err(error(
+            path,
+            "cascode.unit_w_um",
+            format!(
+                "{} um differs from switch.unit_w_um, and the switch pair draws both on one strip",
+                cascode.unit_width as f64 / 1000.0
+            ),
+        ));
+    }
+
     let latch = &raw.latch;
     let latch = LatchSize {
         length: length(path, "latch.l_um", latch.l_um, poly_13)?,
@@ -426,6 +438,8 @@ mod tests {
         let err = fails_on("narrow_switch.toml", Some("switch.unit_w_um"));
         assert!(err.message.contains("1-unit switch would be 0.3 um"), "{}", err);
         fails_on("narrow_cascode.toml", Some("cascode.unit_w_um"));
+        let err = fails_on("wide_cascode.toml", Some("cascode.unit_w_um"));
+        assert!(err.message.contains("one strip"), "{}", err);
         // 8 missing units of 0.02 um make 0.16 um, short of one finger
         let err = fails_on("tiny_load.toml", Some("latch.load_unit_w_um"));
         assert!(err.message.contains("8-unit cell's load would be 0.16 um"), "{}", err);

@@ -53,6 +53,7 @@ fn bad_descriptions_stop_with_file_and_key_and_write_nothing() {
         ("missing_fit.toml", "key unit.fit"),
         ("narrow_switch.toml", "key switch.unit_w_um"),
         ("narrow_cascode.toml", "key cascode.unit_w_um"),
+        ("wide_cascode.toml", "key cascode.unit_w_um"),
         ("tiny_load.toml", "key latch.load_unit_w_um"),
         ("missing_latch_key.toml", "keeper_p_l_um"),
         ("unknown_latch_key.toml", "key latch.stack_width_um"),

@@ -38,7 +38,7 @@ def tail_wave(rise_step, fall_step):
 
 
 def values(text=None):
-    return switch_cell.read_values(text if text is not None else (CASES / "run.log").read_text())
+    return switch_cell.read_values(text if text is not None else (CASES / "printed.txt").read_text())
 
 
 def figures(found=None, **kwargs):
@@ -136,17 +136,17 @@ class HandChargeTest(unittest.TestCase):
 
 class BadInputTest(unittest.TestCase):
     def test_missing_value_fails(self):
-        text = (CASES / "run.log").read_text().replace("cross_fall_v4", "cross_fall_w4")
+        text = (CASES / "printed.txt").read_text().replace("cross_fall_v4", "cross_fall_w4")
         with self.assertRaises(BenchError):
             figures(values(text))
 
     def test_garbled_value_fails(self):
-        text = (CASES / "run.log").read_text().replace("transition_rise_ps2 = 2.2000000000e+00", "transition_rise_ps2 = 2.2000000000e+")
+        text = (CASES / "printed.txt").read_text().replace("transition_rise_ps2 = 2.2000000000e+00", "transition_rise_ps2 = 2.2000000000e+")
         with self.assertRaises(BenchError):
             figures(values(text))
 
     def test_disagreeing_repeat_fails(self):
-        text = (CASES / "run.log").read_text() + "tail_v16 = 1.6\n"
+        text = (CASES / "printed.txt").read_text() + "tail_v16 = 1.6\n"
         with self.assertRaises(BenchError):
             values(text)
 
@@ -155,7 +155,7 @@ class ScriptTest(unittest.TestCase):
     def folder(self):
         folder = Path(tempfile.mkdtemp(prefix="switch_cell-"))
         self.addCleanup(shutil.rmtree, folder)
-        shutil.copy(CASES / "run.log", folder / "run.log")
+        shutil.copy(CASES / "printed.txt", folder / "run.log")
         np.savetxt(folder / "tail16.txt", tail_wave(-0.6, 0.2))
         np.savetxt(folder / "unit.txt", unit_sweep())
         return folder
