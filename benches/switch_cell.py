@@ -11,7 +11,12 @@ import numpy as np
 
 WEIGHTS = (16, 8, 4, 2, 1)
 UNARY = 16
+LEAST = 1
 EDGES = ("rise", "fall")
+
+# nets of the switch pair inside a switch cell, through which charge from S and SB reaches
+# the outputs
+PAIR_NETS = ("tail", "outp", "outn", "x2_xp", "x2_xn")
 
 # measured transitions: from 0.5 ns before each clock edge to 0.5 ns before the next
 WINDOWS = {"rise": (44.5e-9, 64.5e-9), "fall": (64.5e-9, 84.5e-9)}
@@ -81,7 +86,38 @@ def hand_charge_ps(tail, unit, weight, settled_ua, tail_v, window, supply):
     return charge / (settled_ua * 1e-6) * 1e12
 
 
-def figures(values, tail=None, unit=None, supply=3.3):
+def gate_coupling(netlist, cell):
+    """Capacitance from S and from SB to the pair's nets in the cell's extracted netlist, in F."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist)
+    if not body:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    coupling = {"s": 0.0, "sb": 0.0}
+    for line in body[0].splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4 or not re.fullmatch(NUMBER, words[3]):
+            raise BenchError(f"can't read the capacitor line '{line.strip()}'")
+        nodes = {words[1].lower(), words[2].lower()}
+        for gate in coupling:
+            if gate in nodes and nodes - {gate} <= set(PAIR_NETS) and len(nodes) == 2:
+                coupling[gate] += float(words[3])
+    return coupling["s"], coupling["sb"]
+
+
+def odd_charge(values, coupling, supply):
+    """Half the difference of the two edges' charges of the one-unit cell, measured and by hand.
+
+    SB rises on the fall edge of S, so SB's coupling to the pair's nets adds charge there and
+    S's takes it away; on the rise edge the other way round.
+    """
+    measured = (need(values, f"transition_fall_ps{LEAST}") - need(values, f"transition_rise_ps{LEAST}")) / 2
+    s_coupling, sb_coupling = coupling
+    hand = supply * (sb_coupling - s_coupling) / (need(values, f"settled_ua{LEAST}") * 1e-6) * 1e12
+    return measured, hand
+
+
+def figures(values, tail=None, unit=None, supply=3.3, coupling=None):
     """Every figure of the bench, as (name, value) in print order."""
     out = []
     delays = {edge: {} for edge in EDGES}
@@ -100,8 +136,10 @@ def figures(values, tail=None, unit=None, supply=3.3):
             (f"tail_mv_{weight}", tail_mv),
             (f"delay_ps_{weight}", max(delays[edge][weight] for edge in EDGES)),
         ]
-    skew = max(max(delays[edge].values()) - min(delays[edge].values()) for edge in EDGES)
-    out.append(("weight_skew_ps", skew))
+    # at a major carry the unary cells and the binary ones switch on opposite edges, so the
+    # skew spans the delays of both
+    every = [delay for edge in EDGES for delay in delays[edge].values()]
+    out.append(("weight_skew_ps", max(every) - min(every)))
 
     # judged figures: one line for each weight
     for name in ("crossing_v", "static_pct", "transition_ps"):
@@ -121,6 +159,10 @@ def figures(values, tail=None, unit=None, supply=3.3):
         if sum(hands) == 0:
             raise BenchError("the hand estimate of the charge is exactly 0")
         out.append(("transition_ratio", sum(measured) / sum(hands)))
+
+    if coupling is not None:
+        measured, hand = odd_charge(values, coupling, supply)
+        out += [("transition_odd_ps", measured), ("transition_odd_hand_ps", hand), ("transition_odd_error_ps", measured - hand)]
     return out
 
 
@@ -135,7 +177,11 @@ def main(argv):
     values = read_values(log.read_text())
     tail = read_columns(folder / "tail16.txt", 2)
     unit = read_columns(folder / "unit.txt", 2)
-    for name, value in figures(values, tail, unit, supply):
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing")
+    coupling = gate_coupling(netlist.read_text(), f"switch_cell_{LEAST}")
+    for name, value in figures(values, tail, unit, supply, coupling):
         print(f"{name} = {value:.6g}")
 
 

@@ -5,7 +5,9 @@ Design review
 before design work by reviewers who had no part in it. A second review of the same document
 gave two more cases, and a third review, of steps 2 to 4, gave five, of which the switch
 cells answer two. The work on the first cells found three more cases and the work on the
-switch cells seven. Each row gives
+switch cells seven. The switch cells, which change the architecture's latch, load, bench and
+integration settings, were then given to one reviewer who had no part in them, with the
+requirements and the architecture, and nine more cases came back. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -166,7 +168,7 @@ Third review of the architecture
      - Width scaling kept, tail offset printed as tail_mv without a limit, and a dummy gate
        load on each latch output of the binary cells, held by weight_skew_ps at most 20 ps.
      - switch_cell bench: tail_mv printed (+4.9 to -132 mV over the corners) and the
-       weight_skew row (2.5 to 9.9 ps)
+       weight_skew row (6.8 to 14.7 ps over both edges)
 
 Found while building the first cells
 ------------------------------------
@@ -268,6 +270,93 @@ Found while building the switch cells
        two edges, and read 1.5 at tt while the layout was asymmetric.
      - low
      - The check compares the mean of the two edges with the mean of the hand estimates.
-     - transition_cross_check row (0.7 to 1.4; 1.03 to 1.12 measured) and
+     - transition_cross_check row (0.7 to 1.4; 1.00 to 1.04 measured) and
        tests/test_switch_cell.py, where a doubled charge reads 2 and a negated one -1
+
+Review of the switch cells
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A side that stays off lets its cascode source sink from 1.45 V to about 0.95 V
+       (VCAS plus a threshold) within a few hundred ns, and the next turn-on takes that
+       charge back from the tail. After 400 ns off the net charge is -6.7 to -18.4 ps,
+       against +1.5 to +3.5 ps when every period toggles, and cells in the array stay off
+       for many periods.
+     - high
+     - None yet. A keep-alive current through the off side or a clamp on the cascode source
+       would change the switch pair and is left to the switch row. The row is measured and
+       listed as unmet.
+     - switch_cell_hold bench, held_transition_charge row, listed in signoff/pending
+   * - 24
+     - weight_skew holds only with the bench's 200 ps CLK edges: at ff_hot it read 25.5 ps
+       with 400 ps edges, 27.2 ps with 600 ps and 37.9 ps with 1 ns, and the crossing rose
+       to 0.27 V with 600 ps edges. The binary loads, PMOS capacitors on VDDD, follow the
+       switch gate's capacitance only roughly. The 67 latches load CLK with about 1.1 pF.
+     - high
+     - None in the cells. A dummy switch on TAIL would track the gate better but would kick
+       the small binary tails as hard as the unary one (reasoned, not simulated). The switch
+       row's clock comb must deliver 200 ps edges at every latch.
+     - listed in signoff/pending as codtile:miss:clock_edge_rate; the review's runs
+   * - 25
+     - At VDDD of 3.0 V and ss_cold weight_skew read 20.7 ps. At 3.6 V and ff_hot with 600 ps
+       edges the crossing read 0.291 V.
+     - medium
+     - None. The specification's corners are at 3.3 V, and the architecture measures supply
+       range at reviews, outside CI.
+     - the review's runs
+   * - 26
+     - weight_skew was taken edge by edge, but at a major carry the unary cells and the
+       binary ones switch on opposite edges. Across both edges the spread was 6.8, 13.2 and
+       14.7 ps against 2.5, 9.9 and 9.9 ps reported.
+     - medium
+     - weight_skew spans every delay of both edges.
+     - weight_skew row (6.8 to 14.7 ps) and the skew tests of tests/test_switch_cell.py
+   * - 27
+     - Latch mismatch is in no row. With the kit's mismatch models on a row of 67 extracted
+       latches the delay spread was 19.1 ps at ss_cold and 20.3 ps at ff_hot across both
+       edges, on top of what the clock comb adds.
+     - medium
+     - None yet. The switch row's skew budget must carry it.
+     - the review's runs
+   * - 28
+     - The cross-check compared the unary cell's mean charge, so it could not see the part
+       that changes sign between the edges, which is most of the one-unit cell's worst
+       figure.
+     - low
+     - A second check holds the one-unit cell's half difference between its edges to 3.3 V
+       times the difference of S's and SB's coupling to the pair's nets in the extracted
+       netlist, over the cell current.
+     - transition_odd_check row (within 1 ps; -0.03 to -0.16 ps measured) and
+       tests/test_switch_cell.py
+   * - 29
+     - The layout was described as symmetric, but S and SB of the one-unit cell differ by
+       1.25 aF to the pair's nets, and on the latch side S couples 310 aF to CLKB against
+       1.8 aF for SB.
+     - low
+     - The manual gives the residual difference and what it costs. The latch-side difference
+       stays, because it does not reach the pair's nets directly.
+     - transition_odd_check row
+   * - 30
+     - The architecture plans bypass=1 and an 11 us device-point cost for every transient.
+       Without bypass the dynamic and carry benches will cost about 20/11 as much, and the
+       switch cell bench was not in the CI budget. The runs used the default sparse solver,
+       not KLU.
+     - medium
+     - The configuration now runs every simulation with KLU, which halved the switch_cell
+       transient. The cost of these benches is recorded with the CI time of this step.
+     - the CI time of this step
+   * - 31
+     - The pending list, the manual and this table still described the first cells.
+     - low
+     - Updated with the switch cells.
+     - this document and the manual
 

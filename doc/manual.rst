@@ -179,8 +179,10 @@ Cell      Load on each of S and SB (XC1, XC2)     Gate width (um)
 
 The load is 0.55 um of gate for each unit that the cell has fewer than the unary one. A unit
 of load counts for less than a unit of switch, because the capacitor to VDDD is depleted
-where the switch gate is accumulated, and 0.55 um made the extracted delays of all weights
-agree best over the three corners.
+where the switch gate is accumulated. Of the two widths tried on the extracted cells, 0.58 um
+left the binary cells up to 18.9 ps behind the unary one at ff_hot and 0.55 um up to 14.1 ps
+ahead at ss_cold. The match depends on the CLK edge: it holds for the bench's 200 ps edges,
+and with 400 ps edges the review measured 25.5 ps of skew at ff_hot.
 
 Every weight has the same outline, 16.41 um by 24.17 um, so that the cells stand in one row.
 The latch is at the bottom, and the pair sits above it behind the 2 um that n-wells on
@@ -284,20 +286,24 @@ it. CLK runs at 50 MHz with 200 ps edges, and D changes at the falling edges, so
 the rising edge at 45 ns and falls at the one at 65 ns. A second switch pair of every weight,
 on units of its own, has its gates held by sources for the operating points.
 
-=================  ==========================================================================
-Figure             Meaning
-=================  ==========================================================================
-crossing_v         voltage at which S and SB cross, the higher of the two edges
-static_pct         cell current with both gates held at the crossing voltage, in % of the
-                   settled current, the lower of the two edges
-transition_ps      integral of OUTP plus OUTN current over one clock period from 0.5 ns
-                   before the edge, less the settled current times the period, in ps of
-                   settled current; of the two edges the one larger in magnitude
-tail_mv            settled tail voltage less that of the unary cell
-delay_ps           rising CLK edge at VDDD/2 to the crossing, the later of the two edges
-weight_skew_ps     largest less smallest delay over the weights, the larger of the two edges
-transition_ratio   the unary cell's mean charge of the two edges over the hand estimate
-=================  ==========================================================================
+=======================  ====================================================================
+Figure                   Meaning
+=======================  ====================================================================
+crossing_v               voltage at which S and SB cross, the higher of the two edges
+static_pct               cell current with both gates held at the crossing voltage, in % of
+                         the settled current, the lower of the two edges
+transition_ps            integral of OUTP plus OUTN current over one clock period from 0.5 ns
+                         before the edge, less the settled current times the period, in ps of
+                         settled current; of the two edges the one larger in magnitude
+tail_mv                  settled tail voltage less that of the unary cell
+delay_ps                 rising CLK edge at VDDD/2 to the crossing, the later of the two edges
+weight_skew_ps           largest less smallest delay over the weights and both edges, because
+                         at a major carry the unary cells and the binary ones switch on
+                         opposite edges
+transition_ratio         the unary cell's mean charge of the two edges over the hand estimate
+transition_odd_error_ps  the one-unit cell's half difference between its two edges' charges,
+                         less the hand estimate of that part
+=======================  ====================================================================
 
 The settled current and tail voltage come from the held pairs, steering to OUTP, in an
 operating point before the transient. With "c" parasitics a switch cell carries the same
@@ -307,15 +313,17 @@ charge to the output through the cascode for many nanoseconds. ``benches/switch_
 takes the worst of the two edges and the skew and prints ``crossing_v``, ``static_pct`` and
 ``transition_ps`` once for each weight, so that signoff holds every weight to the rows.
 
-========================  ====================  =============
-Project row               Figure                Limit
-========================  ====================  =============
-crossing                  crossing_v            at most 0.3 V
-static_current            static_pct            at least 95 %
-transition_charge         transition_ps         -5 to 5 ps
-weight_skew               weight_skew_ps        at most 20 ps
-transition_cross_check    transition_ratio      0.7 to 1.4
-========================  ====================  =============
+========================  ====================================  =============
+Project row               Figure                                Limit
+========================  ====================================  =============
+crossing                  crossing_v                            at most 0.3 V
+static_current            static_pct                            at least 95 %
+transition_charge         transition_ps                         -5 to 5 ps
+held_transition_charge    switch_cell_hold.held_transition_ps   -5 to 5 ps
+weight_skew               weight_skew_ps                        at most 20 ps
+transition_cross_check    transition_ratio                      0.7 to 1.4
+transition_odd_check      transition_odd_error_ps               -1 to 1 ps
+========================  ====================================  =============
 
 The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
 extracted from this release's layouts (parasitics "c").
@@ -340,32 +348,55 @@ ff_hot   2       0.188         100.18      1.92             -87.3      240.4
 ff_hot   1       0.192         100.16      3.11             -131.9     241.1
 =======  ======  ============  ==========  ===============  =========  ==========
 
-==========  ===============  =========================  ================
-Corner      Skew (ps)        Hand estimate, unary (ps)  Transition ratio
-==========  ===============  =========================  ================
-tt          2.5              1.41                       1.00
-ss_cold     10.0             1.56                       1.04
-ff_hot      9.9              1.40                       1.00
-==========  ===============  =========================  ================
+==========  =========  ==============  ==========  ===========  ===========  ============
+Corner      Skew (ps)  Unary hand      Transition  One-unit     One-unit     Odd error
+                       estimate (ps)   ratio       odd (ps)     odd by hand  (ps)
+==========  =========  ==============  ==========  ===========  ===========  ============
+tt          6.8        1.41            1.00        2.04         2.07         -0.03
+ss_cold     13.3       1.56            1.04        2.04         2.08         -0.04
+ff_hot      14.7       1.40            1.00        1.91         2.07         -0.16
+==========  =========  ==============  ==========  ===========  ===========  ============
 
 Both gates at the crossing keep slightly more than the settled current, because the tail
 then sits lower and the units see more Vsd. The charge of the one-unit cell differs between
 its two edges by about 4 ps (-0.8 and +3.3 ps at tt). That part changes sign with the
-direction of the transition and comes from the remaining difference of about 1 aF between
-the coupling of S and of SB to TAIL, so it is the part that the layout's symmetry holds down.
+direction of the transition and comes from the remaining difference of about 1.2 aF between
+the coupling of S and of SB to the pair's nets (TAIL, XP, XN, OUTP and OUTN), so it is the
+part that the layout's symmetry holds down. The post script reads that difference from the
+extracted netlist and prints 3.3 V times it over the cell current as the hand estimate of
+half the difference between the edges.
 
 Most of the net charge is the extra current that the units give while the falling gate
 holds the tail down. At tt the unary tail dips by 0.55 V, an area of 0.12 V ns, and the units'
-output conductance turns that into charge. The post script recomputes it by hand from the unary
-tail waveform, which the deck writes, and from one unit's current against its Vsd, which a DC
-sweep of a lone unit gives in the same deck. A coupled charge that changes sign with the
+output conductance turns that into charge. The post script estimates it with that hand
+model from the unary tail waveform, which the deck writes, and from one unit's current
+against its Vsd, which a DC sweep of a lone unit gives in the same deck. A coupled charge that changes sign with the
 edge cancels in the mean of the two edges, so the check compares means. A doubled charge
 would read 2 and a negated one -1.
 
-The deck integrates with gear at 5 ps steps, which read within 0.14 ps of trapezoidal runs at
-1 ps steps at all three corners. Trapezoidal runs at 5 ps steps were 0.6 ps off at ff_hot, and
-bypass=1 gave the unary cell 17 ps instead of 2.3 ps, so the deck leaves bypass off. One
-corner takes about 1.5 minutes of one core.
+The ``switch_cell_hold`` bench runs the unary and the one-unit cell with D held for 400 ns
+before each side turns on, once for OUTP and once for OUTN, and prints each charge as
+``held_transition_ps``. While a side is off, its cascode keeps conducting until its source
+has sunk to about VCAS plus a threshold, and the next turn-on must charge it back from the
+tail. The cells read -6.7 to -18.4 ps, worst in the one-unit cell at ff_hot, so they meet the
+5 ps row only when every period toggles. The row stands in ``signoff/pending`` until the
+switch pair gets a keep-alive current or a clamp on the cascode source.
+
+=======  ==============  ==============  ==============  ==============
+Corner   16 units, OUTP  16 units, OUTN  1 unit, OUTP    1 unit, OUTN
+=======  ==============  ==============  ==============  ==============
+tt       -10.8 ps        -11.1 ps        -10.4 ps        -14.6 ps
+ss_cold  -7.5 ps         -7.2 ps         -6.7 ps         -10.6 ps
+ff_hot   -16.4 ps        -16.9 ps        -13.9 ps        -18.4 ps
+=======  ==============  ==============  ==============  ==============
+
+The switch_cell deck integrates with gear at 5 ps steps, which read within 0.14 ps of
+trapezoidal runs at 1 ps steps at all three corners. Trapezoidal runs at 5 ps steps were
+0.6 ps off at ff_hot, and bypass=1 gave the unary cell 17 ps instead of 2.3 ps, so the deck
+leaves bypass off. The hold deck uses 10 ps steps, within 0.6 ps of 5 ps ones at tt. Every
+simulation runs with KLU, which halved the switch_cell transient against the default solver
+with the same figures. A corner of the switch_cell bench takes about 45 s of one core and
+one of the hold bench about 65 s.
 
 Compiler
 --------

@@ -18,6 +18,19 @@ from switch_cell import BenchError  # noqa: E402
 TAIL_V = 1.552
 UNIT_SLOPE = 30e-9
 
+# S and SB of the one-unit cell couple 250 and 254 aF to the pair's nets; CLK and VDDD don't count
+NETLIST = """* switch_cell_1 as extracted
+.subckt switch_cell_1 TAIL D CLK VCAS OUTP OUTN VDDD VSS
+X0 VDDD s VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=4.125 l=0.5
+Cw0 s TAIL 2.5e-16
+Cw1 TAIL sb 2.51e-16
+Cw2 OUTN sb 1e-18
+Cw3 sb x2_xn 2e-18
+Cw4 CLK s 1e-16
+Cw5 VDDD sb 2e-15
+.ends
+"""
+
 
 def unit_sweep():
     vsd = np.arange(0.5, 3.3001, 0.02)
@@ -69,16 +82,19 @@ class WorstTest(unittest.TestCase):
         self.assertAlmostEqual(lookup(pairs, "transition_ps_8"), 2.4)
         self.assertAlmostEqual(lookup(pairs, "transition_ps_4"), -3.1)
 
-    def test_delay_and_skew_take_the_later_edge(self):
+    def test_delay_takes_the_later_edge_and_skew_spans_both(self):
         pairs = figures()
         self.assertAlmostEqual(lookup(pairs, "delay_ps_1"), 142.1)
         self.assertAlmostEqual(lookup(pairs, "delay_ps_16"), 136.7)
-        # rise edges spread 136.7 - 130.9 = 5.8 ps, fall edges 142.1 - 130.8 = 11.3 ps
-        self.assertAlmostEqual(lookup(pairs, "weight_skew_ps"), 11.3)
+        # every delay, both edges: 142.1 (1 unit, fall) - 130.8 (2 units, fall)
+        self.assertAlmostEqual(lookup(pairs, "weight_skew_ps"), 142.1 - 130.8)
+        # largest and smallest on opposite edges, in both orders
         found = values()
-        found["delay_fall_ps1"] = 131.0
-        found["delay_rise_ps2"] = 150.0
-        self.assertAlmostEqual(lookup(figures(found), "weight_skew_ps"), 150.0 - 130.9)
+        found["delay_fall_ps1"], found["delay_rise_ps2"] = 131.0, 150.0
+        self.assertAlmostEqual(lookup(figures(found), "weight_skew_ps"), 150.0 - 130.8)
+        found = values()
+        found["delay_fall_ps1"], found["delay_rise_ps4"] = 150.0, 120.0
+        self.assertAlmostEqual(lookup(figures(found), "weight_skew_ps"), 150.0 - 120.0)
 
     def test_tail_offset_against_the_unary_tail(self):
         pairs = figures()
@@ -134,6 +150,37 @@ class HandChargeTest(unittest.TestCase):
             figures(tail=tail_wave(-0.6, 0.2), unit=narrow)
 
 
+class OddChargeTest(unittest.TestCase):
+    def test_coupling_to_the_pair_nets_only(self):
+        s_coupling, sb_coupling = switch_cell.gate_coupling(NETLIST, "switch_cell_1")
+        self.assertAlmostEqual(s_coupling, 250e-18, delta=1e-22)
+        self.assertAlmostEqual(sb_coupling, 254e-18, delta=1e-22)
+
+    def test_hand_value_in_both_orders(self):
+        # 3.3 V x 4 aF / 2 uA = 6.6 ps, added on the fall edge of S where SB rises
+        found = values()
+        found["transition_rise_ps1"], found["transition_fall_ps1"] = -3.0, 10.0
+        measured, hand = switch_cell.odd_charge(found, (250e-18, 254e-18), 3.3)
+        self.assertAlmostEqual(measured, 6.5)
+        self.assertAlmostEqual(hand, 6.6, places=6)
+        measured, hand = switch_cell.odd_charge(found, (254e-18, 250e-18), 3.3)
+        self.assertAlmostEqual(hand, -6.6, places=6)
+
+    def test_error_is_printed(self):
+        found = values()
+        found["transition_rise_ps1"], found["transition_fall_ps1"] = -3.0, 10.0
+        pairs = figures(found, coupling=(250e-18, 254e-18))
+        self.assertAlmostEqual(lookup(pairs, "transition_odd_error_ps"), 6.5 - 6.6, places=6)
+
+    def test_missing_cell_or_garbled_capacitor_fails(self):
+        with self.assertRaises(BenchError):
+            switch_cell.gate_coupling(NETLIST, "switch_cell_2")
+        with self.assertRaises(BenchError):
+            switch_cell.gate_coupling(NETLIST.replace("2.51e-16", "2.51e-1x"), "switch_cell_1")
+        with self.assertRaises(BenchError):
+            switch_cell.gate_coupling(NETLIST.replace("Cw2 OUTN sb 1e-18", "Cw2 OUTN sb"), "switch_cell_1")
+
+
 class BadInputTest(unittest.TestCase):
     def test_missing_value_fails(self):
         text = (CASES / "printed.txt").read_text().replace("cross_fall_v4", "cross_fall_w4")
@@ -158,6 +205,7 @@ class ScriptTest(unittest.TestCase):
         shutil.copy(CASES / "printed.txt", folder / "run.log")
         np.savetxt(folder / "tail16.txt", tail_wave(-0.6, 0.2))
         np.savetxt(folder / "unit.txt", unit_sweep())
+        (folder / "cells.spice").write_text(NETLIST)
         return folder
 
     def run_script(self, folder):
@@ -168,11 +216,13 @@ class ScriptTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertIn("weight_skew_ps = 11.3\n", done.stdout)
         self.assertEqual(done.stdout.count("crossing_v = "), 5)
-        # measured 9 and -2 ps against 9 and -3 ps by hand
+        # measured 9 and -2 ps against hand estimates of 9 and -3 ps
         self.assertIn("transition_ratio = 1.16667\n", done.stdout)
+        # both edges of the one-unit cell read 2.2 ps, against 3.3 V x 4 aF / 2 uA by hand
+        self.assertIn("transition_odd_error_ps = -6.6\n", done.stdout)
 
     def test_missing_files_fail(self):
-        for name in ("run.log", "tail16.txt", "unit.txt"):
+        for name in ("run.log", "tail16.txt", "unit.txt", "cells.spice"):
             folder = self.folder()
             (folder / name).unlink()
             done = self.run_script(folder)

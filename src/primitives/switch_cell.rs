@@ -212,13 +212,33 @@ mod tests {
     #[test]
     fn wells_of_other_nets_keep_apart() {
         let description = description();
+        for weight in description.weights() {
+            let cell = draw(&description, weight);
+            let tail = cell.pins.iter().find(|p| p.name == "TAIL").unwrap().rect;
+            let inside = |well: &Rect| well.x0 <= tail.x0 && tail.x1 <= well.x1 && well.y0 <= tail.y0 && tail.y1 <= well.y1;
+            let tail_well = *cell.shapes_on(NWELL).find(|well| inside(well)).unwrap();
+            for well in cell.shapes_on(NWELL).filter(|well| !inside(well)) {
+                let dx = (tail_well.x0 - well.x1).max(well.x0 - tail_well.x1);
+                let dy = (tail_well.y0 - well.y1).max(well.y0 - tail_well.y1);
+                assert!(dx.max(dy) >= NWELL_8.value, "weight {}: {:?} against {:?}", weight, well, tail_well);
+            }
+        }
+    }
+
+    #[test]
+    fn loads_and_routes_are_mirror_images() {
+        let description = description();
         let cell = draw(&description, 1);
-        let wells: Vec<&Rect> = cell.shapes_on(NWELL).collect();
-        let tail_well = wells.iter().max_by_key(|r| r.y1).unwrap();
-        for well in wells.iter().filter(|r| r.y1 < tail_well.y0 || r.x1 < tail_well.x0) {
-            let dx = tail_well.x0 - well.x1;
-            let dy = tail_well.y0 - well.y1;
-            assert!(dx.max(dy) >= NWELL_8.value, "{:?} against {:?}", well, tail_well);
+        let outline = cell.outline.unwrap();
+        let tail = cell.pins.iter().find(|p| p.name == "TAIL").unwrap().rect;
+        let axis2 = tail.x0 + tail.x1;
+        assert_eq!(outline.x0 + outline.x1, axis2, "the pair stands off the middle");
+        // every met2 shape above the latch has its mirror image
+        let latch_top = cell.pins.iter().find(|p| p.name == "VDDD").unwrap().rect.y1;
+        let met2: Vec<Rect> = cell.shapes_on(MET2).filter(|r| r.y0 >= latch_top).copied().collect();
+        for shape in &met2 {
+            let mirror = Rect::new(axis2 - shape.x1, shape.y0, axis2 - shape.x0, shape.y1);
+            assert!(met2.contains(&mirror), "{:?} has no mirror image", shape);
         }
     }
 
