@@ -179,9 +179,10 @@ Cell      Load on each of S and SB (XC1, XC2)     Gate width (um)
 
 The load is 0.55 um of gate for each unit that the cell has fewer than the unary one. A unit
 of load counts for less than a unit of switch, because the capacitor to VDDD is depleted
-where the switch gate is accumulated. Of the two widths tried on the extracted cells, 0.58 um
-left the binary cells up to 18.9 ps behind the unary one at ff_hot and 0.55 um up to 14.1 ps
-ahead at ss_cold. The match depends on the CLK edge: it holds for the bench's 200 ps edges,
+where the switch gate is accumulated. On an earlier floorplan of the extracted cells, with both
+loads on one side, 0.58 um left the binary cells up to 18.9 ps behind the unary one at ff_hot
+and 0.55 um up to 14.1 ps ahead at ss_cold. The final cells spread by 6.8 to 14.7 ps over
+both edges (table below). The match depends on the CLK edge: it holds for the bench's 200 ps edges,
 and with 400 ps edges the review measured 25.5 ps of skew at ff_hot.
 
 Every weight has the same outline, 16.41 um by 24.17 um, so that the cells stand in one row.
