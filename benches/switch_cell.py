@@ -106,7 +106,7 @@ def gate_coupling(netlist, cell):
 
 
 def odd_charge(values, coupling, supply):
-    """Half the difference of the two edges' charges of the one-unit cell, measured and by hand.
+    """Half the difference of the one-unit cell's two edge charges, measured and from the hand model.
 
     SB rises on the fall edge of S, so SB's coupling to the pair's nets adds charge there and
     S's takes it away; on the rise edge the other way round.

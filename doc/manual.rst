@@ -351,7 +351,7 @@ ff_hot   1       0.192         100.16      3.11             -131.9     241.1
 
 ==========  =========  ==============  ==========  ===========  ===========  ============
 Corner      Skew (ps)  Unary hand      Transition  One-unit     One-unit     Odd error
-                       estimate (ps)   ratio       odd (ps)     odd by hand  (ps)
+                       estimate (ps)   ratio       odd (ps)     hand (ps)    (ps)
 ==========  =========  ==============  ==========  ===========  ===========  ============
 tt          6.8        1.41            1.00        2.04         2.07         -0.03
 ss_cold     13.3       1.56            1.04        2.04         2.08         -0.04

@@ -218,7 +218,7 @@ class ScriptTest(unittest.TestCase):
         self.assertEqual(done.stdout.count("crossing_v = "), 5)
         # measured 9 and -2 ps against hand estimates of 9 and -3 ps
         self.assertIn("transition_ratio = 1.16667\n", done.stdout)
-        # both edges of the one-unit cell read 2.2 ps, against 3.3 V x 4 aF / 2 uA by hand
+        # both edges of the one-unit cell read 2.2 ps, against 3.3 V x 4 aF / 2 uA from the hand model
         self.assertIn("transition_odd_error_ps = -6.6\n", done.stdout)
 
     def test_missing_files_fail(self):
