@@ -167,9 +167,10 @@ def figures(values, tail=None, unit=None, supply=3.3, coupling=None):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        raise BenchError(f"no run folder {folder}")
+    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not name or not Path(name).is_dir():
+        raise BenchError(f"no run folder '{name}'")
+    folder = Path(name)
     log = folder / "run.log"
     if not log.is_file():
         raise BenchError(f"{log} is missing")

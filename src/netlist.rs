@@ -108,40 +108,44 @@ pub fn switch_pair(size: SwitchSize) -> Subckt {
     }
 }
 
+/// One clocked cross-coupled latch, devices XM{first} on: OUT follows IN while the clock
+/// is high. Each NMOS stack has the clock device at the output and the data device at VSS.
+fn latch(size: LatchSize, first: usize, clock: &str, input: [&str; 2], out: [&str; 2], inner: [&str; 2]) -> Vec<Device> {
+    let name = |offset: usize| format!("XM{}", first + offset);
+    let (l, stack, keeper_n) = (size.length, size.stack_width, size.keeper_n_width);
+    let (keeper_p, keeper_l) = (size.keeper_p_width, size.keeper_p_length);
+    let [input, input_b] = input;
+    let [q, q_b] = out;
+    vec![
+        nfet(&name(0), q_b, clock, inner[0], stack, l),
+        nfet(&name(1), inner[0], input, "VSS", stack, l),
+        nfet(&name(2), q, clock, inner[1], stack, l),
+        nfet(&name(3), inner[1], input_b, "VSS", stack, l),
+        nfet(&name(4), q_b, q, "VSS", keeper_n, l),
+        nfet(&name(5), q, q_b, "VSS", keeper_n, l),
+        pfet(&name(6), q_b, q, "VDDD", "VDDD", keeper_p, keeper_l),
+        pfet(&name(7), q, q_b, "VDDD", "VDDD", keeper_p, keeper_l),
+    ]
+}
+
 /// Inverters for the complements of D and CLK, a master latch that is open while CLK is
 /// low and a slave latch that is open while it is high. S falls when D was high at the
 /// rising edge, which steers the cell's current to OUTP.
 pub fn latch_driver(size: LatchSize) -> Subckt {
-    let l = size.length;
-    let (stack, keeper_n) = (size.stack_width, size.keeper_n_width);
-    let (keeper_p, keeper_l) = (size.keeper_p_width, size.keeper_p_length);
-    let (inverter_n, inverter_p) = (size.inverter_n_width, size.inverter_p_width);
+    let (l, inverter_n, inverter_p) = (size.length, size.inverter_n_width, size.inverter_p_width);
+    let mut devices = vec![
+        nfet("XM1", "DB", "D", "VSS", inverter_n, l),
+        pfet("XM2", "DB", "D", "VDDD", "VDDD", inverter_p, l),
+        nfet("XM3", "CLKB", "CLK", "VSS", inverter_n, l),
+        pfet("XM4", "CLKB", "CLK", "VDDD", "VDDD", inverter_p, l),
+    ];
+    devices.extend(latch(size, 5, "CLKB", ["D", "DB"], ["QM", "QMB"], ["N1", "N2"]));
+    devices.extend(latch(size, 13, "CLK", ["QM", "QMB"], ["SB", "S"], ["N3", "N4"]));
     Subckt {
         name: "latch_driver".to_string(),
         ports: ports("D CLK S SB VDDD VSS"),
         instances: Vec::new(),
-        devices: vec![
-            nfet("XM1", "DB", "D", "VSS", inverter_n, l),
-            pfet("XM2", "DB", "D", "VDDD", "VDDD", inverter_p, l),
-            nfet("XM3", "CLKB", "CLK", "VSS", inverter_n, l),
-            pfet("XM4", "CLKB", "CLK", "VDDD", "VDDD", inverter_p, l),
-            nfet("XM5", "QMB", "CLKB", "N1", stack, l),
-            nfet("XM6", "N1", "D", "VSS", stack, l),
-            nfet("XM7", "QM", "CLKB", "N2", stack, l),
-            nfet("XM8", "N2", "DB", "VSS", stack, l),
-            nfet("XM9", "QMB", "QM", "VSS", keeper_n, l),
-            nfet("XM10", "QM", "QMB", "VSS", keeper_n, l),
-            pfet("XM11", "QMB", "QM", "VDDD", "VDDD", keeper_p, keeper_l),
-            pfet("XM12", "QM", "QMB", "VDDD", "VDDD", keeper_p, keeper_l),
-            nfet("XM13", "S", "CLK", "N3", stack, l),
-            nfet("XM14", "N3", "QM", "VSS", stack, l),
-            nfet("XM15", "SB", "CLK", "N4", stack, l),
-            nfet("XM16", "N4", "QMB", "VSS", stack, l),
-            nfet("XM17", "S", "SB", "VSS", keeper_n, l),
-            nfet("XM18", "SB", "S", "VSS", keeper_n, l),
-            pfet("XM19", "S", "SB", "VDDD", "VDDD", keeper_p, keeper_l),
-            pfet("XM20", "SB", "S", "VDDD", "VDDD", keeper_p, keeper_l),
-        ],
+        devices,
     }
 }
 

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -230,6 +231,11 @@ class ScriptTest(unittest.TestCase):
             self.assertIn(name, done.stderr)
         done = self.run_script(Path(tempfile.gettempdir()) / "no-such-switch-cell-run")
         self.assertEqual(done.returncode, 1)
+        # no folder named and none in the environment
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+        done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=CASES)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("no run folder", done.stderr)
 
     def test_garbled_waveform_fails(self):
         folder = self.folder()

@@ -116,6 +116,7 @@ mod tests {
         std::fs::remove_file(&path).unwrap();
         assert_eq!(back.macros[0].pins.len(), 1);
     }
+
     #[test]
     fn met2_is_pinned_or_obstructed() {
         let mut cell = Cell::new("probe");
