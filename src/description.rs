@@ -40,6 +40,33 @@ pub struct Raw {
     pub switch: RawDevice,
     pub cascode: RawDevice,
     pub latch: RawLatch,
+    pub matrix: RawMatrix,
+    pub sequence: RawSequence,
+    pub feed: RawFeed,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RawMatrix {
+    /// block column and row of the binary block, counted from the bottom left
+    pub lsb_slot: [u32; 2],
+    pub rings: Vec<String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RawSequence {
+    /// written by `codtile sequence`, read by the tiler and the netlister; relative to the description
+    pub file: String,
+    pub seed: u64,
+    pub trials: u64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RawFeed {
+    pub bus_w_um: f64,
+    pub strap_w_um: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -132,6 +159,29 @@ pub struct LoadSize {
     pub length: i64,
 }
 
+/// Rings around the source matrix, innermost first.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Ring {
+    Dummy,
+    Nwell,
+    Substrate,
+}
+
+impl Ring {
+    pub const ALL: [Ring; 3] = [Ring::Dummy, Ring::Nwell, Ring::Substrate];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Ring::Dummy => "dummy_ring",
+            Ring::Nwell => "nwell_ring",
+            Ring::Substrate => "substrate_ring",
+        }
+    }
+}
+
+/// Units in one block of the matrix; the binary block holds every binary cell and a spare.
+pub const BLOCK_UNITS: u32 = 16;
+
 /// Least width of a thick-oxide device that the kit's models cover.
 pub const LEAST_WIDTH: i64 = 420;
 
@@ -150,9 +200,28 @@ pub struct Description {
     pub latch: LatchSize,
     pub load_unit_width: i64,
     pub load_finger_width: i64,
+    /// blocks along each side of the square matrix
+    pub grid: u32,
+    pub lsb_slot: (u32, u32),
+    /// declared rings, innermost first
+    pub rings: Vec<Ring>,
+    pub sequence_path: PathBuf,
+    pub seed: u64,
+    pub trials: u64,
+    pub bus_width: i64,
+    pub strap_width: i64,
 }
 
 impl Description {
+    /// Unary cells of the matrix, one block each.
+    pub fn unary_cells(&self) -> u32 {
+        (1 << self.unary_bits) - 1
+    }
+
+    pub fn sources_name(&self) -> String {
+        format!("{}_sources", self.name)
+    }
+
     pub fn binary_bits(&self) -> u32 {
         self.bits - self.unary_bits
     }
@@ -197,6 +266,8 @@ impl Description {
         let mut cells = vec!["unit_source".to_string(), "latch_driver".to_string()];
         cells.extend(self.weights().iter().map(|w| format!("switch_pair_{}", w)));
         cells.extend(self.weights().iter().map(|w| format!("switch_cell_{}", w)));
+        cells.extend(self.rings.iter().map(|ring| ring.name().to_string()));
+        cells.push(self.sources_name());
         cells
     }
 }
@@ -312,7 +383,19 @@ pub fn read(path: &Path) -> Result<Description, Error> {
     let load_unit_width = length(path, "latch.load_unit_w_um", raw.latch.load_unit_w_um, 1)?;
     let load_finger_width = length(path, "latch.load_finger_w_um", raw.latch.load_finger_w_um, LEAST_WIDTH)?;
 
+    let (grid, lsb_slot) = matrix(path, &raw)?;
+    let rings = rings(path, &raw.matrix.rings)?;
+    if raw.sequence.trials == 0 {
+        return Err(error(path, "sequence.trials", "no trials"));
+    }
+    if raw.sequence.file.trim().is_empty() {
+        return Err(error(path, "sequence.file", "empty"));
+    }
+    let bus_width = length(path, "feed.bus_w_um", raw.feed.bus_w_um, crate::tech::MET3_1.value)?;
+    let strap_width = length(path, "feed.strap_w_um", raw.feed.strap_w_um, crate::tech::MET3_1.value)?;
+
     let base = path.parent().unwrap_or(Path::new("."));
+    let sequence_path = base.join(&raw.sequence.file);
     let fit_path = base.join(&raw.unit.fit);
     let fit_text = std::fs::read_to_string(&fit_path).map_err(|e| {
         error(path, "unit.fit", format!("can't read {}: {}", fit_path.display(), e))
@@ -344,8 +427,74 @@ pub fn read(path: &Path) -> Result<Description, Error> {
         latch,
         load_unit_width,
         load_finger_width,
+        grid,
+        lsb_slot,
+        rings,
+        sequence_path,
+        seed: raw.sequence.seed,
+        trials: raw.sequence.trials,
+        bus_width,
+        strap_width,
     })
     .and_then(|description| check_loads(path, description))
+}
+
+/// The unary cells and the binary block must fill a square grid of equal blocks, with the
+/// binary block at one of its centre slots.
+fn matrix(path: &Path, raw: &Raw) -> Result<(u32, (u32, u32)), Error> {
+    let binary_units = 1u32 << (raw.bits - raw.unary_bits);
+    if binary_units != BLOCK_UNITS {
+        return Err(error(
+            path,
+            "bits",
+            format!(
+                "{} binary bits make blocks of {} units, and the matrix is drawn in blocks of {}",
+                raw.bits - raw.unary_bits,
+                binary_units,
+                BLOCK_UNITS
+            ),
+        ));
+    }
+    if raw.unary_bits < 2 || raw.unary_bits % 2 != 0 {
+        return Err(error(
+            path,
+            "unary_bits",
+            format!(
+                "{} unary bits give {} blocks, which can't fill a square grid",
+                raw.unary_bits,
+                1u64 << raw.unary_bits
+            ),
+        ));
+    }
+    let grid = 1u32 << (raw.unary_bits / 2);
+    let [column, row] = raw.matrix.lsb_slot;
+    let centre = [grid / 2 - 1, grid / 2];
+    if !centre.contains(&column) || !centre.contains(&row) {
+        return Err(error(
+            path,
+            "matrix.lsb_slot",
+            format!(
+                "[{}, {}] is not a centre slot of the {} x {} grid (columns and rows {} and {})",
+                column, row, grid, grid, centre[0], centre[1]
+            ),
+        ));
+    }
+    Ok((grid, (column, row)))
+}
+
+fn rings(path: &Path, names: &[String]) -> Result<Vec<Ring>, Error> {
+    let mut rings = Vec::new();
+    for name in names {
+        let ring = Ring::ALL.into_iter().find(|r| r.name() == name).ok_or_else(|| {
+            error(path, "matrix.rings", format!("no ring called {} (dummy_ring, nwell_ring, substrate_ring)", name))
+        })?;
+        if rings.contains(&ring) {
+            return Err(error(path, "matrix.rings", format!("{} is declared twice", name)));
+        }
+        rings.push(ring);
+    }
+    rings.sort();
+    Ok(rings)
 }
 
 /// Every binary load must come out at least one finger of the least width.

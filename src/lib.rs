@@ -1,3 +1,4 @@
+pub mod array;
 pub mod checks;
 pub mod compile;
 pub mod description;

@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use codtile::{checks::budget, compile, description};
+use codtile::{array, checks, checks::budget, compile, description};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -23,6 +23,23 @@ enum Command {
     },
     /// Recompute the matching budget and hold the unit fit to it
     Budget { description: PathBuf },
+    /// Search the switching sequence and print each gradient profile's worst INL
+    Sequence {
+        description: PathBuf,
+        /// Judge this sequence file instead of searching
+        #[arg(long)]
+        check: Option<PathBuf>,
+        /// Write the sequence here instead of the description's sequence file
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Check that every declared ring is present, closed and encloses the matrix
+    CheckRings {
+        description: PathBuf,
+        /// The sources GDS; default build/gds/NAME_sources.gds
+        #[arg(long)]
+        gds: Option<PathBuf>,
+    },
 }
 
 fn build(path: &PathBuf, out: &PathBuf, cells: &[String]) -> Result<(), String> {
@@ -51,6 +68,10 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Build { description, out, cells } => build(description, out, cells).map(|_| true),
         Command::Budget { description } => report_budget(description),
+        Command::Sequence { description, check, out } => {
+            array::search::run(description, check.as_deref(), out.as_deref())
+        }
+        Command::CheckRings { description, gds } => checks::rings::run(description, gds.as_deref()),
     };
     match result {
         Ok(true) => ExitCode::SUCCESS,

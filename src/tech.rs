@@ -20,6 +20,10 @@ pub const VIA: Layer = Layer { name: "via", gds: (68, 44) };
 pub const MET2: Layer = Layer { name: "met2", gds: (69, 20) };
 pub const MET2_LABEL: Layer = Layer { name: "met2.label", gds: (69, 5) };
 pub const MET2_PIN: Layer = Layer { name: "met2.pin", gds: (69, 16) };
+pub const VIA2: Layer = Layer { name: "via2", gds: (69, 44) };
+pub const MET3: Layer = Layer { name: "met3", gds: (70, 20) };
+pub const MET3_LABEL: Layer = Layer { name: "met3.label", gds: (70, 5) };
+pub const MET3_PIN: Layer = Layer { name: "met3.pin", gds: (70, 16) };
 pub const NPC: Layer = Layer { name: "npc", gds: (95, 20) };
 pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
 pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
@@ -31,6 +35,7 @@ pub fn label_layers(layer: Layer) -> Option<(Layer, Layer)> {
     match layer {
         MET1 => Some((MET1_LABEL, MET1_PIN)),
         MET2 => Some((MET2_LABEL, MET2_PIN)),
+        MET3 => Some((MET3_LABEL, MET3_PIN)),
         LI => Some((LI_LABEL, LI_LABEL)),
         _ => None,
     }
@@ -106,6 +111,15 @@ rules! {
     MET2_4 = "met2.4", 55, "met2 enclosure of via";
     MET2_5 = "met2.5", 85, "met2 enclosure of via, one direction";
     MET2_6 = "met2.6", 67600, "met2 area";
+    VIA2_1A = "via2.1a", 200, "via2 size";
+    VIA2_2 = "via2.2", 200, "via2 spacing";
+    VIA2_4 = "via2.4", 40, "met2 enclosure of via2";
+    VIA2_5 = "via2.5", 85, "met3 enclosure of via2 on two adjacent edges";
+    MET3_1 = "m3.1", 300, "met3 width";
+    MET3_2 = "m3.2", 300, "met3 spacing";
+    MET3_3 = "m3.3cd", 400, "spacing of met3 wider than 3 um";
+    MET3_4 = "m3.4", 65, "met3 enclosure of via2";
+    MET3_6 = "m3.6", 240000, "met3 area";
 }
 
 #[cfg(test)]

@@ -1,1 +1,3 @@
 pub mod budget;
+pub mod gradient;
+pub mod rings;

@@ -24,3 +24,16 @@ inverter_n_w_um = 0.5
 inverter_p_w_um = 1.0
 load_unit_w_um = 0.42
 load_finger_w_um = 1.6
+
+[matrix]
+lsb_slot = [3, 4]
+rings = ["dummy_ring", "nwell_ring", "substrate_ring"]
+
+[sequence]
+file = "../../../descriptions/dac10.sequence"
+seed = 1
+trials = 200000
+
+[feed]
+bus_w_um = 10.0
+strap_w_um = 14.8

@@ -1,0 +1,3 @@
+pub mod floorplan;
+pub mod sequence;
+pub mod search;
