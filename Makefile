@@ -5,15 +5,20 @@ CODTILE := target/release/codtile
 DESCRIPTIONS := descriptions/dac10.toml
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: update-views all views test rust-test python-test budget signoff fit clean
+.PHONY: update-views all views test rust-test python-test budget rings feed signoff fit clean
 
 all: views
 
 $(CODTILE): $(SOURCES)
 	$(CARGO) build --release --locked
 
+# the search runs again beside the committed sequence, which signoff holds equal to it
 views: $(CODTILE)
 	@for description in $(DESCRIPTIONS); do $(CODTILE) build $$description || exit 1; done
+	@mkdir -p build/sequence
+	@for description in $(DESCRIPTIONS); do \
+		$(CODTILE) sequence $$description --out build/sequence/$$(basename $$description .toml).sequence || exit 1; \
+	done
 
 rust-test:
 	$(CARGO) test --release --locked
@@ -30,7 +35,15 @@ signoff: views
 	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status
 
-test: rust-test python-test budget signoff
+rings: views
+	@for description in $(DESCRIPTIONS); do $(CODTILE) check-rings $$description || exit 1; done
+
+# the committed report is held equal to this one by signoff
+feed:
+	@mkdir -p build
+	$(PYTHON) characterisation/feed_network.py descriptions/dac10.toml --out build/feed_network.txt
+
+test: rust-test python-test budget rings feed signoff
 
 # the unit fit takes several minutes and is run on purpose, not by the tests
 fit:

@@ -1,4 +1,5 @@
-use crate::description::Description;
+use crate::array::{self, sequence::Sequence};
+use crate::description::{Description, Ring};
 use crate::geometry::Cell;
 use crate::netlist::{self, Subckt};
 use crate::primitives;
@@ -19,12 +20,22 @@ fn weight(description: &Description, name: &str, prefix: &str) -> Option<u32> {
     description.weights().contains(&weight).then_some(weight)
 }
 
+fn ring(description: &Description, name: &str) -> Option<Ring> {
+    description.rings.iter().copied().find(|ring| ring.name() == name)
+}
+
 pub fn layout(description: &Description, name: &str) -> Result<Cell, String> {
     if let Some(weight) = weight(description, name, "switch_pair_") {
         return Ok(primitives::switch_pair::draw(description.pair(weight)));
     }
     if let Some(weight) = weight(description, name, "switch_cell_") {
         return Ok(primitives::switch_cell::draw(description, weight));
+    }
+    if let Some(ring) = ring(description, name) {
+        return array::tiler::ring(description, ring);
+    }
+    if name == description.sources_name() {
+        return array::tiler::draw(description, &Sequence::read(description)?);
     }
     match name {
         "unit_source" => Ok(primitives::unit_source::draw(description.unit)),
@@ -39,6 +50,14 @@ pub fn schematic(description: &Description, name: &str) -> Result<Subckt, String
     }
     if let Some(weight) = weight(description, name, "switch_cell_") {
         return Ok(netlist::switch_cell(description.pair(weight), description.load(weight)));
+    }
+    match ring(description, name) {
+        Some(Ring::Dummy) => return Ok(netlist::dummy_ring(description)),
+        Some(ring) => return Ok(netlist::tap_ring(ring)),
+        None => {}
+    }
+    if name == description.sources_name() {
+        return Ok(netlist::sources(description, &Sequence::read(description)?));
     }
     match name {
         "unit_source" => Ok(netlist::unit_source(description.unit)),

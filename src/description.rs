@@ -48,6 +48,8 @@ pub struct Raw {
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct RawMatrix {
+    /// units across and down in one block: [4, 4] or [2, 8]
+    pub block: [u32; 2],
     /// block column and row of the binary block, counted from the bottom left
     pub lsb_slot: [u32; 2],
     pub rings: Vec<String>,
@@ -202,6 +204,8 @@ pub struct Description {
     pub load_finger_width: i64,
     /// blocks along each side of the square matrix
     pub grid: u32,
+    /// units across and down in one block
+    pub block: (u32, u32),
     pub lsb_slot: (u32, u32),
     /// declared rings, innermost first
     pub rings: Vec<Ring>,
@@ -216,6 +220,11 @@ impl Description {
     /// Unary cells of the matrix, one block each.
     pub fn unary_cells(&self) -> u32 {
         (1 << self.unary_bits) - 1
+    }
+
+    /// Units of the matrix across and down, without the dummy ring.
+    pub fn matrix_units(&self) -> (u32, u32) {
+        (self.grid * self.block.0, self.grid * self.block.1)
     }
 
     pub fn sources_name(&self) -> String {
@@ -384,6 +393,17 @@ pub fn read(path: &Path) -> Result<Description, Error> {
     let load_finger_width = length(path, "latch.load_finger_w_um", raw.latch.load_finger_w_um, LEAST_WIDTH)?;
 
     let (grid, lsb_slot) = matrix(path, &raw)?;
+    let block = match raw.matrix.block {
+        [4, 4] => (4, 4),
+        [2, 8] => (2, 8),
+        [across, down] => {
+            return Err(error(
+                path,
+                "matrix.block",
+                format!("[{}, {}] is no block of four 2 x 2 quads ([4, 4] or [2, 8])", across, down),
+            ))
+        }
+    };
     let rings = rings(path, &raw.matrix.rings)?;
     if raw.sequence.trials == 0 {
         return Err(error(path, "sequence.trials", "no trials"));
@@ -428,6 +448,7 @@ pub fn read(path: &Path) -> Result<Description, Error> {
         load_unit_width,
         load_finger_width,
         grid,
+        block,
         lsb_slot,
         rings,
         sequence_path,
@@ -604,6 +625,34 @@ mod tests {
         assert!(err.message.contains("stack_width_um"), "{}", err);
         let err = fails_on("missing_latch_key.toml", Some("latch"));
         assert!(err.message.contains("keeper_p_l_um"), "{}", err);
+    }
+
+    #[test]
+    fn matrices_that_cannot_be_drawn_fail() {
+        let err = fails_on("odd_unary.toml", Some("unary_bits"));
+        assert!(err.message.contains("32 blocks"), "{}", err);
+        let err = fails_on("short_block.toml", Some("bits"));
+        assert!(err.message.contains("blocks of 8 units"), "{}", err);
+        let err = fails_on("ring_twice.toml", Some("matrix.rings"));
+        assert!(err.message.contains("dummy_ring is declared twice"), "{}", err);
+        let err = fails_on("unknown_ring.toml", Some("matrix.rings"));
+        assert!(err.message.contains("pwell_ring"), "{}", err);
+        let err = fails_on("lsb_off_centre.toml", Some("matrix.lsb_slot"));
+        assert!(err.message.contains("not a centre slot"), "{}", err);
+        fails_on("bad_block.toml", Some("matrix.block"));
+        let err = fails_on("unknown_matrix_key.toml", Some("matrix.channels"));
+        assert!(err.message.contains("channels"), "{}", err);
+    }
+
+    #[test]
+    fn rings_come_innermost_first() {
+        let description = read(&case("good.toml")).unwrap();
+        assert_eq!(description.rings, vec![Ring::Dummy, Ring::Nwell, Ring::Substrate]);
+        assert_eq!((description.grid, description.lsb_slot, description.block), (8, (3, 4), (2, 8)));
+        assert_eq!(description.unary_cells(), 63);
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/descriptions");
+        let rings = rings(&path, &["substrate_ring".to_string(), "dummy_ring".to_string()]).unwrap();
+        assert_eq!(rings, vec![Ring::Dummy, Ring::Substrate]);
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use crate::tech::Layer;
+use std::rc::Rc;
 
 /// Axis-aligned rectangle in integer nanometres.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -71,13 +72,23 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-/// One drawn cell: shapes, pins and the outline that the level above abuts.
+/// A placed instance of another cell, moved by (dx, dy) and not turned.
+#[derive(Clone, Debug)]
+pub struct Reference {
+    pub cell: Rc<Cell>,
+    pub dx: i64,
+    pub dy: i64,
+}
+
+/// One drawn cell: shapes, pins, instances of other cells and the outline that the level
+/// above abuts.
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub outline: Option<Rect>,
+    pub references: Vec<Reference>,
 }
 
 impl Cell {
@@ -101,9 +112,41 @@ impl Cell {
     }
 
     pub fn bbox(&self) -> Option<Rect> {
-        let mut rects = self.shapes.iter().map(|s| s.rect);
+        let own = self.shapes.iter().map(|s| s.rect);
+        let placed = self
+            .references
+            .iter()
+            .filter_map(|r| r.cell.outline.or_else(|| r.cell.bbox()).map(|b| b.shift(r.dx, r.dy)));
+        let mut rects = own.chain(placed);
         let first = rects.next()?;
         Some(rects.fold(first, |acc, r| acc.union(&r)))
+    }
+
+    /// Places an instance of another cell; its pins stay inside it, unlabelled at this level.
+    pub fn instance(&mut self, cell: &Rc<Cell>, dx: i64, dy: i64) {
+        self.references.push(Reference {
+            cell: Rc::clone(cell),
+            dx,
+            dy,
+        });
+    }
+
+    /// Every shape, with the instances' shapes moved into place. Pins stay this cell's own.
+    pub fn flatten(&self) -> Cell {
+        let mut flat = Cell {
+            name: self.name.clone(),
+            shapes: self.shapes.clone(),
+            pins: self.pins.clone(),
+            outline: self.outline,
+            references: Vec::new(),
+        };
+        for reference in &self.references {
+            let inner = reference.cell.flatten();
+            for shape in inner.shapes {
+                flat.add(shape.layer, shape.rect.shift(reference.dx, reference.dy));
+            }
+        }
+        flat
     }
 
     /// Moves everything so that the outline starts at the origin, as LEF expects.
@@ -115,6 +158,10 @@ impl Cell {
         }
         for pin in &mut self.pins {
             pin.rect = pin.rect.shift(dx, dy);
+        }
+        for reference in &mut self.references {
+            reference.dx += dx;
+            reference.dy += dy;
         }
         self.outline = Some(outline.shift(dx, dy));
     }
@@ -170,6 +217,26 @@ mod tests {
         assert_eq!(whole.shapes[0].rect, Rect::new(1000, -200, 1500, 90));
         assert!(whole.pins.is_empty());
         assert_eq!(pins[0].rect, Rect::new(1000, -200, 1290, 90));
+    }
+
+    #[test]
+    fn flatten_moves_instances_into_place() {
+        let mut part = Cell::new("part");
+        part.add(DIFF, Rect::new(0, 0, 500, 290));
+        part.pin("A", MET1, Rect::new(0, 0, 290, 290));
+        part.outline = Some(Rect::new(0, 0, 600, 400));
+        let part = Rc::new(part);
+        let mut whole = Cell::new("whole");
+        whole.add(MET1, Rect::new(-100, -100, 0, 0));
+        whole.instance(&part, 1000, 0);
+        whole.instance(&part, 2000, 500);
+        assert_eq!(whole.bbox(), Some(Rect::new(-100, -100, 2600, 900)));
+        whole.normalise();
+        assert_eq!(whole.references[1].dx, 2100);
+        let flat = whole.flatten();
+        assert_eq!(flat.shapes.len(), 3);
+        assert_eq!(flat.shapes[2].rect, Rect::new(2100, 600, 2600, 890));
+        assert!(flat.pins.is_empty());
     }
 
     #[test]

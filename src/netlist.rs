@@ -1,4 +1,5 @@
-use crate::description::{LatchSize, LoadSize, SwitchSize, UnitSize};
+use crate::array::sequence::Sequence;
+use crate::description::{Description, LatchSize, LoadSize, Ring, SwitchSize, UnitSize, BLOCK_UNITS};
 
 pub const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
 pub const NFET: &str = "sky130_fd_pr__nfet_g5v0d10v5";
@@ -168,5 +169,118 @@ pub fn switch_cell(size: SwitchSize, load: Option<LoadSize>) -> Subckt {
             instance("X2", "TAIL S SB VCAS OUTP OUTN", &switch_pair_name(size.weight)),
         ],
         devices,
+    }
+}
+
+/// Every terminal of each dummy unit on VDDA, one unit around the matrix.
+pub fn dummy_ring(description: &Description) -> Subckt {
+    let (across, down) = description.matrix_units();
+    let count = 2 * (across + down) + 4;
+    Subckt {
+        name: Ring::Dummy.name().to_string(),
+        ports: ports("VDDA"),
+        instances: (0..count).map(|i| instance(&format!("XD{}", i), "VDDA VDDA VDDA", "unit_source")).collect(),
+        devices: Vec::new(),
+    }
+}
+
+/// A tap ring: one net and no device.
+pub fn tap_ring(ring: Ring) -> Subckt {
+    let port = if ring == Ring::Substrate { "VSS" } else { "VDDA" };
+    Subckt {
+        name: ring.name().to_string(),
+        ports: ports(port),
+        instances: Vec::new(),
+        devices: Vec::new(),
+    }
+}
+
+/// The source matrix: each unary cell's units in sequence order, the binary cells, the
+/// spare unit with its drain on VDDA, and the dummy ring. The tap rings carry no device.
+pub fn sources(description: &Description, sequence: &Sequence) -> Subckt {
+    let units = BLOCK_UNITS;
+    let binary: Vec<u32> = (0..description.binary_bits()).rev().collect();
+    let mut port_names = vec!["VDDA".to_string(), "VBIAS".to_string(), "VSS".to_string()];
+    port_names.extend((0..sequence.unary.len()).map(|k| format!("TU{}", k)));
+    port_names.extend((0..description.binary_bits()).map(|bit| format!("TB{}", bit)));
+
+    let mut instances = Vec::new();
+    for (k, _) in sequence.unary.iter().enumerate() {
+        for u in 0..units {
+            instances.push(instance(&format!("XT{}_{}", k, u), &format!("VDDA VBIAS TU{}", k), "unit_source"));
+        }
+    }
+    for bit in binary {
+        for u in 0..(1u32 << bit) {
+            instances.push(instance(&format!("XB{}_{}", bit, u), &format!("VDDA VBIAS TB{}", bit), "unit_source"));
+        }
+    }
+    instances.push(instance("XSPARE", "VDDA VBIAS VDDA", "unit_source"));
+    if description.rings.contains(&Ring::Dummy) {
+        instances.push(instance("XRING", "VDDA", Ring::Dummy.name()));
+    }
+    Subckt {
+        name: description.sources_name(),
+        ports: port_names,
+        instances,
+        devices: Vec::new(),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::description::read;
+    use std::path::Path;
+
+    fn description(name: &str) -> Description {
+        read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/descriptions").join(name)).unwrap()
+    }
+
+    fn raster(description: &Description) -> Sequence {
+        let grid = description.grid;
+        let unary = (0..grid)
+            .flat_map(|row| (0..grid).map(move |column| (column, row)))
+            .filter(|slot| *slot != description.lsb_slot)
+            .collect();
+        Sequence {
+            grid,
+            binary: description.lsb_slot,
+            unary,
+        }
+    }
+
+    fn drains(subckt: &Subckt, net: &str) -> usize {
+        subckt.instances.iter().filter(|i| i.cell == "unit_source" && i.nets[2] == net).count()
+    }
+
+    #[test]
+    fn every_cell_gets_its_weight_in_units() {
+        let description = description("good.toml");
+        let sources = sources(&description, &raster(&description));
+        assert_eq!(sources.ports.len(), 3 + 63 + 4);
+        assert_eq!(&sources.ports[..4], &["VDDA", "VBIAS", "VSS", "TU0"]);
+        assert_eq!(sources.ports.last().unwrap(), "TB3");
+        for k in [0, 31, 62] {
+            assert_eq!(drains(&sources, &format!("TU{}", k)), 16);
+        }
+        for bit in 0..4 {
+            assert_eq!(drains(&sources, &format!("TB{}", bit)), 1 << bit);
+        }
+        assert_eq!(drains(&sources, "VDDA"), 1);
+        let units = sources.instances.iter().filter(|i| i.cell == "unit_source").count();
+        assert_eq!(units, 1024);
+        assert_eq!(sources.instances.iter().filter(|i| i.cell == "dummy_ring").count(), 1);
+    }
+
+    #[test]
+    fn dummy_ring_counts_one_unit_around_the_matrix() {
+        let ten = description("good.toml");
+        // 16 units across and 64 down in blocks of 2 x 8
+        assert_eq!(dummy_ring(&ten).instances.len(), 2 * (16 + 64) + 4);
+        let eight = description("eight_bits.toml");
+        assert_eq!(eight.matrix_units(), (8, 32));
+        assert_eq!(dummy_ring(&eight).instances.len(), 2 * (8 + 32) + 4);
+        assert_eq!(sources(&eight, &raster(&eight)).ports.len(), 3 + 15 + 4);
     }
 }

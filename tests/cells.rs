@@ -11,11 +11,18 @@ fn hand_written(cell: &str) -> Vec<String> {
     spice::device_lines(&text)
 }
 
-// the hand-written schematics must keep up with the description and the unit fit
+// the hand-written schematics must keep up with the description and the unit fit; the
+// rings and the matrix have no hand-written schematic, LVS takes the netlister's
 #[test]
 fn cells_match_the_description() {
     let description = description::read(&root().join("descriptions/dac10.toml")).unwrap();
-    for name in description.cells() {
+    let generated: Vec<String> = description
+        .rings
+        .iter()
+        .map(|ring| ring.name().to_string())
+        .chain(std::iter::once(description.sources_name()))
+        .collect();
+    for name in description.cells().into_iter().filter(|name| !generated.contains(name)) {
         let subckt = compile::schematic(&description, &name).unwrap();
         assert_eq!(hand_written(&name), spice::body_lines(&subckt), "cells/{}.spice", name);
     }

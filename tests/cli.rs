@@ -29,6 +29,9 @@ fn build_writes_three_views_of_each_cell() {
         cells.push(format!("switch_pair_{}", weight));
         cells.push(format!("switch_cell_{}", weight));
     }
+    for name in ["dummy_ring", "nwell_ring", "substrate_ring", "dac10_sources"] {
+        cells.push(name.to_string());
+    }
     for cell in &cells {
         for (folder, extension) in [("gds", "gds"), ("lef", "lef"), ("spice", "spice")] {
             assert!(out.join(folder).join(format!("{}.{}", cell, extension)).is_file());
@@ -57,6 +60,15 @@ fn bad_descriptions_stop_with_file_and_key_and_write_nothing() {
         ("tiny_load.toml", "key latch.load_unit_w_um"),
         ("missing_latch_key.toml", "keeper_p_l_um"),
         ("unknown_latch_key.toml", "key latch.stack_width_um"),
+        ("odd_unary.toml", "key unary_bits"),
+        ("short_block.toml", "key bits"),
+        ("ring_twice.toml", "key matrix.rings"),
+        ("unknown_ring.toml", "key matrix.rings"),
+        ("lsb_off_centre.toml", "key matrix.lsb_slot"),
+        ("bad_block.toml", "key matrix.block"),
+        ("unknown_matrix_key.toml", "key matrix.channels"),
+        ("no_sequence.toml", "can't read the sequence"),
+        ("wide_strap.toml", "key feed.strap_w_um"),
     ] {
         let out = scratch(name);
         let result = codtile(&["build", &case(name), "--out", out.to_str().unwrap()]);

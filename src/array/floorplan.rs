@@ -28,7 +28,7 @@ impl Floorplan {
         Floorplan {
             pitch,
             gate: (cx - outline.x0, cy - outline.y0),
-            block: Floorplan::squarest(pitch, description.grid),
+            block: description.block,
             grid: description.grid,
             lsb_slot: description.lsb_slot,
         }

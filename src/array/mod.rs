@@ -1,3 +1,4 @@
 pub mod floorplan;
 pub mod sequence;
 pub mod search;
+pub mod tiler;

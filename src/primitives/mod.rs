@@ -1,6 +1,7 @@
 pub mod latch_driver;
 pub mod mos;
 pub mod mos_decap;
+pub mod rings;
 pub mod switch_cell;
 pub mod switch_pair;
 pub mod unit_source;

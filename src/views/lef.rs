@@ -1,5 +1,5 @@
 use crate::geometry::{Cell, Rect};
-use crate::tech::{LI, MET1, MET2};
+use crate::tech::{LI, MET1, MET2, MET3};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
@@ -54,8 +54,28 @@ pub fn library(cell: &Cell) -> LefLibrary {
         });
     }
 
+    // a composed cell is covered whole, layer by layer; a primitive lists its shapes
+    if !cell.references.is_empty() {
+        let flat = cell.flatten();
+        for layer in [LI, MET1, MET2, MET3] {
+            let cover = flat.shapes_on(layer).fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))));
+            if let Some(cover) = cover {
+                lef_macro.obs.push(LefLayerGeometries {
+                    layer_name: layer.name.to_string(),
+                    geometries: vec![rect(&cover)],
+                    ..Default::default()
+                });
+            }
+        }
+        return LefLibrary {
+            macros: vec![lef_macro],
+            version: Some(LefDecimal::new(58, 1)),
+            ..Default::default()
+        };
+    }
+
     // every metal shape that is not a pin is an obstruction
-    for layer in [LI, MET1, MET2] {
+    for layer in [LI, MET1, MET2, MET3] {
         let geometries: Vec<LefGeometry> = cell
             .shapes_on(layer)
             .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r))

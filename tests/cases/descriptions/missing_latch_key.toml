@@ -25,6 +25,7 @@ load_unit_w_um = 0.42
 load_finger_w_um = 1.6
 
 [matrix]
+block = [2, 8]
 lsb_slot = [3, 4]
 rings = ["dummy_ring", "nwell_ring", "substrate_ring"]
 

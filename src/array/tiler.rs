@@ -1,0 +1,329 @@
+use super::floorplan::Floorplan;
+use super::sequence::Sequence;
+use crate::description::{Description, Ring};
+use crate::geometry::{Cell, Rect};
+use crate::primitives::mos::snap;
+use crate::primitives::{rings, unit_source};
+use crate::tech::*;
+use std::rc::Rc;
+
+/// VDDA via stack of a unit, from its supply rail to the met3 strap: cut offsets from the
+/// unit's left edge, and the met2 pad that carries them.
+const STACK_CUTS: [i64; 4] = [700, 1100, 1500, 1900];
+const STACK_PAD: (i64, i64) = (615, 2185);
+const STACK_PAD_HALF: i64 = 185;
+
+/// Vertical met2 tracks (tails and the VBIAS spine) lie between the via stacks.
+const TRACK_WIDTH: i64 = 300;
+const TRACK_PITCH: i64 = 600;
+
+/// Space from the substrate ring to the VDDA bus above it.
+const BUS_GAP: i64 = 500;
+
+/// Size of the VDDA pin at the middle of the bus's top edge, and of the pins at the ends
+/// of the tracks.
+const PIN_SIZE: (i64, i64) = (2000, 1000);
+const TRACK_PIN_LENGTH: i64 = 500;
+
+/// Track centres in one unit, from the unit's left edge.
+fn track_offsets(pitch: i64) -> Vec<i64> {
+    let first = snap(STACK_PAD.1 + MET2_2.value + TRACK_WIDTH / 2 + GRID.value - 1);
+    let last = pitch + STACK_PAD.0 - MET2_2.value - TRACK_WIDTH / 2;
+    (0..).map(|i| first + i * TRACK_PITCH).take_while(|&x| x <= last).collect()
+}
+
+/// The rings that the description declares, each drawn around the previous one; each comes
+/// with the offset at which the matrix's frame places it.
+pub fn ring_cells(description: &Description, plan: &Floorplan, unit: &Cell) -> Vec<(Ring, Rc<Cell>, (i64, i64))> {
+    let (width, height) = plan.size();
+    let mut inner = Rect::new(0, 0, width, height);
+    let mut placed = Vec::new();
+    for &ring in &description.rings {
+        let mut cell = match ring {
+            Ring::Dummy => rings::dummy_ring(inner, &Rc::new(rings::dummy_unit(unit))),
+            Ring::Nwell => rings::nwell_ring(inner),
+            Ring::Substrate => rings::substrate_ring(inner),
+        };
+        let outline = cell.outline.unwrap();
+        cell.normalise();
+        inner = outline;
+        placed.push((ring, Rc::new(cell), (outline.x0, outline.y0)));
+    }
+    placed
+}
+
+/// One ring as a cell of its own, as the matrix places it.
+pub fn ring(description: &Description, ring: Ring) -> Result<Cell, String> {
+    let unit = unit_source::draw(description.unit);
+    let plan = Floorplan::new(description, &unit);
+    let (_, cell, _) = ring_cells(description, &plan, &unit)
+        .into_iter()
+        .find(|(r, _, _)| *r == ring)
+        .ok_or_else(|| format!("the description declares no {}", ring.name()))?;
+    Ok((*cell).clone())
+}
+
+struct Block {
+    /// track x of each cell of the block, with the cell's tail name
+    tails: Vec<(String, i64)>,
+}
+
+fn pin_rect(cell: &Cell, name: &str) -> Rect {
+    cell.pins.iter().find(|p| p.name == name).expect("unit pin").rect
+}
+
+fn via1(cell: &mut Cell, cx: i64, cy: i64) {
+    cell.add(VIA, Rect::centred(cx, cy, VIA_1A.value, VIA_1A.value));
+}
+
+pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, String> {
+    let unit = unit_source::draw(description.unit);
+    let plan = Floorplan::new(description, &unit);
+    let pitch = plan.pitch;
+    let (block_width, _) = plan.block_size();
+    let (width, height) = plan.size();
+    let squarest = Floorplan::squarest(pitch, plan.grid);
+    if plan.block != squarest {
+        return Err(format!(
+            "key matrix.block: [{}, {}] makes the matrix less square than [{}, {}] with this unit",
+            plan.block.0, plan.block.1, squarest.0, squarest.1
+        ));
+    }
+    if description.strap_width > block_width - MET3_3.value {
+        return Err(format!(
+            "key feed.strap_w_um: {} um leaves less than {} um between the straps of {} um block columns",
+            description.strap_width as f64 / 1000.0,
+            MET3_3.value as f64 / 1000.0,
+            block_width as f64 / 1000.0
+        ));
+    }
+    let vdda = pin_rect(&unit, "VDDA");
+    let vbias = pin_rect(&unit, "VBIAS");
+    let drain = pin_rect(&unit, "D");
+    let tracks = track_offsets(pitch.0);
+    let (across, down) = plan.block;
+
+    let mut cell = Cell::new(&description.sources_name());
+    let unit = Rc::new(unit.clone());
+
+    // units
+    for slot in plan.slots() {
+        for index in 0..across * down {
+            let (x, y) = plan.unit_origin(slot, index);
+            cell.instance(&unit, x, y);
+        }
+    }
+
+    // rings
+    let rings = ring_cells(description, &plan, &unit);
+    for (_, ring, (dx, dy)) in &rings {
+        cell.instance(ring, *dx, *dy);
+    }
+    let ringed = rings
+        .last()
+        .map(|(_, ring, (dx, dy))| ring.outline.unwrap().shift(*dx, *dy))
+        .unwrap_or(Rect::new(0, 0, width, height));
+    let bottom = ringed.y0;
+
+    // cells of each block: unary blocks use track `row` of their left unit, the binary
+    // cells tracks of the right unit, and the spare's drain goes to VDDA
+    let mut blocks: Vec<((u32, u32), Block)> = Vec::new();
+    for (index, slot) in sequence.unary.iter().enumerate() {
+        blocks.push((
+            *slot,
+            Block {
+                tails: vec![(format!("TU{}", index), tracks[slot.1 as usize])],
+            },
+        ));
+    }
+    let binary_tracks: Vec<(String, i64)> = (0..description.binary_bits())
+        .rev()
+        .enumerate()
+        .map(|(i, bit)| (format!("TB{}", bit), pitch.0 + tracks[i]))
+        .collect();
+    blocks.push((sequence.binary, Block { tails: binary_tracks.clone() }));
+    if tracks.len() < down as usize + 1 {
+        return Err(format!("{} tracks in a unit, too few for {} blocks in a column", tracks.len(), down));
+    }
+
+    let pattern = plan.binary_pattern();
+    for (slot, block) in &blocks {
+        let (bx, _) = plan.unit_origin(*slot, 0);
+        let mut top_of_track: Vec<i64> = vec![i64::MIN; block.tails.len()];
+        for row in 0..down {
+            let members: Vec<(u32, usize)> = (0..across)
+                .map(|column| row * across + column)
+                .filter_map(|index| {
+                    if *slot != sequence.binary {
+                        return Some((index, 0));
+                    }
+                    let weight = pattern[index as usize];
+                    (weight > 0).then(|| (index, description.binary_bits() as usize - 1 - weight.trailing_zeros() as usize))
+                })
+                .collect();
+            let (_, y) = plan.unit_origin(*slot, row * across);
+            let cy = y + drain.centre().1;
+
+            // the spare's drain joins its supply rail
+            if *slot == sequence.binary {
+                for index in (0..across).map(|column| row * across + column) {
+                    if pattern[index as usize] == 0 {
+                        let (ux, uy) = plan.unit_origin(*slot, index);
+                        cell.add(MET1, Rect::new(drain.x0, vdda.y0, drain.x1, drain.y1).shift(ux, uy));
+                    }
+                }
+            }
+
+            let mut tails_in_row: Vec<usize> = members.iter().map(|m| m.1).collect();
+            tails_in_row.dedup();
+            for tail in tails_in_row {
+                let track_x = bx + block.tails[tail].1;
+                let pads: Vec<i64> = members
+                    .iter()
+                    .filter(|m| m.1 == tail)
+                    .map(|m| plan.unit_origin(*slot, m.0).0)
+                    .collect();
+                let x0 = (track_x - VIA_1A.value / 2 - VIA_5A.value).min(pads[0] + drain.x0);
+                let x1 = (track_x + VIA_1A.value / 2 + VIA_5A.value).max(pads[pads.len() - 1] + drain.x1);
+                cell.add(MET1, Rect::new(x0, y + drain.y0, x1, y + drain.y1));
+                via1(&mut cell, track_x, cy);
+                top_of_track[tail] = top_of_track[tail].max(cy + VIA_1A.value / 2 + VIA_5A.value);
+            }
+        }
+        for (tail, (name, x)) in block.tails.iter().enumerate() {
+            let track_x = bx + x;
+            let track = Rect::new(track_x - TRACK_WIDTH / 2, bottom, track_x + TRACK_WIDTH / 2, top_of_track[tail]);
+            cell.add(MET2, track);
+            cell.pin(name, MET2, Rect::new(track.x0, bottom, track.x1, bottom + TRACK_PIN_LENGTH));
+        }
+    }
+
+    // VDDA bus along the top, fed at its middle
+    let bus = Rect::new(ringed.x0, ringed.y1 + BUS_GAP, ringed.x1, ringed.y1 + BUS_GAP + description.bus_width);
+    cell.add(MET3, bus);
+    let centre = snap((bus.x0 + bus.x1) / 2);
+    cell.pin("VDDA", MET3, Rect::new(centre - PIN_SIZE.0 / 2, bus.y1 - PIN_SIZE.1, centre + PIN_SIZE.0 / 2, bus.y1));
+
+    // one strap per block column, and a via stack in every unit
+    for column in 0..plan.grid {
+        let cx = column as i64 * block_width + block_width / 2;
+        let half = snap(description.strap_width / 2);
+        cell.add(MET3, Rect::new(cx - half, 0, cx + half, bus.y1));
+    }
+    for slot in plan.slots() {
+        for index in 0..across * down {
+            let (x, y) = plan.unit_origin(slot, index);
+            let cy = y + vdda.centre().1;
+            cell.add(MET2, Rect::new(x + STACK_PAD.0, cy - STACK_PAD_HALF, x + STACK_PAD.1, cy + STACK_PAD_HALF));
+            for offset in STACK_CUTS {
+                via1(&mut cell, x + offset + VIA_1A.value / 2, cy);
+                cell.add(VIA2, Rect::new(x + offset, cy - VIA2_1A.value / 2, x + offset + VIA2_1A.value, cy + VIA2_1A.value / 2));
+            }
+        }
+    }
+
+    // VBIAS spine near the middle, joining every row's gate rail, out to the top edge
+    let spine_x = (plan.grid as i64 / 2 - 1) * block_width + pitch.0 + tracks[down as usize];
+    let rows = (height / pitch.1) as i64;
+    for row in 0..rows {
+        via1(&mut cell, spine_x, row * pitch.1 + vbias.centre().1);
+    }
+    let spine = Rect::new(
+        spine_x - TRACK_WIDTH / 2,
+        vbias.centre().1 - VIA_1A.value / 2 - VIA_5A.value,
+        spine_x + TRACK_WIDTH / 2,
+        bus.y1,
+    );
+    cell.add(MET2, spine);
+    cell.pin("VBIAS", MET2, Rect::new(spine.x0, bus.y1 - TRACK_PIN_LENGTH, spine.x1, bus.y1));
+
+    // VSS on the substrate ring
+    if let Some((_, ring, (dx, dy))) = rings.iter().find(|(r, _, _)| *r == Ring::Substrate) {
+        let side = pin_rect(ring, "VSS").shift(*dx, *dy);
+        cell.add(MET1, side);
+        cell.pin("VSS", MET1, side);
+    }
+
+    let outline = Rect::new(ringed.x0, bottom, ringed.x1, bus.y1);
+    cell.add(HVI, ringed);
+    cell.add(BOUNDARY, outline);
+    cell.outline = Some(outline);
+    cell.normalise();
+    Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::description::read;
+    use std::path::Path;
+
+    fn description() -> Description {
+        read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/descriptions/good.toml")).unwrap()
+    }
+
+    fn raster(description: &Description) -> Sequence {
+        let grid = description.grid;
+        Sequence {
+            grid,
+            binary: description.lsb_slot,
+            unary: (0..grid)
+                .flat_map(|row| (0..grid).map(move |column| (column, row)))
+                .filter(|slot| *slot != description.lsb_slot)
+                .collect(),
+        }
+    }
+
+    #[test]
+    fn ports_sit_on_their_edges() {
+        let description = description();
+        let cell = draw(&description, &raster(&description)).unwrap();
+        let outline = cell.outline.unwrap();
+        let named = |name: &str| cell.pins.iter().filter(|p| p.name == name).collect::<Vec<_>>();
+        let vdda = named("VDDA");
+        assert_eq!(vdda.len(), 1);
+        assert_eq!(vdda[0].layer, MET3);
+        assert_eq!(vdda[0].rect.y1, outline.y1);
+        assert!((vdda[0].rect.centre().0 - outline.centre().0).abs() <= GRID.value);
+        assert_eq!(named("VBIAS")[0].rect.y1, outline.y1);
+        assert_eq!(named("VSS").len(), 1);
+        let tails: Vec<_> = cell.pins.iter().filter(|p| p.name.starts_with('T')).collect();
+        assert_eq!(tails.len(), 63 + 4);
+        assert!(tails.iter().all(|p| p.rect.y0 == outline.y0 && p.layer == MET2));
+        let mut spans: Vec<_> = tails.iter().map(|p| (p.rect.x0, p.rect.x1)).collect();
+        spans.sort();
+        assert!(spans.windows(2).all(|pair| pair[1].0 - pair[0].1 >= MET2_2.value));
+    }
+
+    #[test]
+    fn every_unit_and_ring_is_placed() {
+        let description = description();
+        let cell = draw(&description, &raster(&description)).unwrap();
+        let count = |name: &str| cell.references.iter().filter(|r| r.cell.name == name).count();
+        assert_eq!(count("unit_source"), 1024);
+        for ring in Ring::ALL {
+            assert_eq!(count(ring.name()), 1);
+        }
+    }
+
+    #[test]
+    fn tracks_clear_the_via_stacks() {
+        let offsets = track_offsets(7640);
+        assert!(offsets.len() >= 9);
+        assert!(offsets[0] - TRACK_WIDTH / 2 - STACK_PAD.1 >= MET2_2.value);
+        let last = offsets.last().unwrap();
+        assert!(7640 + STACK_PAD.0 - (last + TRACK_WIDTH / 2) >= MET2_2.value);
+    }
+
+    #[test]
+    fn straps_and_shapes_that_do_not_fit_are_refused() {
+        let mut description = description();
+        description.strap_width = 15_000;
+        let err = draw(&description, &raster(&description)).unwrap_err();
+        assert!(err.contains("feed.strap_w_um"), "{}", err);
+        let mut description = self::description();
+        description.block = (4, 4);
+        let err = draw(&description, &raster(&description)).unwrap_err();
+        assert!(err.contains("matrix.block"), "{}", err);
+    }
+}
