@@ -53,8 +53,10 @@ First review of the architecture
      - The feed lies inside dac10_sources, extracted with "rc", as a comb fed along the whole
        edge. A resistor-network calculation before layout must show the clean figure under
        0.05 % and the fault copy over 0.2 %.
-     - feed_strap fault on the spread row and the network calculation, carried by
-       dac10_sources (not built)
+     - The network calculation of the drawn feed (characterisation/feed_network.py, run by
+       ``make test``): 0.0155 % as drawn and 1.72 % for the feed_strap copy. The feed is inside
+       dac10_sources, whose "rc" extraction splits VDDA into resistor pieces from its one pin.
+       The feed_strap fault on the spread row needs the sources bench (not built)
    * - 5
      - With the switch and cascode wells on VDDA, body effect lifts the cascode source to
        1.55 to 1.68 V, leaves the unit 1.49 V of Vsd at ss_cold against a knee near 1.2 V,
@@ -78,7 +80,9 @@ First review of the architecture
      - medium
      - The fault removes the n-well ring. check-rings requires every declared ring to be
        present, closed and enclosing; a gap stays as a second test case.
-     - ring_removed fault and the check-rings tests, carried by dac10_sources (not built)
+     - ring_removed fault (the n-well ring left out of dac10_sources; caught by codtile
+       check-rings in signoff's faults check) and the check-rings tests, among them a 5 nm gap
+       in a ring, a missing ring and a ring beside the matrix
    * - 8
      - The linearity cross-check compared carry DNLs of a few hundredths of an LSB, so a
        doubled, negated or zero result passed. The settle-time check at 50 % passed half the
@@ -134,7 +138,8 @@ Second review of the architecture
      - Spread is measured from the dac10 VDDA pin with dac10's extracted supply network, or
        dac10_sources carries a single VDDA label, so that all metal with a differential drop
        is inside the simulated cell.
-     - spread row and the feed_strap fault, carried by dac10_sources and the sources bench
+     - dac10_sources carries exactly one VDDA pin, at the middle of its bus, and the tiler's
+       test holds it there. The spread row and the feed_strap fault need the sources bench
        (not built); listed in signoff/pending
 
 Third review of the architecture
@@ -169,6 +174,16 @@ Third review of the architecture
        load on each latch output of the binary cells, held by weight_skew_ps at most 20 ps.
      - switch_cell bench: tail_mv printed (+4.9 to -132 mV over the corners) and the
        weight_skew row (6.8 to 14.7 ps over both edges)
+   * - 3.3
+     - With blocks of 4 x 4 units the matrix is about 244 um by 68 um, so a bowl of 1 % from
+       the centre to a corner in um weighs y squared 14 times less than x squared. A search
+       that holds the draft's five profiles at 0.10 LSB leaves y squared at 0.18 to 0.46 LSB.
+     - medium
+     - Positions normalised to the matrix's half-width and half-height, and seven profiles
+       (x, y, both diagonals, x squared, y squared, bowl).
+     - codtile sequence: the committed order reads 0.060 to 0.087 LSB on all seven; the test
+       case tests/cases/sequence/y_squared.sequence holds the other six under 0.2 LSB and must
+       fail on y squared (0.547 LSB); the raster order must fail on y (1.280 LSB)
 
 Found while building the first cells
 ------------------------------------

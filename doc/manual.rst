@@ -6,8 +6,9 @@ distribution for sky130A. Every transistor is a thick-oxide device
 (``sky130_fd_pr__pfet_g5v0d10v5`` or ``sky130_fd_pr__nfet_g5v0d10v5``) at a 3.3 V supply,
 drawn inside the ``hvi`` marker. The first product is the 10-bit array (6 unary MSBs in 63
 cells of 16 units, 4 binary LSBs, 2 uA unit) with its bias tile. This release contains the
-compiler, the matching budget, the unit fit and the current cell: ``unit_source``, the switch
-pair of every weight, ``latch_driver`` and the switch cell of every weight. Each is clean in
+compiler, the matching budget, the unit fit, the current cell (``unit_source``, the switch
+pair of every weight, ``latch_driver`` and the switch cell of every weight) and the source
+matrix ``dac10_sources`` with its switching sequence, rings and VDDA feed. Each is clean in
 the kit's KLayout DRC deck, in Magic's full rules and in LVS with device sizes, and is
 extracted for the benches.
 
@@ -200,6 +201,153 @@ of the transition and goes to the outputs. In the one-unit cell 1 aF of differen
 1.6 ps of net charge against the 5 ps row. With both loads stacked on one side the one-unit
 cell read 6.8 ps, and after extraction S and SB now differ by at most 1.2 aF to TAIL and
 0.6 aF to the outputs.
+
+dummy_ring
+~~~~~~~~~~
+
+One unit of dummies around the matrix, 164 for dac10. Each dummy is a ``unit_source`` whose
+gate rail, drain and source are all tied to VDDA by a met1 jumper. The gate rail stops
+0.14 um short of the dummy's outline on both sides, so that it never touches the VBIAS rail of
+the matrix row beside it, while the supply rail runs through and joins the rows' supply rails
+to the n-well ring. The dummies give the edge units of the matrix the same neighbours as the
+inner ones. The cell is LVS-clean on its own (328 devices, port VDDA).
+
+nwell_ring, substrate_ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The n-well ring is a 0.5 um n+ tap loop in n-well, 0.6 um outside the dummy ring, with li,
+licons, mcons and a met1 loop that reaches in to the dummy ring's outline, so that every row's
+supply rail ends on it. Its n-well joins the matrix's. The substrate ring is a 0.5 um p+ tap
+loop on VSS, 1 um outside that n-well, with the same li and met1. Neither holds a device, and
+signoff's LVS refuses a schematic without one, so the two rings are signed off inside
+``dac10_sources`` only and each has a ``tool:`` row in ``signoff/pending``. They were run
+through DRC on their own once, clean, while the matrix was drawn.
+
+dac10_sources
+~~~~~~~~~~~~~
+
+The source matrix of the 10-bit array: 1024 ``unit_source`` in 8 x 8 blocks of 16, the dummy
+ring, the n-well ring, the substrate ring, the VDDA feed and the VBIAS distribution. 2376
+devices in all. The cell measures 144.03 um by 157.59 um, 22,698 um2 (signoff's area figure),
+against the architecture's estimate of 0.045 mm2 with rings.
+
+============  =====================================================================
+Port          Use
+============  =====================================================================
+VDDA          supply, one met3 pin at the middle of the top edge
+VBIAS         gate bias of every unit, met2 at the top edge
+VSS           substrate ring, met1
+TU0 to TU62   joined drains of the unary cells, in switching order, met2 at the bottom
+TB0 to TB3    joined drains of the binary cells of 1, 2, 4 and 8 units, met2 at the bottom
+============  =====================================================================
+
+A unit is 7.64 um by 2.13 um, so a block of 4 x 4 units would make the matrix 244 um by
+68 um. The compiler draws blocks of 2 units across and 8 down, 15.28 um by 17.04 um, which
+makes it 122.24 um by 136.32 um. Each block is four 2 x 2 quads stacked up. Units abut with no
+gap, each row keeps one orientation, and so every VBIAS rail runs between the supply rail of
+its own row and that of the row above.
+
+The binary block sits at column 3, row 4 (counted from 0 at the bottom left). From the bottom,
+its rows of two units hold the cells 8, 4, 8, 2, then the one-unit cell beside the spare, then
+8, 4, 8. The spare's gate is on VBIAS like every unit's, and its drain is tied to VDDA.
+
+Each unit's drain pad is joined along its row by a met1 bar to its cell's track, a 0.3 um met2
+line that runs down over the blocks below to the bottom edge. A unary block uses the track of
+its row's number in its left unit, and the binary cells use tracks in the right unit of the
+binary block. The tracks lie between the via stacks, so the matrix needs no routing channel.
+One met2 spine near the middle joins every row's VBIAS rail through a via and runs up to the
+VBIAS pin. Above the top edge of the rings, VDDA comes in on a met3 bus 10 um tall across the
+whole cell, with its one pin at the middle. One met3 strap 14.8 um wide runs from the bus down
+over each block column, and every unit has a stack of four via1 and four via2 cuts from its
+supply rail up to the strap. The straps meet only at the bus, through the rows' supply rails
+and through the n-well ring.
+
+The slots hold these cells (T number in switching order, B for the binary block), top row
+first, from ``descriptions/dac10.sequence``:
+
+=====  ===  ===  ===  ===  ===  ===  ===  ===
+Row     0    1    2    3    4    5    6    7
+=====  ===  ===  ===  ===  ===  ===  ===  ===
+7       53   39   12   60    1   30    7   48
+6       35   22   44   23   18   42   34    3
+5       10   62   13   29   54   58   17   25
+4       19   57   47    B   52   14   43   31
+3       40    4   24    9   50   28   38    6
+2        0   15   32    2   46   36   49   55
+1       27   59    8   37   20   41   11   61
+0       45   51   33   26    5   56   16   21
+=====  ===  ===  ===  ===  ===  ===  ===  ===
+
+Switching sequence
+------------------
+
+``codtile sequence`` orders the 63 unary blocks so that gradients of the unit current cancel.
+Every unit's current is taken as 1 + g(xn, yn) at its gate centre, with xn and yn its position
+normalised to the matrix's half-width and half-height (the outline of the 1024 units), so that
+the tall and the wide direction weigh alike. Code k takes the first k / 16 unary cells in
+sequence order and the binary cells of its low bits. The figure of a profile is the largest
+endpoint-fit INL over all 1024 codes, and every profile must stay at or below 0.25 LSB.
+
+=========  ==========================  ====================
+Profile    g(xn, yn)                   Meaning
+=========  ==========================  ====================
+x, y       0.005 xn, 0.005 yn          1 % end to end
+x + y      0.0025 (xn + yn)            1 % corner to corner
+x - y      0.0025 (xn - yn)            1 % corner to corner
+x squared  0.01 xn^2                   1 % centre to edge
+y squared  0.01 yn^2                   1 % centre to edge
+bowl       0.005 (xn^2 + yn^2)         1 % centre to corner
+=========  ==========================  ====================
+
+The search anneals from a shuffle drawn from the description's seed, with swaps and moves of
+one cell, for the description's number of trials (seed 1, 200,000 trials, about 0.12 s). It
+writes ``descriptions/dac10.sequence``, which the tiler and the netlister both read, and
+``make`` runs it again into ``build/sequence`` so that signoff's rebuilt check holds the
+committed file to it. ``codtile sequence DESCRIPTION --check FILE`` judges a given order.
+
+=========  ================  ================  =============================
+Profile    dac10 (LSB)       Raster (LSB)      Raster, architecture (LSB)
+=========  ================  ================  =============================
+x          0.080             0.170             0.17
+y          0.080             1.280             1.28
+x + y      0.060             0.700             0.70
+x - y      0.060             0.640             0.64
+x squared  0.080             0.128             0.13
+y squared  0.087             0.646             0.64
+bowl       0.070             0.343             0.34
+=========  ================  ================  =============================
+
+The dac10 column is the committed sequence and the raster column the test case
+``tests/cases/sequence/raster.sequence`` (T0 at the bottom left, row by row, the binary slot
+left out), both from ``codtile sequence``. The 4 x 4 grid of ``tests/cases/descriptions/eight_bits.toml``
+reaches 0.078 LSB.
+
+VDDA feed
+---------
+
+0.2 % of spread at gm/I of 1.65 /V is 1.2 mV between the best and the worst fed cell, and the
+feed is sized for under 0.05 %. ``characterisation/feed_network.py`` solves the resistor
+network of the bus, the straps, the via stacks, the rows' supply rails and the n-well ring's
+met1 as drawn, with the sheet and via resistances of the kit's Magic tech file (style
+ngspice(), the nominal one: metal1 125, metal3 47 mohm per square, via1 4.5 and via2 3.41 ohm
+per cut), 2 uA in every unit and the pin as an ideal source. Its report,
+``characterisation/feed_network.txt``, is generated and committed, and signoff's rebuilt check
+holds it to the copy that ``make test`` writes.
+
+==============  ============  ====================  ==================  =============
+Feed            Nodes         Largest drop (mV)     Spread (%)          Limit (%)
+==============  ============  ====================  ==================  =============
+as drawn        3,655         0.349                 0.0155              under 0.05
+feed_strap      2,633         68.3                  1.72                over 0.2
+==============  ============  ====================  ==================  =============
+
+The feed_strap copy has no straps, and one met1 strap 0.14 um wide and 8 um long runs from the
+middle of the bus to the top row's supply rail. The model leaves out the li and mcon path in
+each unit, which is the same for every unit, the met2 landings of the via stacks, the n-well
+and the dummy rows' rails. Signoff's "rc" extraction of the drawn cell splits VDDA into
+resistor pieces from the one pin (199,941 resistors and 7.28 pF of wiring in all). The sources
+bench will measure the spread on that netlist, and where it disagrees with the calculation,
+the extracted figure stands.
 
 Unit source sizing
 ------------------
@@ -410,6 +558,14 @@ Command                                     Does
 ``codtile build DESCRIPTION --cell NAME``   the same for the named cells only
 ``codtile budget DESCRIPTION``              prints the required and fitted sigma(Iu)/Iu,
                                             exit 1 if missed
+``codtile sequence DESCRIPTION``            searches the switching sequence, writes the
+                                            description's sequence file (or ``--out``),
+                                            exit 1 if a profile exceeds 0.25 LSB
+``codtile sequence DESCRIPTION --check F``  judges the sequence in F, writes nothing
+``codtile check-rings DESCRIPTION``         holds every declared ring of
+                                            build/gds/NAME_sources.gds (or ``--gds``)
+                                            present, closed and around the matrix,
+                                            exit 1 if not
 ==========================================  ==============================================
 
 A description is TOML. Paths in it are relative to the description.
@@ -430,11 +586,20 @@ latch.keeper_p_w_um, _l_um        PMOS keepers
 latch.inverter_n_w_um, _p_w_um    inverters for DB and CLKB
 latch.load_unit_w_um              binary load gate width per unit short of the unary weight
 latch.load_finger_w_um            widest load finger
+matrix.block                      units across and down in a block, [2, 8] or [4, 4]; the
+                                  one that makes the matrix nearer square
+matrix.lsb_slot                   block column and row of the binary block, a centre slot
+matrix.rings                      rings around the matrix: dummy_ring, nwell_ring,
+                                  substrate_ring
+sequence.file                     switching sequence, written by ``codtile sequence``
+sequence.seed, sequence.trials    the search's seed and number of trials
+feed.bus_w_um                     height of the met3 VDDA bus
+feed.strap_w_um                   width of the met3 strap over each block column
 ================================  ==========================================================
 
-The cells are unit_source, latch_driver, switch_pair_W and switch_cell_W for every weight W:
-the unary weight 2^(bits - unary_bits) and each binary weight below it. The unary switch
-width is 16 x 0.42 = 6.72 um for dac10.
+The cells are unit_source, latch_driver, switch_pair_W and switch_cell_W for every weight W
+(the unary weight 2^(bits - unary_bits) and each binary weight below it), the declared rings
+and NAME_sources. The unary switch width is 16 x 0.42 = 6.72 um for dac10.
 
 A missing, unreadable or garbled description, an unknown or missing key, 0 bits, more unary
 bits than bits, a unit current of 0 or a length off the 5 nm grid stops the compiler with a
@@ -442,13 +607,19 @@ message that names the file and the key, exit status 2, and no output. So does a
 no legal size: a one-unit switch or cascode under the 0.42 um that the models cover, or a
 binary load that would come out under one 0.42 um finger. A cascode width other than the
 switch width is refused too, because the pair is drawn on one diffusion strip; the lengths
-may differ. Views are written to temporary
-names and renamed only when every cell has been built.
+may differ. The matrix must be square in blocks of 16 units, so the binary bits must be 4
+and the unary bits even. A binary block off the centre slots, a ring that is unknown or
+declared twice, a block shape other than the nearer-square one, a strap that leaves less
+than 0.4 um between columns and a missing or garbled sequence file are refused in the same
+way. Views are written to temporary names and renamed only when every cell has been built.
 
 The layout generators live in ``src/primitives`` and the netlister in ``src/netlist.rs``. They
 share nothing below the description, so a drawing error does not reappear in the schematic.
-The schematics that LVS uses are the hand-written ``cells/*.spice``, and a cargo test holds
-them to the netlister's output. A switch cell's schematic instantiates ``latch_driver`` and
+The schematics that LVS uses for the primitives are the hand-written ``cells/*.spice``, and a
+cargo test holds them to the netlister's output. The schematics of the dummy ring and the
+matrix are the netlister's own, written from the description and the sequence into
+``build/spice``. The tiler in ``src/array`` places the units and rings as GDS references, so
+``dac10_sources.gds`` holds one structure for each cell below it, with labels only at the top. A switch cell's schematic instantiates ``latch_driver`` and
 its switch pair from their own files. ``src/tech.rs`` holds the GDS layers and the thick-oxide rules
 that the drawing uses, each under its rule name.
 
@@ -482,7 +653,33 @@ unit fit           sigma at chosen size   12 mV um / sqrt(W L) times the simulat
                                           within 20 %
 switch_cell.py     transition_ps          the units' charge along the tail waveform, within
                                           0.7 to 1.4 (the transition_cross_check row)
+codtile sequence   gradient INL           hand figures of a 2 x 2 grid of blocks under x and
+                                          y, to 1e-12; an INL over all codes; the raster
+                                          order, which must fail on y (1.28 LSB); an order
+                                          that fails only y squared
+codtile            ring presence and      GDS files drawn by the tests: a 5 nm gap, a dummy
+check-rings        closure                left out, each ring missing, a ring beside or over
+                                          the matrix, rings touching at a corner only, all
+                                          of which must fail
+feed_network.py    spread of the feed     a ladder solved in closed form; the strap drop against I R / 2
+                                          of a uniformly loaded strip, within 10 % on the
+                                          mean of the straps
 =================  =====================  ===================================================
+
+Each strap alone does not meet I R / 2 within 10 % (0.66 to 1.47), because the rows' supply
+rails move current from the outer straps to the ones next to the pin. That test is kept as an
+expected failure and listed in ``signoff/pending``.
+
+===============  ============================================  ==========================
+Fault            Planted by                                    Must fail
+===============  ============================================  ==========================
+unary_short_lvs  tests/faults/unary_short_lvs.patch: T0 drawn  lvs of dac10_sources
+                 with 12 units, four left with their drains
+                 on VDDA
+ring_removed     tests/faults/ring_removed.patch: the n-well   codtile check-rings, which
+                 ring left out of dac10_sources                must print ``nwell_ring
+                                                               missing``
+===============  ============================================  ==========================
 
 The 20 % window of the unit-fit cross-check catches a factor of 2, but not a fitted sigma low
 by sqrt(2), because the fit already sits 19 % above the model value. That test is kept as an

@@ -5,13 +5,15 @@ with the 3.3 V devices `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__nfet_g5
 From one description it writes GDS (gds21), LEF (lef21) and SPICE for every cell. The first
 product is the array of a 10-bit segmented current-steering DAC (6 unary MSBs, 4 binary LSBs,
 2 uA unit) with its bias tile. This release holds the compiler, the matching budget, the unit
-fit and the current cell: `unit_source`, `latch_driver`, and the switch pair and switch cell of
-every weight (16, 8, 4, 2 and 1 units).
+fit, the current cell (`unit_source`, `latch_driver`, and the switch pair and switch cell of
+every weight: 16, 8, 4, 2 and 1 units) and the source matrix `dac10_sources` with its
+switching sequence, dummy ring, n-well and substrate rings and VDDA feed.
 
 ## Use
 
     make        # builds the compiler and writes build/gds, build/lef and build/spice
-    make test   # cargo test, the Python tests, the budget, then signoff run and the pending list
+    make test   # cargo test, the Python tests, the budget, the ring check, the feed network,
+                # then signoff run and the pending list
 
 `make test` needs a machine with the sky130A PDK in `$PDK_ROOT`, ngspice, Magic, netgen,
 KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `make test`.
@@ -21,6 +23,9 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 | `codtile build descriptions/dac10.toml` | writes the views of every cell of the description under `build/` |
 | `codtile build descriptions/dac10.toml --cell latch_driver` | writes the views of the named cells only |
 | `codtile budget descriptions/dac10.toml` | recomputes the matching budget and holds the unit fit to it |
+| `codtile sequence descriptions/dac10.toml` | searches the switching sequence and rewrites `descriptions/dac10.sequence` |
+| `codtile check-rings descriptions/dac10.toml` | holds every ring of `build/gds/dac10_sources.gds` present, closed and around the matrix |
+| `python3 characterisation/feed_network.py` | solves the VDDA feed's resistor network and rewrites its report |
 | `make fit` | reruns the unit-source Monte Carlo fit and rewrites `characterisation/unit_fit.toml` |
 | `make update-views` | copies the built LEF into `views/lef`, where signoff holds them to the build |
 
@@ -29,8 +34,9 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 The project's sign-off is the machine's `signoff` command, which the project needs and does
 not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
 Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
-project's benches (cell16 and switch_cell) on the extracted netlists at tt, ss_cold and
-ff_hot. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+project's benches (cell16, switch_cell and switch_cell_hold) on the extracted netlists at tt,
+ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
+project's faults. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
 run. The specification's limits are the locked copies in `signoff/*.limits.toml`.
 
