@@ -54,11 +54,10 @@ gate, drain contact. Both gates are contacted above the strip and joined on li u
 VBIAS rail. A contacted n-tap strip runs below the diffusion under a met1 VDDA rail, and D is
 a met1 pad over the drain contact. The cell is 7.64 um by 2.13 um (16.3 um2).
 
-The cell is the tile that the source matrix will repeat. The n-well, the ``hvi`` marker and
+The cell is the tile that the source matrix repeats. The n-well, the ``hvi`` marker and
 both rails run to the outline, so that abutted neighbours merge them, and every other shape
-keeps at least half its spacing rule from the outline. A 2 x 2 array by abutment, with a
-row mirrored about x above it, was clean in the KLayout deck and in Magic's full rules in a
-one-off run for this release. CI does not run that array; the source matrix will.
+keeps at least half its spacing rule from the outline. ``dac10_sources`` abuts 1024 of them
+without mirroring, and its DRC runs in every signoff run.
 
 switch_pair_16, switch_pair_8, switch_pair_4, switch_pair_2, switch_pair_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

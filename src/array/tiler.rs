@@ -102,6 +102,9 @@ pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, Stri
     let drain = pin_rect(&unit, "D");
     let tracks = track_offsets(pitch.0);
     let (across, down) = plan.block;
+    if tracks.len() < down as usize + 1 {
+        return Err(format!("{} tracks in a unit, too few for {} blocks in a column", tracks.len(), down));
+    }
 
     let mut cell = Cell::new(&description.sources_name());
     let unit = Rc::new(unit.clone());
@@ -141,10 +144,7 @@ pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, Stri
         .enumerate()
         .map(|(i, bit)| (format!("TB{}", bit), pitch.0 + tracks[i]))
         .collect();
-    blocks.push((sequence.binary, Block { tails: binary_tracks.clone() }));
-    if tracks.len() < down as usize + 1 {
-        return Err(format!("{} tracks in a unit, too few for {} blocks in a column", tracks.len(), down));
-    }
+    blocks.push((sequence.binary, Block { tails: binary_tracks }));
 
     let pattern = plan.binary_pattern();
     for (slot, block) in &blocks {
