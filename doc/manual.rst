@@ -684,6 +684,12 @@ The 20 % window of the unit-fit cross-check catches a factor of 2, but not a fit
 by sqrt(2), because the fit already sits 19 % above the model value. That test is kept as an
 expected failure and listed in ``signoff/pending``.
 
+Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
+``unit_source`` and ``dummy_ring`` beside it, took 18 s for DRC, 18 s for LVS, 155 s for the
+"rc" extraction and 2 s for the LEF check. The extraction runs beside the benches, so
+``.ci/run`` on a fresh clone took 4 min 11 s on 8 cores (``make test`` 247 s, against 114 s
+before the matrix) and 7 min 53 s pinned to 2 cores (``make test`` 470 s).
+
 Rules for parts not built yet
 -----------------------------
 
@@ -696,9 +702,9 @@ group of latches (0.2 ns on T32 to T62 gives about 57 dBc) or a poor S/SB crossi
 show. The spectrum script is tested with a late group of cells.
 
 The spread of the unary currents must include every piece of metal that carries a
-differential VDDA drop. Either the sources bench measures spread from the dac10 VDDA pin with
-dac10's extracted supply network, or ``dac10_sources`` has a single VDDA label, so that the
-whole feed is inside the simulated cell. With one label for each point where dac10 feeds it,
-the bench would drive them all from one ideal supply, and a 300 um by 5 um top strap
-(2.8 ohm, 2.9 mV at the far end with 2.05 mA drawn along it) would give about 0.4 % spread in
-dac10 while the bench still reads the design figure.
+differential VDDA drop. ``dac10_sources`` therefore has a single VDDA label, and the sources
+bench must apply VDDA there, on the "rc" netlist, and dac10 must join its VDDA to that pin
+only. With one label for each point where dac10 feeds it, the bench would drive them all from
+one ideal supply, and a 300 um by 5 um top strap (2.8 ohm, 2.9 mV at the far end with 2.05 mA
+drawn along it) would give about 0.4 % spread in dac10 while the bench still reads the design
+figure.
