@@ -36,7 +36,10 @@ signoff: views
 	exit $$status
 
 rings: views
-	@for description in $(DESCRIPTIONS); do $(CODTILE) check-rings $$description || exit 1; done
+	@for description in $(DESCRIPTIONS); do \
+		$(CODTILE) check-rings $$description || exit 1; \
+		$(CODTILE) check-order $$description || exit 1; \
+	done
 
 # the committed report is held equal to this one by signoff
 feed:

@@ -451,6 +451,13 @@ class Model:
     straps: np.ndarray = None
 
 
+def fault_strap_length(geometry):
+    # from the bus down to the n-well ring's outer edge; the strap hops over the substrate
+    # ring, whose met1 it must not touch, and its short met2 piece is counted as met1
+    ring_outer = DUMMY_UNITS * geometry.pitch[1] + RING_GAP_UM + RING_W_UM
+    return BUS_GAP_UM - ring_outer
+
+
 def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
     network = Network()
     columns, rows = geometry.columns, geometry.rows
@@ -475,16 +482,15 @@ def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
                   + [(top, corners[f"top {name}"])])
         chain(network, points, m1, RING_W_UM)
     across = geometry.width + 2 * geometry.ring_x
-    for name in ("bottom", "top"):
-        network.resistor(corners[f"{name} left"], corners[f"{name} right"],
-                         m1 * across / RING_W_UM)
+    network.resistor(corners["bottom left"], corners["bottom right"], m1 * across / RING_W_UM)
+    ring_top = network.node("ring top middle")
+    for name in ("left", "right"):
+        network.resistor(corners[f"top {name}"], ring_top, m1 * (across / 2) / RING_W_UM)
 
     # unit rails
     source = np.zeros((columns, rows), dtype=int)
     via = np.zeros((columns, rows), dtype=int)
-    feed_row = rows - 1
     feed_x = geometry.width / 2
-    feed_node = None
     for r in range(rows):
         points = [(-geometry.ring_x, ring_left[r])]
         for c in range(columns):
@@ -492,10 +498,6 @@ def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
             source[c, r] = network.node(f"rail row {r} unit {c}")
             points += [(c * px + VIA_X_UM, via[c, r]), ((c + 0.5) * px, source[c, r])]
             network.load(source[c, r], current[c, r])
-        if fault and r == feed_row:
-            feed_node = network.node(f"rail row {r} feed")
-            points.append((feed_x, feed_node))
-            points.sort(key=lambda point: point[0])
         points.append((geometry.width + geometry.ring_x, ring_right[r]))
         chain(network, points, m1, RAIL_H_UM)
 
@@ -529,8 +531,7 @@ def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
         stack = network.node("fault strap top")
         network.resistor(bus[under[0], 0], stack,
                          sheets["via2"] / FAULT_VIA2_CUTS + sheets["via1"] / FAULT_VIA1_CUTS)
-        network.resistor(stack, feed_node,
-                         m1 * (BUS_GAP_UM + py) / FAULT_STRAP_W_UM)
+        network.resistor(stack, ring_top, m1 * fault_strap_length(geometry) / FAULT_STRAP_W_UM)
     else:
         straps = np.zeros((geometry.grid, lanes, rows), dtype=int)
         lane_w = geometry.strap_w / lanes
@@ -689,7 +690,8 @@ def report_lines(description_path, lef_path, tech_path, geometry, sheets, result
         f"met1 unit rails {RAIL_H_UM:.2f} um, met1 n-well ring {RING_W_UM:.2f} um, "
         f"via stacks of {VIA1_CUTS} via1 and {VIA2_CUTS} via2 cuts",
         f"feed_strap copy: one met1 strap {FAULT_STRAP_W_UM:.2f} um wide and "
-        f"{BUS_GAP_UM + py:.2f} um long, {FAULT_VIA2_CUTS} via2 and {FAULT_VIA1_CUTS} via1",
+        f"{fault_strap_length(geometry):.2f} um long from the bus's middle onto the n-well ring, "
+        f"{FAULT_VIA2_CUTS} via2 and {FAULT_VIA1_CUTS} via1",
         "",
         f"magic extract style {sheets['style']} of {tech_path.name}, the nominal one "
         "(default variant of the first style)",

@@ -4,10 +4,11 @@ Design review
 *Design review of the architecture* records the first review of *codtile architecture*, made
 before design work by reviewers who had no part in it. A second review of the same document
 gave two more cases, and a third review, of steps 2 to 4, gave five, of which the switch
-cells answer two. The work on the first cells found three more cases and the work on the
+cells answer two and the source matrix one. The work on the first cells found three more cases and the work on the
 switch cells seven. The switch cells, which change the architecture's latch, load, bench and
 integration settings, were then given to one reviewer who had no part in them, with the
-requirements and the architecture, and nine more cases came back. Each row gives
+requirements and the architecture, and nine more cases came back. The work on the source
+matrix found four more cases, and its independent review seven. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -375,3 +376,119 @@ Review of the switch cells
      - Updated with the switch cells.
      - this document and the manual
 
+
+Found while building the source matrix
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The n-well ring and the substrate ring hold no device, and signoff's LVS refuses a
+       schematic without one, so neither can be a signoff cell of its own.
+     - low
+     - Both are drawn, and DRC, LVS and extraction pass on them inside dac10_sources.
+       codtile check-rings holds them present, closed and around the matrix. Each keeps a
+       ``tool:`` row in signoff/pending.
+     - dac10_sources in signoff; check-rings in ``make test``
+   * - 33
+     - Positions normalised to the extent of the gate centres, which lies one unit pitch
+       inside the matrix's outline, read every profile up to 14 % higher than the
+       architecture's raster figures.
+     - low
+     - Positions are normalised to the matrix's half-width and half-height, its outline. The
+       raster order then reads the architecture's figures to within 0.01 LSB.
+     - tests/sequence.rs, raster_order_fails_on_y
+   * - 34
+     - Each strap's drop in the feed network misses I R / 2 of a uniformly loaded strip by up
+       to 47 %, because the rows' supply rails move current from the outer straps to the ones
+       next to the pin (about 410 uA against 160 to 190 uA).
+     - low
+     - The cross-check compares the mean over the straps (within 0.4 %), which also rejects a
+       doubled metal3 sheet. The per-strap test stays as an expected failure.
+     - tests/test_feed_network.py; listed in signoff/pending
+   * - 35
+     - The "rc" extraction of dac10_sources holds about 200,000 resistors, 188,000 of them on
+       VDDA. One operating point of the sources bench on it took about 33 s of core time in a
+       probe (41 runs, tt with mismatch), against the architecture's 8 s.
+     - medium
+     - None yet; the sources bench must record its cost and keep within the CI budget.
+     - the CI time of the sources bench (not built)
+
+Review of the source matrix
+---------------------------
+
+The source matrix, the sequence search and its check, check-rings, the feed calculation and
+the two faults were given to one reviewer who had no part in them, with the requirements and
+the architecture. The reviewer's operating points on the extracted netlist are the review's
+own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Magic's "rc" extraction joins every n-tap to one n-well node through the tap contact's
+       185 ohm: 7,288 VDDA resistors span more than 100 um, 0.023 ohm in parallel. One
+       operating point on the extracted netlist reads 0.0041 % of spread, and a drawn
+       feed_strap copy 0.0120 %, where the calculation gives 1.05 %. With those resistors
+       removed the runs read 0.0073 % and 1.21 %.
+     - high
+     - None in the layout. The manual says that the extraction does not carry the drop, and
+       the feed calculation stands in. The sources bench must judge spread on a netlist that
+       does, for example the project's own extraction through signoff's ``extracted`` key,
+       or the feed_strap fault will not be caught.
+     - the feed calculation in ``make test``; ``tool:`` row in signoff/pending
+   * - 37
+     - The feed_strap copy as first modelled, a met1 strap from the bus down to the top row's
+       rail, would cross the substrate ring's VSS met1 and cannot be drawn.
+     - medium
+     - The calculation models the copy that can be drawn, onto the n-well ring's top side
+       through a met2 hop over the substrate ring: 1.05 %.
+     - characterisation/feed_network.txt
+   * - 38
+     - Swapping the names TU0 and TU1 in the tiler passes LVS, because the 63 unary cells are
+       alike in the schematic, and no check ties a tail to its slot.
+     - medium
+     - codtile check-order traces every tail through the drawn met1, via1 and met2 to the
+       units it reaches and holds them to the sequence's slot.
+     - check-order in ``make test`` and the tail_swap fault
+   * - 39
+     - VBIAS is not shielded from the tails: the drain bar of every row runs 0.29 um from the
+       VBIAS rail, 11.9 to 13.3 fF a unary tail (783 fF in all), about four times the devices'
+       own coupling. A 0.47 V tail dip puts about 5.6 fC into VBIAS.
+     - medium
+     - None yet: no shield fits, and moving the bars off met1 reworks the routing. Recorded
+       in the manual; the dynamic bench on the extracted dac10 will measure the cost.
+     - listed in signoff/pending
+   * - 40
+     - check-rings passed an n-well ring whose met1 and li were slit while its tap stayed
+       closed, which signoff's DRC and LVS pass too; it also passed rings with the wrong
+       implant or no n-well.
+     - medium
+     - check-rings judges every layer of each ring (tap, li, met1 and the n-well of the
+       n-well ring), the implant over each tap, and the diffusion and poly of every dummy.
+     - tests/rings.rs
+   * - 41
+     - A unit that favours blocks of 4 x 4 makes the tiler short the binary tails on met1, and
+       a short unit made it panic on a track index.
+     - low
+     - The tiler refuses blocks of 4 x 4 (not drawn yet) and a unit with too few tracks, with
+       the key named.
+     - tiler tests; listed in signoff/pending
+   * - 42
+     - A stray copy of the search lay in src/checks, never compiled.
+     - low
+     - Removed.
+     - none needed

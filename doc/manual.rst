@@ -243,8 +243,9 @@ TB0 to TB3    joined drains of the binary cells of 1, 2, 4 and 8 units, met2 at 
 A unit is 7.64 um by 2.13 um, so a block of 4 x 4 units would make the matrix 244 um by
 68 um. The compiler draws blocks of 2 units across and 8 down, 15.28 um by 17.04 um, which
 makes it 122.24 um by 136.32 um. Each block is four 2 x 2 quads stacked up. Units abut with no
-gap, each row keeps one orientation, and so every VBIAS rail runs between the supply rail of
-its own row and that of the row above.
+gap and each row keeps one orientation, so every VBIAS rail has the supply rail of the row
+above on one side. On the other side, 0.29 um away, runs the row's met1 drain bar, which
+carries a tail (see below).
 
 The binary block sits at column 3, row 4 (counted from 0 at the bottom left). From the bottom,
 its rows of two units hold the cells 8, 4, 8, 2, then the one-unit cell beside the spare, then
@@ -253,7 +254,14 @@ its rows of two units hold the cells 8, 4, 8, 2, then the one-unit cell beside t
 Each unit's drain pad is joined along its row by a met1 bar to its cell's track, a 0.3 um met2
 line that runs down over the blocks below to the bottom edge. A unary block uses the track of
 its row's number in its left unit, and the binary cells use tracks in the right unit of the
-binary block. The tracks lie between the via stacks, so the matrix needs no routing channel.
+binary block. The tracks lie between the via stacks, so the matrix needs no routing channel
+between block columns, unlike the architecture's floorplan. The drain bars leave VBIAS
+unshielded from the tails: the extraction gives 11.9 to 13.3 fF from each unary tail to VBIAS
+(783 fF from all tails), about four times the 2.8 fF of the cell's own devices. A tail dips by
+about 0.47 V during a transition, which puts about 5.6 fC into VBIAS for a while. No shield fits
+between the bar and the rail (0.29 um against the 0.42 um that a met1 shield and its two
+spacings need). The dynamic bench on the extracted dac10 will show what this costs, and
+``signoff/pending`` lists it until then.
 One met2 spine near the middle joins every row's VBIAS rail through a via and runs up to the
 VBIAS pin. Above the top edge of the rings, VDDA comes in on a met3 bus 10 um tall across the
 whole cell, with its one pin at the middle. One met3 strap 14.8 um wide runs from the bus down
@@ -336,17 +344,28 @@ holds it to the copy that ``make test`` writes.
 ==============  ============  ====================  ==================  =============
 Feed            Nodes         Largest drop (mV)     Spread (%)          Limit (%)
 ==============  ============  ====================  ==================  =============
-as drawn        3,655         0.349                 0.0155              under 0.05
-feed_strap      2,633         68.3                  1.72                over 0.2
+as drawn        3,656         0.349                 0.0155              under 0.05
+feed_strap      2,633         35.1                  1.05                over 0.2
 ==============  ============  ====================  ==================  =============
 
-The feed_strap copy has no straps, and one met1 strap 0.14 um wide and 8 um long runs from the
-middle of the bus to the top row's supply rail. The model leaves out the li and mcon path in
-each unit, which is the same for every unit, the met2 landings of the via stacks, the n-well
-and the dummy rows' rails. Signoff's "rc" extraction of the drawn cell splits VDDA into
-resistor pieces from the one pin (199,941 resistors and 7.28 pF of wiring in all). The sources
-bench will measure the spread on that netlist, and where it disagrees with the calculation,
-the extracted figure stands.
+The feed_strap copy is the one that can be drawn: the straps are gone, and the bus reaches the
+n-well ring's top side at its middle through one via2, a short met2 hop over the substrate
+ring, one via1 and a met1 strap 0.14 um wide. A strap down to the top row's rail, as first
+modelled (1.72 %), would cross the substrate ring's VSS met1. The model leaves out the li and
+mcon path in each unit, which is the same for every unit, the met2 landings of the via stacks,
+the n-well and the dummy rows' rails.
+
+Signoff's "rc" extraction of the drawn cell splits VDDA into resistor pieces from the one pin
+(199,941 resistors and 7.28 pF of wiring in all), but it does not carry the feed's drop
+faithfully. Magic takes the n-well as one node and joins every n-tap to it through the tap
+contact's 185 ohm, so the extracted netlist holds 7,288 such resistors between taps more than
+100 um apart, 0.023 ohm in parallel, where the real well of about 950 ohm per square carries
+nothing worth counting. The independent review of the matrix ran one operating point on the
+extracted netlist (3.3 V at the pin, every tail at 1.6 V, VBIAS from a one-unit diode
+replica): 0.0041 % of spread as drawn, and 0.0120 % for a drawn feed_strap copy, which the
+calculation puts at 1.05 %. With the long tap resistors removed, the same runs read 0.0073 %
+and 1.21 %. Until the sources bench can judge spread on a netlist that carries the drop, the
+calculation stands in, and ``signoff/pending`` lists the extraction under a ``tool:`` reason.
 
 Unit source sizing
 ------------------
@@ -563,8 +582,12 @@ Command                                     Does
 ``codtile sequence DESCRIPTION --check F``  judges the sequence in F, writes nothing
 ``codtile check-rings DESCRIPTION``         holds every declared ring of
                                             build/gds/NAME_sources.gds (or ``--gds``)
-                                            present, closed and around the matrix,
-                                            exit 1 if not
+                                            present, closed and around the matrix on
+                                            each of its layers, exit 1 if not
+``codtile check-order DESCRIPTION``         traces every tail pin of the matrix through
+                                            met2, via1 and met1 to the drain pads it
+                                            reaches and holds them to the sequence's
+                                            slot, exit 1 if one is elsewhere
 ==========================================  ==============================================
 
 A description is TOML. Paths in it are relative to the description.
@@ -657,12 +680,18 @@ codtile sequence   gradient INL           hand figures of a 2 x 2 grid of blocks
                                           order, which must fail on y (1.28 LSB); an order
                                           that fails only y squared
 codtile            ring presence and      GDS files drawn by the tests: a 5 nm gap, a dummy
-check-rings        closure                left out, each ring missing, a ring beside or over
-                                          the matrix, rings touching at a corner only, all
-                                          of which must fail
-feed_network.py    spread of the feed     a ladder solved in closed form; the strap drop against I R / 2
-                                          of a uniformly loaded strip, within 10 % on the
-                                          mean of the straps
+check-rings        closure on every       left out or reduced to n-well, each ring missing,
+                   layer                  a ring beside or over the matrix, rings touching
+                                          at a corner only, a slit in met1 or li over a
+                                          closed tap, a tap under the wrong implant, all of
+                                          which must fail
+codtile            tail to slot           GDS cases: two tails swapped, a unit on the wrong
+check-order                               track, a missing or doubled label, a bar that
+                                          shorts two tails, the spare on a tail, all of
+                                          which must fail; a via one grid off its bar
+feed_network.py    spread of the feed     a ladder solved in closed form; the strap drop
+                                          against I R / 2 of a uniformly loaded strip,
+                                          within 10 % on the mean of the straps
 =================  =====================  ===================================================
 
 Each strap alone does not meet I R / 2 within 10 % (0.66 to 1.47), because the rows' supply
@@ -678,6 +707,9 @@ unary_short_lvs  tests/faults/unary_short_lvs.patch: T0 drawn  lvs of dac10_sour
 ring_removed     tests/faults/ring_removed.patch: the n-well   codtile check-rings, which
                  ring left out of dac10_sources                must print ``nwell_ring
                                                                missing``
+tail_swap        tests/faults/tail_swap.patch: the tails of    codtile check-order, which
+                 T0 and T1 trade names; LVS still passes       must print ``TU0  reaches
+                                                               16 units``
 ===============  ============================================  ==========================
 
 The 20 % window of the unit-fit cross-check catches a factor of 2, but not a fitted sigma low

@@ -40,6 +40,13 @@ enum Command {
         #[arg(long)]
         gds: Option<PathBuf>,
     },
+    /// Check that every tail pin reaches through the drawn metal the units of its slot in the sequence
+    CheckOrder {
+        description: PathBuf,
+        /// The sources GDS; default build/gds/NAME_sources.gds
+        #[arg(long)]
+        gds: Option<PathBuf>,
+    },
 }
 
 fn build(path: &PathBuf, out: &PathBuf, cells: &[String]) -> Result<(), String> {
@@ -72,6 +79,7 @@ fn main() -> ExitCode {
             array::search::run(description, check.as_deref(), out.as_deref())
         }
         Command::CheckRings { description, gds } => checks::rings::run(description, gds.as_deref()),
+        Command::CheckOrder { description, gds } => checks::order::run(description, gds.as_deref()),
     };
     match result {
         Ok(true) => ExitCode::SUCCESS,

@@ -6,7 +6,9 @@ use std::process::{Command, Output};
 
 const TOP: &str = "dac10_sources";
 const NWELL: (i16, i16) = (64, 20);
+const DIFF: (i16, i16) = (65, 20);
 const TAP: (i16, i16) = (65, 44);
+const POLY: (i16, i16) = (66, 20);
 const NSDM: (i16, i16) = (93, 44);
 const PSDM: (i16, i16) = (94, 20);
 const LI: (i16, i16) = (67, 20);
@@ -98,6 +100,8 @@ fn clean() -> GdsLibrary {
         vec![
             rect(BOUNDARY, 0, 0, UNIT_W, UNIT_H),
             rect(NWELL, 0, 0, UNIT_W, UNIT_H),
+            rect(DIFF, 400, 800, 1600, 2200),
+            rect(POLY, 300, 1300, 1700, 1700),
             rect(MET1, 200, 200, 1800, 500),
         ],
     );
@@ -109,13 +113,15 @@ fn clean() -> GdsLibrary {
             .collect(),
     );
 
-    // the n-well ring is drawn from its own origin and placed at (-3500, -4500)
+    // the n-well ring is drawn from its own origin and placed at (-3500, -4500), so the
+    // dummy ring's outline is at (1500, 1500) to (13500, 19500) in it
     let mut nwell_ring = bars(TAP, 500, 500, 14500, 20500, 500);
-    nwell_ring.extend(bars(NSDM, 375, 375, 14625, 20625, 750));
-    nwell_ring.extend(bars(NWELL, 170, 170, 14830, 20830, 1160));
+    nwell_ring.extend(bars(NSDM, 625, 625, 14375, 20375, 750));
+    nwell_ring.extend(bars(NWELL, 1500, 1500, 13500, 19500, 1830));
     nwell_ring.extend(bars(LI, 500, 500, 14500, 20500, 500));
+    nwell_ring.extend(bars(MET1, 1500, 1500, 13500, 19500, 1700));
 
-    // the substrate ring overlaps at its corners
+    // the substrate ring's tap overlaps at its corners
     let mut substrate_ring = vec![
         rect(TAP, -6000, -7000, -5500, 19000),
         rect(TAP, 13500, -7000, 14000, 19000),
@@ -123,7 +129,8 @@ fn clean() -> GdsLibrary {
         rect(TAP, -6200, 18500, 14200, 19000),
     ];
     substrate_ring.extend(bars(PSDM, -5500, -6500, 13500, 18500, 750));
-    substrate_ring.push(rect(MET1, -6000, -7000, 14000, -6500));
+    substrate_ring.extend(bars(LI, -5500, -6500, 13500, 18500, 500));
+    substrate_ring.extend(bars(MET1, -5500, -6500, 13500, 18500, 700));
 
     let mut top = Vec::new();
     for column in 0..SIDE {
@@ -161,6 +168,55 @@ fn drop_refs(library: &mut GdsLibrary, parent: &str, child: &str) {
 
 fn drop_struct(library: &mut GdsLibrary, name: &str) {
     library.structs.retain(|s| s.name != name);
+}
+
+fn retag(library: &mut GdsLibrary, ring: &str, from: (i16, i16), to: (i16, i16)) {
+    for element in &mut cell(library, ring).elems {
+        if let GdsElement::GdsBoundary(b) = element {
+            if (b.layer, b.datatype) == from {
+                (b.layer, b.datatype) = to;
+            }
+        }
+    }
+}
+
+fn drop_layer(library: &mut GdsLibrary, ring: &str, layer: (i16, i16)) {
+    cell(library, ring)
+        .elems
+        .retain(|e| !matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer));
+}
+
+/// Index and corners of the top bar of one layer of a ring, the shape that starts highest.
+fn top_bar(library: &mut GdsLibrary, ring: &str, layer: (i16, i16)) -> (usize, [i32; 4]) {
+    cell(library, ring)
+        .elems
+        .iter()
+        .enumerate()
+        .filter_map(|(i, e)| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
+                let xs = b.xy.iter().map(|p| p.x);
+                let ys = b.xy.iter().map(|p| p.y);
+                Some((i, [xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?]))
+            }
+            _ => None,
+        })
+        .max_by_key(|(_, corners)| corners[1])
+        .unwrap()
+}
+
+/// Cuts the top bar of one layer across at its middle, leaving a slit `gap` wide.
+fn slit(library: &mut GdsLibrary, ring: &str, layer: (i16, i16), gap: i32) {
+    let (index, [x0, y0, x1, y1]) = top_bar(library, ring, layer);
+    let middle = (x0 + x1) / 10 * 5;
+    let elems = &mut cell(library, ring).elems;
+    elems[index] = rect(layer, x0, y0, middle, y1);
+    elems.push(rect(layer, middle + gap, y0, x1, y1));
+}
+
+fn replace_dummy(library: &mut GdsLibrary, index: usize, name: &str) {
+    if let GdsElement::GdsStructRef(r) = &mut cell(library, "dummy_ring").elems[index] {
+        r.name = name.to_string();
+    }
 }
 
 fn write(library: &GdsLibrary, dir: &Path) -> PathBuf {
@@ -284,6 +340,185 @@ fn one_grid_gap_in_the_nwell_ring_fails() {
             "dummy_ring       closed",
             "nwell_ring       open",
             "substrate_ring   closed",
+        ],
+    );
+}
+
+#[test]
+fn slit_in_one_layer_of_a_tap_ring_fails() {
+    let cases = [
+        ("nwell_ring", MET1, 400, "met1"),
+        ("nwell_ring", LI, 5, "li1"),
+        ("nwell_ring", NWELL, 5, "nwell"),
+        ("substrate_ring", MET1, 5, "met1"),
+        ("substrate_ring", LI, 400, "li1"),
+    ];
+    for (ring, layer, gap, name) in cases {
+        let open = format!("{:<16} open on {}: the matrix reaches the ring's outside", ring, name);
+        let mut lines = vec![open.as_str(), "dummy_ring       closed"];
+        lines.push(if ring == "nwell_ring" {
+            "substrate_ring   closed"
+        } else {
+            "nwell_ring       closed"
+        });
+        fails_with(
+            &format!("slit-{}-{}", ring, name),
+            |library| slit(library, ring, layer, gap),
+            &lines,
+        );
+    }
+}
+
+#[test]
+fn slit_metal_over_a_closed_tap_fails() {
+    // met1 and li cut by 0.4 um while the tap loop stays whole, which DRC and LVS both pass
+    fails_with(
+        "metal-slit",
+        |library| {
+            slit(library, "nwell_ring", MET1, 400);
+            slit(library, "nwell_ring", LI, 400);
+        },
+        &["nwell_ring       open on li1: the matrix reaches the ring's outside"],
+    );
+}
+
+#[test]
+fn nwell_ring_without_nwell_fails() {
+    fails_with(
+        "no-nwell",
+        |library| drop_layer(library, "nwell_ring", NWELL),
+        &[
+            "nwell_ring       empty: it draws no nwell (64/20)",
+            "substrate_ring   closed",
+        ],
+    );
+}
+
+#[test]
+fn tap_rings_with_the_wrong_implant_fail() {
+    fails_with(
+        "substrate-nsdm",
+        |library| retag(library, "substrate_ring", PSDM, NSDM),
+        &[
+            "substrate_ring   wrong implant: tap under nsdm instead of psdm between (-6.200, -7.000) and (14.200, 19.000) um",
+            "nwell_ring       closed",
+        ],
+    );
+    fails_with(
+        "nwell-psdm-instead",
+        |library| retag(library, "nwell_ring", NSDM, PSDM),
+        &["nwell_ring       wrong implant: tap under psdm instead of nsdm between (-3.500, -4.500) and (11.500, 16.500) um"],
+    );
+    fails_with(
+        "nwell-psdm-as-well",
+        |library| {
+            let psdm = bars(PSDM, 625, 625, 14375, 20375, 750);
+            cell(library, "nwell_ring").elems.extend(psdm);
+        },
+        &["nwell_ring       wrong implant: tap under psdm between (-3.500, -4.500) and (11.500, 16.500) um"],
+    );
+    fails_with(
+        "substrate-no-implant",
+        |library| drop_layer(library, "substrate_ring", PSDM),
+        &["substrate_ring   wrong implant: tap not under psdm between (-6.200, -7.000) and (14.200, 19.000) um"],
+    );
+}
+
+#[test]
+fn implant_one_grid_off_the_tap_fails_and_touching_passes() {
+    fails_with(
+        "nsdm-short",
+        |library| {
+            let (index, [x0, y0, x1, _]) = top_bar(library, "nwell_ring", NSDM);
+            cell(library, "nwell_ring").elems[index] = rect(NSDM, x0, y0, x1, 20995);
+        },
+        &["nwell_ring       wrong implant: tap not under nsdm between (-2.875, 16.495) and (10.875, 16.500) um"],
+    );
+    fails_with(
+        "psdm-over",
+        |library| {
+            cell(library, "nwell_ring")
+                .elems
+                .push(rect(PSDM, 7000, 20995, 8000, 22000))
+        },
+        &["nwell_ring       wrong implant: tap under psdm between (3.500, 16.495) and (4.500, 16.500) um"],
+    );
+
+    let dir = scratch("psdm-touching");
+    let mut library = clean();
+    cell(&mut library, "nwell_ring")
+        .elems
+        .push(rect(PSDM, 7000, 21000, 8000, 22000));
+    let output = check(&good(), &write(&library, &dir));
+    assert_eq!(output.status.code(), Some(0), "{}{}", stdout(&output), stderr(&output));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn dummy_with_nwell_only_fails() {
+    fails_with(
+        "bare-dummy",
+        |library| {
+            library.structs.push(structure(
+                "dummy_well",
+                vec![rect(BOUNDARY, 0, 0, UNIT_W, UNIT_H), rect(NWELL, 0, 0, UNIT_W, UNIT_H)],
+            ));
+            replace_dummy(library, 4, "dummy_well");
+        },
+        &[
+            "dummy_ring       bare dummy: dummy_well draws no diff (65/20) and no poly (66/20)",
+            "nwell_ring       closed",
+        ],
+    );
+}
+
+#[test]
+fn first_bare_dummy_by_name_is_reported_in_either_order() {
+    for (first, second) in [("dummy_a", "dummy_b"), ("dummy_b", "dummy_a")] {
+        fails_with(
+            &format!("bare-{}", first),
+            |library| {
+                let well = || rect(NWELL, 0, 0, UNIT_W, UNIT_H);
+                library
+                    .structs
+                    .push(structure("dummy_a", vec![well(), rect(DIFF, 400, 800, 1600, 2200)]));
+                library
+                    .structs
+                    .push(structure("dummy_b", vec![well(), rect(POLY, 300, 1300, 1700, 1700)]));
+                replace_dummy(library, 4, first);
+                replace_dummy(library, 9, second);
+            },
+            &["dummy_ring       bare dummy: dummy_a draws no poly (66/20)"],
+        );
+    }
+}
+
+#[test]
+fn dummy_ring_of_bare_nwell_fails() {
+    fails_with(
+        "no-dummies",
+        |library| {
+            let ring = cell(library, "dummy_ring");
+            ring.elems = bars(NWELL, UNIT_W, UNIT_H, (SIDE + 1) * UNIT_W, (SIDE + 1) * UNIT_H, UNIT_W);
+        },
+        &["dummy_ring       no dummies: it places no dummy structure"],
+    );
+}
+
+#[test]
+fn one_grid_slit_in_the_dummy_ring_fails() {
+    fails_with(
+        "dummy-slit",
+        |library| {
+            // the third dummy of the bottom row moved 5 nm left over its neighbour
+            if let GdsElement::GdsStructRef(r) = &mut cell(library, "dummy_ring").elems[4] {
+                assert_eq!((r.xy.x, r.xy.y), (2 * UNIT_W, 0));
+                r.xy.x -= 5;
+            }
+        },
+        &[
+            "dummy_ring       open on nwell: the matrix reaches the ring's outside",
+            "nwell_ring       closed",
         ],
     );
 }
@@ -494,6 +729,19 @@ fn arrays_paths_and_dangling_references_are_refused() {
             }))
         },
         "path on tap",
+    );
+    refused_fault(
+        "met1-path",
+        |library| {
+            cell(library, "nwell_ring").elems.push(GdsElement::GdsPath(GdsPath {
+                layer: MET1.0,
+                datatype: MET1.1,
+                xy: GdsPoint::vec(&[(0, 5000), (0, 9000)]),
+                width: Some(400),
+                ..Default::default()
+            }))
+        },
+        "path on met1",
     );
     refused_fault(
         "dangling",

@@ -89,6 +89,13 @@ pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, Stri
             plan.block.0, plan.block.1, squarest.0, squarest.1
         ));
     }
+    // the drain bars join whole rows of two units, which a block four units across would not have
+    if plan.block != (2, 8) {
+        return Err(format!(
+            "key matrix.block: blocks of {} x {} units are not drawn yet",
+            plan.block.0, plan.block.1
+        ));
+    }
     if description.strap_width > block_width - MET3_3.value {
         return Err(format!(
             "key feed.strap_w_um: {} um leaves less than {} um between the straps of {} um block columns",
@@ -102,8 +109,10 @@ pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, Stri
     let drain = pin_rect(&unit, "D");
     let tracks = track_offsets(pitch.0);
     let (across, down) = plan.block;
-    if tracks.len() < down as usize + 1 {
-        return Err(format!("{} tracks in a unit, too few for {} blocks in a column", tracks.len(), down));
+    // a unary block takes the track of its grid row, and the spine the one after the block's height
+    let needed = (plan.grid as usize).max(down as usize + 1);
+    if tracks.len() < needed {
+        return Err(format!("{} tracks fit in a unit, and the matrix needs {}", tracks.len(), needed));
     }
 
     let mut cell = Cell::new(&description.sources_name());
@@ -324,6 +333,23 @@ mod tests {
         let mut description = self::description();
         description.block = (4, 4);
         let err = draw(&description, &raster(&description)).unwrap_err();
-        assert!(err.contains("matrix.block"), "{}", err);
+        assert!(err.contains("less square"), "{}", err);
+    }
+
+    #[test]
+    fn units_that_the_tiler_cannot_take_are_refused() {
+        // a 2.5 um wide unit is tall enough for blocks of 4 x 4, which are not drawn
+        let mut description = description();
+        description.unit.width = 2500;
+        description.block = (4, 4);
+        let err = draw(&description, &raster(&description)).unwrap_err();
+        assert!(err.contains("not drawn yet"), "{}", err);
+
+        // short units leave too few tracks between the via stacks
+        let mut description = self::description();
+        description.unit.length = 1600;
+        description.strap_width = 9000;
+        let err = draw(&description, &raster(&description)).unwrap_err();
+        assert!(err.contains("tracks fit"), "{}", err);
     }
 }

@@ -1,3 +1,4 @@
 pub mod budget;
 pub mod gradient;
+pub mod order;
 pub mod rings;

@@ -1,19 +1,23 @@
 use crate::description::{self, Ring};
 use crate::geometry::Rect;
-use crate::tech::{Layer, NWELL, TAP};
+use crate::tech::{Layer, DIFF, LI, MET1, NSDM, NWELL, POLY, PSDM, TAP};
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
-use std::collections::{HashMap, HashSet, VecDeque};
+use std::collections::{BTreeSet, HashMap, HashSet, VecDeque};
 use std::path::Path;
 
 const UNIT: &str = "unit_source";
 
-/// The layer that carries a ring's closed loop.
-pub fn conductor(ring: Ring) -> Layer {
+/// Layers that must each close a loop around the matrix, in the order they are judged.
+pub fn loop_layers(ring: Ring) -> &'static [Layer] {
     match ring {
-        Ring::Dummy => NWELL,
-        Ring::Nwell | Ring::Substrate => TAP,
+        Ring::Dummy => &[NWELL],
+        Ring::Nwell => &[TAP, LI, MET1, NWELL],
+        Ring::Substrate => &[TAP, LI, MET1],
     }
 }
+
+/// Layers that every dummy structure of the dummy ring must draw.
+pub const DUMMY_LAYERS: [Layer; 2] = [DIFF, POLY];
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Verdict {
@@ -22,9 +26,20 @@ pub enum Verdict {
     Undefined,
     NotPlaced,
     Placed(usize),
-    Empty,
-    Overlaps(Rect),
-    Open,
+    Empty(Layer),
+    Overlaps(Layer, Rect),
+    Open(Layer),
+    NoDummies,
+    BareDummy { structure: String, missing: Vec<Layer> },
+    WrongImplant(Implant, Rect),
+}
+
+/// How a tap ring's implant is wrong, judged over the tap.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Implant {
+    Missing(Layer),
+    Extra(Layer),
+    Swapped { under: Layer, wanted: Layer },
 }
 
 impl Verdict {
@@ -33,7 +48,6 @@ impl Verdict {
     }
 
     pub fn describe(&self, ring: Ring, top: &str) -> String {
-        let layer = conductor(ring);
         match self {
             Verdict::Closed => "closed, encloses the matrix".to_string(),
             Verdict::NoStructure => format!("missing: the file holds no structure {}", ring.name()),
@@ -44,21 +58,38 @@ impl Verdict {
             ),
             Verdict::NotPlaced => format!("missing: {} does not place it", top),
             Verdict::Placed(count) => format!("placed {} times: {} must place it once", count, top),
-            Verdict::Empty => format!("empty: it draws no {} ({}/{})", layer.name, layer.gds.0, layer.gds.1),
-            Verdict::Overlaps(r) => format!(
-                "overlaps the matrix: {} over ({}, {}) to ({}, {}) um",
-                layer.name,
-                um(r.x0),
-                um(r.y0),
-                um(r.x1),
-                um(r.y1)
-            ),
-            Verdict::Open => "open: the matrix reaches the ring's outside".to_string(),
+            Verdict::Empty(layer) => format!("empty: it draws no {}", layer_name(*layer)),
+            Verdict::Overlaps(layer, r) => format!("overlaps the matrix: {} over {} um", layer.name, span(r, "to")),
+            Verdict::Open(layer) => format!("open on {}: the matrix reaches the ring's outside", layer.name),
+            Verdict::NoDummies => "no dummies: it places no dummy structure".to_string(),
+            Verdict::BareDummy { structure, missing } => {
+                let layers: Vec<String> = missing
+                    .iter()
+                    .map(|layer| format!("no {}", layer_name(*layer)))
+                    .collect();
+                format!("bare dummy: {} draws {}", structure, layers.join(" and "))
+            }
+            Verdict::WrongImplant(implant, at) => {
+                let fault = match implant {
+                    Implant::Missing(wanted) => format!("not under {}", wanted.name),
+                    Implant::Extra(under) => format!("under {}", under.name),
+                    Implant::Swapped { under, wanted } => format!("under {} instead of {}", under.name, wanted.name),
+                };
+                format!("wrong implant: tap {} between {} um", fault, span(at, "and"))
+            }
         }
     }
 }
 
-fn um(nm: i64) -> String {
+fn layer_name(layer: Layer) -> String {
+    format!("{} ({}/{})", layer.name, layer.gds.0, layer.gds.1)
+}
+
+fn span(r: &Rect, joint: &str) -> String {
+    format!("({}, {}) {} ({}, {})", um(r.x0), um(r.y0), joint, um(r.x1), um(r.y1))
+}
+
+pub(crate) fn um(nm: i64) -> String {
     format!("{:.3}", nm as f64 / 1000.0)
 }
 
@@ -85,6 +116,10 @@ pub fn run(description: &Path, gds: Option<&Path>) -> Result<bool, String> {
 }
 
 pub fn judge_file(file: &Path, top: &str, rings: &[Ring]) -> Result<Vec<Verdict>, String> {
+    judge(&read_library(file)?, top, rings)
+}
+
+pub(crate) fn read_library(file: &Path) -> Result<GdsLibrary, String> {
     let bytes = std::fs::read(file).map_err(|e| format!("can't read: {}", e))?;
     // gds21 panics on some damaged records, such as a bad date, so the panic is caught and reported
     let library = match std::panic::catch_unwind(|| GdsLibrary::from_bytes(bytes)) {
@@ -103,10 +138,10 @@ pub fn judge_file(file: &Path, top: &str, rings: &[Ring]) -> Result<Vec<Verdict>
             return Err(format!("not a readable GDS stream: the reader stopped with {:?}", text));
         }
     };
-    judge(&library, top, rings)
+    Ok(library)
 }
 
-pub fn judge(library: &GdsLibrary, top: &str, rings: &[Ring]) -> Result<Vec<Verdict>, String> {
+pub(crate) fn check_units(library: &GdsLibrary) -> Result<(), String> {
     let db_unit = library.units.db_unit();
     if (db_unit - 1e-9).abs() > 1e-15 {
         return Err(format!(
@@ -114,6 +149,11 @@ pub fn judge(library: &GdsLibrary, top: &str, rings: &[Ring]) -> Result<Vec<Verd
             db_unit
         ));
     }
+    Ok(())
+}
+
+pub fn judge(library: &GdsLibrary, top: &str, rings: &[Ring]) -> Result<Vec<Verdict>, String> {
+    check_units(library)?;
     let layout = Layout::new(library)?;
     if !layout.structs.contains_key(top) {
         return Err(format!("no structure {}", top));
@@ -124,12 +164,12 @@ pub fn judge(library: &GdsLibrary, top: &str, rings: &[Ring]) -> Result<Vec<Verd
     rings.iter().map(|ring| layout.ring(top, *ring, matrix)).collect()
 }
 
-struct Layout<'a> {
-    structs: HashMap<&'a str, &'a GdsStruct>,
+pub(crate) struct Layout<'a> {
+    pub(crate) structs: HashMap<&'a str, &'a GdsStruct>,
 }
 
 impl<'a> Layout<'a> {
-    fn new(library: &'a GdsLibrary) -> Result<Layout<'a>, String> {
+    pub(crate) fn new(library: &'a GdsLibrary) -> Result<Layout<'a>, String> {
         let mut structs = HashMap::new();
         for structure in &library.structs {
             if structs.insert(structure.name.as_str(), structure).is_some() {
@@ -140,7 +180,7 @@ impl<'a> Layout<'a> {
     }
 
     /// Walks everything that the top structure reaches, once per structure.
-    fn validate(
+    pub(crate) fn validate(
         &self,
         name: &str,
         rings: &[&str],
@@ -191,7 +231,7 @@ impl<'a> Layout<'a> {
         Ok(())
     }
 
-    fn references<'b>(&'b self, name: &str) -> impl Iterator<Item = (&'b str, i64, i64)> + 'b {
+    pub(crate) fn references<'b>(&'b self, name: &str) -> impl Iterator<Item = (&'b str, i64, i64)> + 'b {
         self.structs[name].elems.iter().filter_map(|element| match element {
             GdsElement::GdsStructRef(sref) => Some((sref.name.as_str(), sref.xy.x as i64, sref.xy.y as i64)),
             _ => None,
@@ -243,7 +283,14 @@ impl<'a> Layout<'a> {
     }
 
     /// Shapes on one layer, flattened through translated references.
-    fn flatten(&self, name: &str, layer: Layer, dx: i64, dy: i64, shapes: &mut Vec<Rect>) -> Result<(), String> {
+    pub(crate) fn flatten(
+        &self,
+        name: &str,
+        layer: Layer,
+        dx: i64,
+        dy: i64,
+        shapes: &mut Vec<Rect>,
+    ) -> Result<(), String> {
         let on_layer = |l: i16, d: i16| (l, d) == layer.gds;
         let unreadable = |kind: &str| {
             format!(
@@ -289,12 +336,59 @@ impl<'a> Layout<'a> {
             [one] => *one,
             many => return Ok(Verdict::Placed(many.len())),
         };
-        let mut shapes = Vec::new();
-        self.flatten(name, conductor(ring), dx, dy, &mut shapes)?;
-        if shapes.is_empty() {
-            return Ok(Verdict::Empty);
+
+        // each layer on its own
+        for &layer in loop_layers(ring) {
+            let shapes = self.shapes(name, layer, dx, dy)?;
+            if shapes.is_empty() {
+                return Ok(Verdict::Empty(layer));
+            }
+            match enclosure(matrix, &shapes) {
+                Enclosure::Closed => {}
+                Enclosure::Overlaps(r) => return Ok(Verdict::Overlaps(layer, r)),
+                Enclosure::Open => return Ok(Verdict::Open(layer)),
+            }
         }
-        Ok(enclosure(matrix, &shapes))
+
+        // dummies, or the implant over the tap
+        let (wanted, unwanted) = match ring {
+            Ring::Dummy => return self.dummies(name),
+            Ring::Nwell => (NSDM, PSDM),
+            Ring::Substrate => (PSDM, NSDM),
+        };
+        let tap = self.shapes(name, TAP, dx, dy)?;
+        let wanted_shapes = self.shapes(name, wanted, dx, dy)?;
+        let unwanted_shapes = self.shapes(name, unwanted, dx, dy)?;
+        Ok(implant(&tap, wanted, &wanted_shapes, unwanted, &unwanted_shapes))
+    }
+
+    fn shapes(&self, name: &str, layer: Layer, dx: i64, dy: i64) -> Result<Vec<Rect>, String> {
+        let mut shapes = Vec::new();
+        self.flatten(name, layer, dx, dy, &mut shapes)?;
+        Ok(shapes)
+    }
+
+    /// Every structure that the dummy ring places must be a device, not a bare well.
+    fn dummies(&self, ring: &str) -> Result<Verdict, String> {
+        let structures: BTreeSet<&str> = self.references(ring).map(|(name, _, _)| name).collect();
+        if structures.is_empty() {
+            return Ok(Verdict::NoDummies);
+        }
+        for structure in structures {
+            let mut missing = Vec::new();
+            for layer in DUMMY_LAYERS {
+                if self.shapes(structure, layer, 0, 0)?.is_empty() {
+                    missing.push(layer);
+                }
+            }
+            if !missing.is_empty() {
+                return Ok(Verdict::BareDummy {
+                    structure: structure.to_string(),
+                    missing,
+                });
+            }
+        }
+        Ok(Verdict::Closed)
     }
 }
 
@@ -370,9 +464,79 @@ pub fn polygon_rects(points: &[GdsPoint]) -> Result<Vec<Rect>, String> {
     Ok(rects)
 }
 
+/// Judges the implant over a tap ring's tap: all of it under `wanted`, none of it under `unwanted`.
+pub fn implant(
+    tap: &[Rect],
+    wanted: Layer,
+    wanted_shapes: &[Rect],
+    unwanted: Layer,
+    unwanted_shapes: &[Rect],
+) -> Verdict {
+    let uncovered = subtract(tap, wanted_shapes);
+    let crossings = |pieces: &[Rect]| -> Vec<Rect> {
+        pieces
+            .iter()
+            .flat_map(|piece| unwanted_shapes.iter().filter_map(move |s| overlap(piece, s)))
+            .collect()
+    };
+
+    let swapped = crossings(&uncovered);
+    if let Some(at) = bounds(&swapped) {
+        return Verdict::WrongImplant(
+            Implant::Swapped {
+                under: unwanted,
+                wanted,
+            },
+            at,
+        );
+    }
+    if let Some(at) = bounds(&uncovered) {
+        return Verdict::WrongImplant(Implant::Missing(wanted), at);
+    }
+    match bounds(&crossings(tap)) {
+        Some(at) => Verdict::WrongImplant(Implant::Extra(unwanted), at),
+        None => Verdict::Closed,
+    }
+}
+
+/// What is left of `shapes` once every cutter is taken out, as rectangles.
+pub fn subtract(shapes: &[Rect], cutters: &[Rect]) -> Vec<Rect> {
+    let mut pieces = shapes.to_vec();
+    for cutter in cutters {
+        let mut left = Vec::new();
+        for piece in pieces {
+            let Some(cut) = overlap(&piece, cutter) else {
+                left.push(piece);
+                continue;
+            };
+            let candidates = [
+                Rect::new(piece.x0, piece.y0, piece.x1, cut.y0),
+                Rect::new(piece.x0, cut.y1, piece.x1, piece.y1),
+                Rect::new(piece.x0, cut.y0, cut.x0, cut.y1),
+                Rect::new(cut.x1, cut.y0, piece.x1, cut.y1),
+            ];
+            left.extend(candidates.into_iter().filter(|r| r.area() > 0));
+        }
+        pieces = left;
+    }
+    pieces
+}
+
+fn bounds(shapes: &[Rect]) -> Option<Rect> {
+    shapes.iter().copied().reduce(|a, b| a.union(&b))
+}
+
 fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
     let r = Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1));
     (a.x0.max(b.x0) < a.x1.min(b.x1) && a.y0.max(b.y0) < a.y1.min(b.y1)).then_some(r)
+}
+
+/// How one layer's shapes lie around the matrix.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Enclosure {
+    Closed,
+    Overlaps(Rect),
+    Open,
 }
 
 /// Judges whether the shapes close a loop around the matrix.
@@ -380,9 +544,9 @@ fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
 /// The free space is cut into cells at every shape and matrix edge, with one free cell of
 /// margin all round, and filled from the matrix. Diagonal steps are allowed so that two
 /// shapes that meet only at a corner leave the loop open, as they do on silicon.
-pub fn enclosure(matrix: Rect, shapes: &[Rect]) -> Verdict {
+pub fn enclosure(matrix: Rect, shapes: &[Rect]) -> Enclosure {
     if let Some(r) = shapes.iter().find_map(|s| overlap(s, &matrix)) {
-        return Verdict::Overlaps(r);
+        return Enclosure::Overlaps(r);
     }
 
     // compressed grid
@@ -431,7 +595,7 @@ pub fn enclosure(matrix: Rect, shapes: &[Rect]) -> Verdict {
     let mut queue = VecDeque::from([start]);
     while let Some((i, j)) = queue.pop_front() {
         if i == 0 || j == 0 || i == nx - 1 || j == ny - 1 {
-            return Verdict::Open;
+            return Enclosure::Open;
         }
         for di in [-1isize, 0, 1] {
             for dj in [-1isize, 0, 1] {
@@ -444,7 +608,7 @@ pub fn enclosure(matrix: Rect, shapes: &[Rect]) -> Verdict {
             }
         }
     }
-    Verdict::Closed
+    Enclosure::Closed
 }
 
 #[cfg(test)]
@@ -475,7 +639,7 @@ mod tests {
 
     #[test]
     fn abutting_bars_close() {
-        assert_eq!(enclosure(matrix_rect(), &bars(1000, 500)), Verdict::Closed);
+        assert_eq!(enclosure(matrix_rect(), &bars(1000, 500)), Enclosure::Closed);
     }
 
     #[test]
@@ -483,7 +647,7 @@ mod tests {
         let mut shapes = bars(1000, 500);
         shapes[2] = shapes[2].grow(300, 0);
         shapes[3] = shapes[3].grow(300, 0);
-        assert_eq!(enclosure(matrix_rect(), &shapes), Verdict::Closed);
+        assert_eq!(enclosure(matrix_rect(), &shapes), Enclosure::Closed);
     }
 
     #[test]
@@ -499,7 +663,7 @@ mod tests {
             };
             shapes[bar] = a;
             shapes.push(b);
-            assert_eq!(enclosure(matrix_rect(), &shapes), Verdict::Open, "bar {}", bar);
+            assert_eq!(enclosure(matrix_rect(), &shapes), Enclosure::Open, "bar {}", bar);
         }
     }
 
@@ -507,7 +671,7 @@ mod tests {
     fn gap_at_a_corner_opens() {
         let mut shapes = bars(1000, 500);
         shapes[3] = Rect::new(shapes[3].x0, shapes[3].y0, shapes[3].x1 - 5, shapes[3].y1);
-        assert_eq!(enclosure(matrix_rect(), &shapes), Verdict::Open);
+        assert_eq!(enclosure(matrix_rect(), &shapes), Enclosure::Open);
     }
 
     #[test]
@@ -519,20 +683,20 @@ mod tests {
             Rect::new(m.x0, m.y0 - 500, m.x1, m.y0),
             Rect::new(m.x0, m.y1, m.x1, m.y1 + 500),
         ];
-        assert_eq!(enclosure(m, &shapes), Verdict::Open);
+        assert_eq!(enclosure(m, &shapes), Enclosure::Open);
 
         // one corner filled still leaves three
         let mut filled = shapes.to_vec();
         filled.push(Rect::new(m.x0 - 500, m.y0 - 500, m.x0, m.y0));
-        assert_eq!(enclosure(m, &filled), Verdict::Open);
+        assert_eq!(enclosure(m, &filled), Enclosure::Open);
     }
 
     #[test]
     fn ring_touching_the_matrix_edge_closes_and_one_grid_in_overlaps() {
-        assert_eq!(enclosure(matrix_rect(), &bars(0, 500)), Verdict::Closed);
+        assert_eq!(enclosure(matrix_rect(), &bars(0, 500)), Enclosure::Closed);
         let overlapping = bars(-5, 500);
         match enclosure(matrix_rect(), &overlapping) {
-            Verdict::Overlaps(r) => assert_eq!(r.width().min(r.height()), 5),
+            Enclosure::Overlaps(r) => assert_eq!(r.width().min(r.height()), 5),
             other => panic!("{:?}", other),
         }
     }
@@ -540,14 +704,14 @@ mod tests {
     #[test]
     fn ring_beside_the_matrix_is_open() {
         let beside: Vec<Rect> = bars(1000, 500).iter().map(|r| r.shift(20000, 0)).collect();
-        assert_eq!(enclosure(matrix_rect(), &beside), Verdict::Open);
+        assert_eq!(enclosure(matrix_rect(), &beside), Enclosure::Open);
     }
 
     #[test]
     fn ring_inside_a_larger_ring_needs_only_one_closed() {
         let mut shapes = bars(1000, 500);
         shapes.extend(bars(3000, 500).into_iter().skip(1));
-        assert_eq!(enclosure(matrix_rect(), &shapes), Verdict::Closed);
+        assert_eq!(enclosure(matrix_rect(), &shapes), Enclosure::Closed);
     }
 
     #[test]
@@ -580,7 +744,7 @@ mod tests {
         let rects = polygon_rects(&ring).unwrap();
         let area: i64 = rects.iter().map(|r| r.area()).sum();
         assert_eq!(area, 11000 * 15000 - 10000 * 14000);
-        assert_eq!(enclosure(matrix_rect(), &rects), Verdict::Closed);
+        assert_eq!(enclosure(matrix_rect(), &rects), Enclosure::Closed);
     }
 
     #[test]
@@ -595,7 +759,61 @@ mod tests {
             (9500, 13500),
             (-1500, 13500),
         ]);
-        assert_eq!(enclosure(matrix_rect(), &polygon_rects(&c).unwrap()), Verdict::Open);
+        assert_eq!(enclosure(matrix_rect(), &polygon_rects(&c).unwrap()), Enclosure::Open);
+    }
+
+    #[test]
+    fn subtraction_leaves_the_uncovered_area_in_any_order() {
+        let tap = [Rect::new(0, 0, 10000, 500), Rect::new(0, 500, 500, 8000)];
+        let mut cutters = vec![Rect::new(-100, -100, 6000, 600), Rect::new(6005, -100, 10100, 300)];
+        let left = subtract(&tap, &cutters);
+        cutters.reverse();
+        let reversed = subtract(&tap, &cutters);
+        for pieces in [&left, &reversed] {
+            let area: i64 = pieces.iter().map(|r| r.area()).sum();
+            assert_eq!(area, 4000 * 200 + 5 * 300 + 500 * 7400);
+            assert_eq!(bounds(pieces), Some(Rect::new(0, 0, 10000, 8000)));
+        }
+        assert!(subtract(&tap, &[Rect::new(-1, -1, 10001, 8001)]).is_empty());
+    }
+
+    #[test]
+    fn implant_verdicts_name_the_fault() {
+        let tap = bars(1000, 500);
+        let cover: Vec<Rect> = tap.iter().map(|r| r.grow(125, 125)).collect();
+        let judge = |wanted: &[Rect], unwanted: &[Rect]| implant(&tap, NSDM, wanted, PSDM, unwanted);
+        let whole = Rect::new(-1500, -1500, 9500, 13500);
+
+        assert_eq!(judge(&cover, &[]), Verdict::Closed);
+        assert_eq!(
+            judge(&[], &cover),
+            Verdict::WrongImplant(
+                Implant::Swapped {
+                    under: PSDM,
+                    wanted: NSDM
+                },
+                whole
+            )
+        );
+        assert_eq!(judge(&[], &[]), Verdict::WrongImplant(Implant::Missing(NSDM), whole));
+        assert_eq!(
+            judge(&cover, &cover),
+            Verdict::WrongImplant(Implant::Extra(PSDM), whole)
+        );
+
+        // one grid short at the top, then one grid of the wrong implant over the tap
+        let mut short = cover.clone();
+        short[3] = Rect::new(short[3].x0, short[3].y0, short[3].x1, 13495);
+        assert_eq!(
+            judge(&short, &[]),
+            Verdict::WrongImplant(Implant::Missing(NSDM), Rect::new(-875, 13495, 8875, 13500))
+        );
+        let edge = Rect::new(4000, 13495, 5000, 14000);
+        assert_eq!(
+            judge(&cover, &[edge]),
+            Verdict::WrongImplant(Implant::Extra(PSDM), Rect::new(4000, 13495, 5000, 13500))
+        );
+        assert_eq!(judge(&cover, &[edge.shift(0, 5)]), Verdict::Closed);
     }
 
     #[test]

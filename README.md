@@ -12,7 +12,7 @@ switching sequence, dummy ring, n-well and substrate rings and VDDA feed.
 ## Use
 
     make        # builds the compiler and writes build/gds, build/lef and build/spice
-    make test   # cargo test, the Python tests, the budget, the ring check, the feed network,
+    make test   # cargo test, the Python tests, the budget, the ring and order checks, the feed network,
                 # then signoff run and the pending list
 
 `make test` needs a machine with the sky130A PDK in `$PDK_ROOT`, ngspice, Magic, netgen,
@@ -25,6 +25,7 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 | `codtile budget descriptions/dac10.toml` | recomputes the matching budget and holds the unit fit to it |
 | `codtile sequence descriptions/dac10.toml` | searches the switching sequence and rewrites `descriptions/dac10.sequence` |
 | `codtile check-rings descriptions/dac10.toml` | holds every ring of `build/gds/dac10_sources.gds` present, closed and around the matrix |
+| `codtile check-order descriptions/dac10.toml` | traces every tail pin of `build/gds/dac10_sources.gds` to the block that the sequence gives it |
 | `python3 characterisation/feed_network.py` | solves the VDDA feed's resistor network and rewrites its report |
 | `make fit` | reruns the unit-source Monte Carlo fit and rewrites `characterisation/unit_fit.toml` |
 | `make update-views` | copies the built LEF into `views/lef`, where signoff holds them to the build |
