@@ -719,8 +719,9 @@ expected failure and listed in ``signoff/pending``.
 Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
 ``unit_source`` and ``dummy_ring`` beside it, took 18 s for DRC, 18 s for LVS, 155 s for the
 "rc" extraction and 2 s for the LEF check. The extraction runs beside the benches, so
-``.ci/run`` on a fresh clone took 4 min 11 s on 8 cores (``make test`` 247 s, against 114 s
-before the matrix) and 7 min 53 s pinned to 2 cores (``make test`` 470 s).
+``.ci/run`` on a fresh clone took 4 min 8 s on 8 cores (``make test`` 243 s, against 114 s
+before the matrix). Pinned to 2 cores it took 7 min 53 s (``make test`` 470 s), measured
+before check-order and the tail_swap fault were added, which cost about 10 s on 8 cores.
 
 Rules for parts not built yet
 -----------------------------
