@@ -55,9 +55,11 @@ First review of the architecture
        edge. A resistor-network calculation before layout must show the clean figure under
        0.05 % and the fault copy over 0.2 %.
      - The network calculation of the drawn feed (characterisation/feed_network.py, run by
-       ``make test``): 0.0155 % as drawn and 1.72 % for the feed_strap copy. The feed is inside
-       dac10_sources, whose "rc" extraction splits VDDA into resistor pieces from its one pin.
-       The feed_strap fault on the spread row needs the sources bench (not built)
+       ``make test``): 0.0151 % as drawn and 1.05 % for the feed_strap copy. The sources bench
+       applies VDDA at the one pin of the "rc" netlist, but that extraction joins every n-tap
+       through one n-well node (row 36): the feed_strap copy reads 0.124 % and is not caught
+       by spread, listed in signoff/pending; it is caught by reference_check (the
+       feed_strap_mean fault)
    * - 5
      - With the switch and cascode wells on VDDA, body effect lifts the cascode source to
        1.55 to 1.68 V, leaves the unit 1.49 V of Vsd at ss_cold against a knee near 1.2 V,
@@ -91,7 +93,9 @@ First review of the architecture
      - medium
      - linearity.py is held to the hand calculation of a set with one unary cell at 12 units
        (DNL at code 16 is -4.012 LSB), and the settle-time check to 30 %.
-     - linearity.py test and the startup cross-check (not built)
+     - tests/test_linearity.py (-4.012 LSB at code 16, to 1e-12 against the closed form;
+       cases just either side of 1 LSB), the unary_short_dnl fault on the dnl_matched row,
+       and the startup cross-check (not built)
    * - 9
      - The VBIAS corner recomputed from extracted wiring alone (about 1 pF) differs from the
        AC figure by a factor of about 35, because the decap and the unit gates are devices.
@@ -140,8 +144,8 @@ Second review of the architecture
        dac10_sources carries a single VDDA label, so that all metal with a differential drop
        is inside the simulated cell.
      - dac10_sources carries exactly one VDDA pin, at the middle of its bus, and the tiler's
-       test holds it there. The spread row and the feed_strap fault need the sources bench
-       (not built); listed in signoff/pending
+       test holds it there. The sources bench applies VDDA there: spread 0.0048 to 0.0068 %
+       matched. The figure is optimistic because of row 36, which signoff/pending lists
 
 Third review of the architecture
 --------------------------------
@@ -414,12 +418,15 @@ Found while building the source matrix
        doubled metal3 sheet. The per-strap test stays as an expected failure.
      - tests/test_feed_network.py; listed in signoff/pending
    * - 35
-     - The "rc" extraction of dac10_sources holds about 200,000 resistors, 188,000 of them on
-       VDDA. One operating point of the sources bench on it took about 33 s of core time in a
-       probe (41 runs, tt with mismatch), against the architecture's 8 s.
+     - The "rc" extraction of dac10_sources held about 200,000 resistors, 188,000 of them on
+       VDDA, nearly all at the cuts of the units' tap strips, gate contacts and via stacks.
+       One operating point of a draft sources deck took about 39 s, against the
+       architecture's 8 s.
      - medium
-     - None yet; the sources bench must record its cost and keep within the CI budget.
-     - the CI time of the sources bench (not built)
+     - One licon a gate, three on the tap strip, one via1 and one via2 a unit, and the rings'
+       cuts at 2 um: 85,000 resistors and 22 s a run. The extraction fell from 155 s to
+       50 s.
+     - the sources bench's cost in the manual; the CI time
 
 Review of the source matrix
 ---------------------------

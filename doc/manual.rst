@@ -50,9 +50,13 @@ XM1 (VDDA side), XM2 (D)    0.42 / 3.05 each
 ==========================  ======================
 
 The layout is one diffusion strip: source contact, gate, an uncontacted joint of 0.30 um,
-gate, drain contact. Both gates are contacted above the strip and joined on li under a met1
-VBIAS rail. A contacted n-tap strip runs below the diffusion under a met1 VDDA rail, and D is
-a met1 pad over the drain contact. The cell is 7.64 um by 2.13 um (16.3 um2).
+gate, drain contact. Each gate has one licon above the strip, and the two are joined on li
+under a met1 VBIAS rail. An n-tap strip with three contacts runs below the diffusion under a
+met1 VDDA rail, and D is a met1 pad over the drain contact. The cell is 7.64 um by 2.13 um
+(16.3 um2). The matrix repeats the cell 1188 times, and every cut becomes a node of the
+extracted VDDA or VBIAS net: with a licon every 0.34 um along the gates and the tap, the
+"rc" netlist of the matrix held 200,000 resistors and one operating point took 39 s; with
+the present cuts it holds 85,000 and takes 22 s.
 
 The cell is the tile that the source matrix repeats. The n-well, the ``hvi`` marker and
 both rails run to the outline, so that abutted neighbours merge them, and every other shape
@@ -265,8 +269,8 @@ spacings need). The dynamic bench on the extracted dac10 will show what this cos
 One met2 spine near the middle joins every row's VBIAS rail through a via and runs up to the
 VBIAS pin. Above the top edge of the rings, VDDA comes in on a met3 bus 10 um tall across the
 whole cell, with its one pin at the middle. One met3 strap 14.8 um wide runs from the bus down
-over each block column, and every unit has a stack of four via1 and four via2 cuts from its
-supply rail up to the strap. The straps meet only at the bus, through the rows' supply rails
+over each block column, and every unit has a stack of one via1 and one via2 from its supply
+rail up to the strap. The straps meet only at the bus, through the rows' supply rails
 and through the n-well ring.
 
 The slots hold these cells (T number in switching order, B for the binary block), top row
@@ -344,7 +348,7 @@ holds it to the copy that ``make test`` writes.
 ==============  ============  ====================  ==================  =============
 Feed            Nodes         Largest drop (mV)     Spread (%)          Limit (%)
 ==============  ============  ====================  ==================  =============
-as drawn        3,656         0.349                 0.0155              under 0.05
+as drawn        3,656         0.366                 0.0151              under 0.05
 feed_strap      2,633         35.1                  1.05                over 0.2
 ==============  ============  ====================  ==================  =============
 
@@ -355,17 +359,85 @@ modelled (1.72 %), would cross the substrate ring's VSS met1. The model leaves o
 mcon path in each unit, which is the same for every unit, the met2 landings of the via stacks,
 the n-well and the dummy rows' rails.
 
-Signoff's "rc" extraction of the drawn cell splits VDDA into resistor pieces from the one pin
-(199,941 resistors and 7.28 pF of wiring in all), but it does not carry the feed's drop
-faithfully. Magic takes the n-well as one node and joins every n-tap to it through the tap
-contact's 185 ohm, so the extracted netlist holds 7,288 such resistors between taps more than
-100 um apart, 0.023 ohm in parallel, where the real well of about 950 ohm per square carries
-nothing worth counting. The independent review of the matrix ran one operating point on the
-extracted netlist (3.3 V at the pin, every tail at 1.6 V, VBIAS from a one-unit diode
-replica): 0.0041 % of spread as drawn, and 0.0120 % for a drawn feed_strap copy, which the
-calculation puts at 1.05 %. With the long tap resistors removed, the same runs read 0.0073 %
-and 1.21 %. Until the sources bench can judge spread on a netlist that carries the drop, the
-calculation stands in, and ``signoff/pending`` lists the extraction under a ``tool:`` reason.
+Signoff's "rc" extraction of the drawn cell splits VDDA into resistor pieces from the one
+pin, but it does not carry the feed's drop faithfully. Magic takes the n-well as one node and
+joins every n-tap to it through the tap contacts, so the extracted netlist links taps more
+than 100 um apart through a few ohms in parallel, where the real well of about 950 ohm per
+square carries nothing worth counting. The independent review of the matrix, on the layout
+with a licon every 0.34 um, found 7,288 such resistors of 185 ohm, 0.023 ohm in parallel, and
+read 0.0041 % of spread as drawn and 0.0120 % for a drawn feed_strap copy; with the long tap
+resistors removed its runs read 0.0073 % and 1.21 %. The sources bench on the present layout
+reads 0.0048 to 0.0068 % as drawn and 0.124 % for the feed_strap copy at tt (see Matching).
+The spread row passes on a netlist that does not carry the whole drop, so the calculation
+stands in, the bench's spread_check row against it fails, and ``signoff/pending`` lists both
+under a ``tool:`` reason.
+
+Matching
+--------
+
+The ``sources`` bench runs the extracted ``dac10_sources`` ("rc") with 3.3 V at its one VDDA
+pin. VBIAS comes from cell16's one-unit replica fed by an ideal 2 uA, until the bias tile
+replaces it. The tails are held by ideal sources at the tail voltage of a cell16 circuit on
+the same VBIAS (16 ``unit_source``, ``switch_pair_16`` with VCAS at 0.2 V and both outputs at
+0.51 V), so that each corner and each sample sets its own. One operating point with KLU gives
+the 67 cell currents, which the deck writes in sequence order. ``benches/linearity.py`` builds
+the 1024 code currents (the first code / 16 unary cells in sequence order and the binary cells
+of the low bits), and prints endpoint-fit INL and DNL and the figures below. Matched runs
+(no mismatch seed) also print inl_matched_lsb and dnl_matched_lsb.
+
+==================  ===================================================================
+Figure              Meaning
+==================  ===================================================================
+inl_max_lsb         largest endpoint-fit INL over the 1024 codes, in magnitude
+dnl_max_lsb         largest DNL over the 1023 steps, in magnitude
+inl_pass, dnl_pass  1 when the figure above is below 1 LSB
+unit_sigma_pct      four times the relative sigma of the 63 unary cells
+unary_spread_pct    largest minus smallest unary cell, over the mean
+reference_ratio     mean unary cell over the cell16 cell on the same VBIAS
+==================  ===================================================================
+
+=================  ============================  ==============  ===================
+Project row        Figure                        Limit           Meaning
+=================  ============================  ==============  ===================
+inl_matched        inl_matched_lsb               at most 1 LSB   matched INL
+dnl_matched        dnl_matched_lsb               at most 1 LSB   matched DNL
+reference_check    reference_ratio               0.99 to 1.01    one cell against a
+                                                                 cell16 run
+unit_sigma_check   unit_sigma_pct, 40 samples    0.992 to 1.488  the unit fit's 1.24 %
+                   at tt                         %               within 20 %
+spread_check       unary_spread_pct at tt        0.0091 to       the feed
+                                                 0.0242 %        calculation's
+                                                                 0.0151 % within
+                                                                 0.6 to 1.6 times
+=================  ============================  ==============  ===================
+
+The figures below come from ``signoff sim signoff/dac10.toml sources`` on the final layout,
+40 samples a corner.
+
+=======  ==========  =========  ==========  ==========  ==============  ==============
+Corner   Cell (uA)   Reference  Spread (%)  Matched     INL max (LSB),  DNL max (LSB),
+         matched     ratio      matched     INL / DNL   40 samples      40 samples
+                                            (LSB)
+=======  ==========  =========  ==========  ==========  ==============  ==============
+tt       31.639      0.99578    0.0060      0.0006 /    0.16 to 0.61    0.11 to 0.27
+                                            0.0005
+ss_cold  31.563      0.99532    0.0068      0.0007 /    0.18 to 0.67    0.12 to 0.30
+                                            0.0006
+ff_hot   31.714      0.99626    0.0048      0.0005 /    0.14 to 0.53    0.09 to 0.24
+                                            0.0004
+=======  ==========  =========  ==========  ==========  ==============  ==============
+
+Every sample at every corner keeps INL and DNL below 1 LSB, so inl_yield and dnl_yield are 1.
+unit_sigma_pct averages 1.217 % over the 40 samples at tt (0.94 to 1.50 %), against 1.236 %
+from the unit fit's own run and the 1.5 % of the stretch row. The mismatch spread of the unary
+cells is 1.0 to 2.2 %. The matrix cells sit 0.4 to 0.5 % below the cell16 reference on the
+same VBIAS; most of that is the source contact's resistance (one licon of 585 ohm carries each
+unit's 2 uA), which only the "rc" extraction of the matrix includes. Both sit about 1.1 %
+below 32 uA, because the one-unit replica runs at Vsd = Vsg; the bias tile must correct it.
+
+One run loads about 85,000 resistors and takes about 22 s on one core, most of it reading
+the netlist. The bench costs 123 runs (3 matched, 120 with mismatch): 7 min 21 s on 8 cores
+with the extraction, 46 core-minutes in all.
 
 Unit source sizing
 ------------------
@@ -664,6 +736,9 @@ cell16       16 x unit_source, switch_pair_16     tail_v, unit_vsd_v, knee_v, un
 switch_cell  switch_cell and switch_pair of       crossing_v, static_pct, transition_ps,
              every weight, 62 x unit_source       tail_mv, delay_ps, weight_skew_ps,
                                                   transition_ratio
+sources      dac10_sources, cell16's replica and  inl_max_lsb, dnl_max_lsb, inl_pass,
+             a cell16 circuit for the tails       dnl_pass, unit_sigma_pct,
+                                                  unary_spread_pct, reference_ratio
 ===========  ===================================  ===========================================
 
 =================  =====================  ===================================================
@@ -735,9 +810,9 @@ group of latches (0.2 ns on T32 to T62 gives about 57 dBc) or a poor S/SB crossi
 show. The spectrum script is tested with a late group of cells.
 
 The spread of the unary currents must include every piece of metal that carries a
-differential VDDA drop. ``dac10_sources`` therefore has a single VDDA label, and the sources
-bench must apply VDDA there, on the "rc" netlist, and dac10 must join its VDDA to that pin
-only. With one label for each point where dac10 feeds it, the bench would drive them all from
+differential VDDA drop. ``dac10_sources`` therefore has a single VDDA label, the sources bench
+applies VDDA there on the "rc" netlist, and dac10 must join its VDDA to that pin only. With one
+label for each point where dac10 feeds it, the bench would drive them all from
 one ideal supply, and a 300 um by 5 um top strap (2.8 ohm, 2.9 mV at the far end with 2.05 mA
 drawn along it) would give about 0.4 % spread in dac10 while the bench still reads the design
 figure.

@@ -7,10 +7,11 @@ use crate::primitives::{rings, unit_source};
 use crate::tech::*;
 use std::rc::Rc;
 
-/// VDDA via stack of a unit, from its supply rail to the met3 strap: cut offsets from the
-/// unit's left edge, and the met2 pad that carries them.
-const STACK_CUTS: [i64; 4] = [700, 1100, 1500, 1900];
-const STACK_PAD: (i64, i64) = (615, 2185);
+/// VDDA via stack of a unit, from its supply rail to the met3 strap: one via1 and one via2
+/// at this offset from the unit's left edge, on a met2 pad. One cut of each carries the
+/// unit's 2 uA easily; more would only add nodes to the extracted VDDA net.
+const STACK_CUT: i64 = 1100;
+const STACK_PAD: (i64, i64) = (STACK_CUT - VIA2_5.value, STACK_CUT + VIA2_1A.value + VIA2_5.value);
 const STACK_PAD_HALF: i64 = 185;
 
 /// Vertical met2 tracks (tails and the VBIAS spine) lie between the via stacks.
@@ -224,10 +225,8 @@ pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, Stri
             let (x, y) = plan.unit_origin(slot, index);
             let cy = y + vdda.centre().1;
             cell.add(MET2, Rect::new(x + STACK_PAD.0, cy - STACK_PAD_HALF, x + STACK_PAD.1, cy + STACK_PAD_HALF));
-            for offset in STACK_CUTS {
-                via1(&mut cell, x + offset + VIA_1A.value / 2, cy);
-                cell.add(VIA2, Rect::new(x + offset, cy - VIA2_1A.value / 2, x + offset + VIA2_1A.value, cy + VIA2_1A.value / 2));
-            }
+            via1(&mut cell, x + STACK_CUT + VIA2_1A.value / 2, cy);
+            cell.add(VIA2, Rect::new(x + STACK_CUT, cy - VIA2_1A.value / 2, x + STACK_CUT + VIA2_1A.value, cy + VIA2_1A.value / 2));
         }
     }
 

@@ -249,19 +249,34 @@ pub fn ntap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect
     tap_strip(cell, NSDM, x0, y0, x1)
 }
 
+/// An n-tap strip with `count` licons spread from end to end, for a tile repeated so often
+/// that every cut would weigh on the extracted netlist.
+pub fn ntap_strip_sparse(cell: &mut Cell, x0: i64, y0: i64, x1: i64, count: usize) -> (Rect, Vec<Rect>) {
+    tap_strip_of(cell, NSDM, x0, y0, x1, Some(count))
+}
+
 /// Contacted p-tap strip on the substrate. Returns the li strip and the cuts.
 pub fn ptap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
     tap_strip(cell, PSDM, x0, y0, x1)
 }
 
 fn tap_strip(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
+    tap_strip_of(cell, implant, x0, y0, x1, None)
+}
+
+fn tap_strip_of(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64, count: Option<usize>) -> (Rect, Vec<Rect>) {
     let height = DIFFTAP_14.value;
     let tap = Rect::new(x0, y0, x1, y0 + height);
     cell.add(TAP, tap);
     cell.add(implant, tap.grow(PSD_5A.value, PSD_5A.value));
     let pitch = LICON_1.value + LICON_2.value;
     let cy = y0 + height / 2;
-    let cuts: Vec<Rect> = cut_offsets(x1 - x0, LICON_7.value, LICON_1.value, pitch)
+    let mut offsets = cut_offsets(x1 - x0, LICON_7.value, LICON_1.value, pitch);
+    if let Some(count) = count.filter(|&c| c >= 2 && c < offsets.len()) {
+        let last = offsets.len() - 1;
+        offsets = (0..count).map(|i| offsets[i * last / (count - 1)]).collect();
+    }
+    let cuts: Vec<Rect> = offsets
         .into_iter()
         .map(|dx| Rect::centred(x0 + dx + LICON_1.value / 2, cy, LICON_1.value, LICON_1.value))
         .collect();

@@ -6,6 +6,10 @@ use std::rc::Rc;
 /// Tap width of the guard rings; wide enough for a licon with licon.7 on both sides.
 pub const TAP_WIDTH: i64 = 500;
 
+/// Pitch of the rings' licons and mcons; denser cuts would only add nodes to the
+/// extracted supply nets.
+pub const CUT_PITCH: i64 = 2000;
+
 /// Space between the dummy ring's outline and the n-well ring's tap.
 pub const NWELL_RING_GAP: i64 = 600;
 
@@ -43,8 +47,8 @@ fn tap_frame(cell: &mut Cell, implant: Layer, tap_inner: Rect, metal_inner: Rect
     frame(cell, TAP, tap_inner, TAP_WIDTH);
     frame(cell, implant, tap_inner.grow(-PSD_5A.value, -PSD_5A.value), TAP_WIDTH + 2 * PSD_5A.value);
     frame(cell, LI, tap_inner, TAP_WIDTH);
-    frame_cuts(cell, LICON, tap_inner, TAP_WIDTH, LICON_1.value, LICON_1.value + LICON_2.value);
-    frame_cuts(cell, MCON, tap_inner, TAP_WIDTH, MCON_1.value, MCON_1.value + MCON_2.value);
+    frame_cuts(cell, LICON, tap_inner, TAP_WIDTH, LICON_1.value, CUT_PITCH);
+    frame_cuts(cell, MCON, tap_inner, TAP_WIDTH, MCON_1.value, CUT_PITCH);
     let metal_outer = tap_inner.grow(TAP_WIDTH + MET1_4.value + 170, TAP_WIDTH + MET1_4.value + 170);
     frame(cell, MET1, metal_inner, metal_outer.x1 - metal_inner.x1);
     metal_outer

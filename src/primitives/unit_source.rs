@@ -35,16 +35,20 @@ pub fn draw(size: UnitSize) -> Cell {
         snap(top + GRID.value - 1),
     );
 
-    // common gate
+    // common gate; one cut a gate, because the matrix repeats the unit over a thousand
+    // times and every cut is a node of the extracted VBIAS net
     let mut gate_cuts = Vec::new();
     let mut gate_li: Option<Rect> = None;
     for gate in &row.gates {
-        let (li, cuts) = gate_contact(&mut cell, gate, &row.diff, true);
+        let (li, cuts) = gate_contact_single(&mut cell, gate, &row.diff, true);
         gate_li = Some(gate_li.map_or(li, |all| all.union(&li)));
         gate_cuts.extend(cuts);
     }
     cell.add(LI, gate_li.unwrap());
-    mcons(&mut cell, &gate_cuts, false);
+    for cut in &gate_cuts {
+        let (cx, cy) = cut.centre();
+        mcon_at(&mut cell, cx, cy);
+    }
 
     // the gates sit closer than npc.2, so one npc covers them all
     let span = gate_cuts.iter().fold(gate_cuts[0], |acc, c| acc.union(c));
@@ -54,10 +58,13 @@ pub fn draw(size: UnitSize) -> Cell {
     cell.pin("VBIAS", MET1, vbias);
 
     // well tie and source on VDDA
-    let (tap_li, tap_cuts) = ntap_strip(&mut cell, row.diff.x0, tap_y0, row.diff.x1);
+    let (tap_li, tap_cuts) = ntap_strip_sparse(&mut cell, row.diff.x0, tap_y0, row.diff.x1, 3);
     let source = &row.contacts[0];
     cell.add(LI, Rect::new(source.li.x0, tap_li.y0, source.li.x1, source.li.y1));
-    mcons(&mut cell, &tap_cuts, false);
+    for cut in &tap_cuts {
+        let (cx, cy) = cut.centre();
+        mcon_at(&mut cell, cx, cy);
+    }
     let tap_y = tap_y0 + DIFFTAP_14.value / 2;
     let vdda = Rect::new(outline.x0, tap_y - RAIL_HALF, outline.x1, tap_y + RAIL_HALF);
     cell.add(MET1, vdda);

@@ -32,9 +32,9 @@ MACRO unit_source
         LAYER li1 ;
             RECT 0.39 1.065 0.56 1.395 ; 
             RECT 7.08 1.065 7.25 1.395 ; 
-            RECT 0.7 1.635 3.59 1.985 ; 
-            RECT 4.05 1.635 6.94 1.985 ; 
-            RECT 0.7 1.635 6.94 1.985 ; 
+            RECT 2.06 1.635 2.23 1.985 ; 
+            RECT 5.41 1.635 5.58 1.985 ; 
+            RECT 2.06 1.635 5.58 1.985 ; 
             RECT 0.425 0.39 7.215 0.56 ; 
             RECT 0.39 0.39 0.56 1.395 ; 
     END 

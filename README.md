@@ -7,7 +7,8 @@ product is the array of a 10-bit segmented current-steering DAC (6 unary MSBs, 4
 2 uA unit) with its bias tile. This release holds the compiler, the matching budget, the unit
 fit, the current cell (`unit_source`, `latch_driver`, and the switch pair and switch cell of
 every weight: 16, 8, 4, 2 and 1 units) and the source matrix `dac10_sources` with its
-switching sequence, dummy ring, n-well and substrate rings and VDDA feed.
+switching sequence, dummy ring, n-well and substrate rings and VDDA feed, with its INL, DNL
+and spread from the extracted matrix.
 
 ## Use
 
@@ -35,8 +36,8 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 The project's sign-off is the machine's `signoff` command, which the project needs and does
 not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
 Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
-project's benches (cell16, switch_cell and switch_cell_hold) on the extracted netlists at tt,
-ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
+project's benches (cell16, switch_cell, switch_cell_hold and sources, the last with 40
+mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
 project's faults. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
 run. The specification's limits are the locked copies in `signoff/*.limits.toml`.
