@@ -4,13 +4,14 @@ Design review
 *Design review of the architecture* records the first review of *codtile architecture*, made
 before design work by reviewers who had no part in it. A second review of the same document
 gave two more cases, and a third review, of steps 2 to 4, gave five, of which the switch
-cells answer two and the source matrix one. The work on the first cells found three more cases and the work on the
-switch cells seven. The switch cells, which change the architecture's latch, load, bench and
-integration settings, were then given to one reviewer who had no part in them, with the
-requirements and the architecture, and nine more cases came back. The work on the source
-matrix found four more cases, and its independent review seven. Each row gives
-the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. Where that test is not built yet, the row names the part that will carry it.
+cells answer two and the source matrix one. The work on the first cells found three more
+cases and the work on the switch cells seven. The switch cells, which change the
+architecture's latch, load, bench and integration settings, were then given to one reviewer
+who had no part in them, with the requirements and the architecture, and nine more cases
+came back. The work on the source matrix found four more cases, its independent review
+seven, and the sources bench two. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Where that test is not built yet,
+the row names the part that will carry it.
 
 First review of the architecture
 --------------------------------
@@ -499,3 +500,31 @@ own runs.
      - low
      - Removed.
      - none needed
+
+Found while building the sources bench
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The matrix cells read 0.42 to 0.47 % under a cell16 cell on the same VBIAS. The
+       matrix is extracted with "rc" and the reference with "c", and each unit's source
+       contact (one licon of 585 ohm at 2 uA) and li add about 1.3 mV of degeneration that
+       only the matrix carries.
+     - low
+     - None needed for the matching rows, which compare cells of one netlist. The bias tile
+       must aim its replica at the "rc" figure of the matrix, not at cell16.
+     - reference_check row (0.99 to 1.01; 0.9953 to 0.9963 measured)
+   * - 44
+     - The sources deck wrote its 67 currents with wrdata against the operating point's
+       scale, which has one point, so the file held one line, and the post script refused it.
+     - low
+     - The currents move to a plot with a 67-point scale before wrdata.
+     - the post script's refusal of a short file (tests/test_linearity.py)

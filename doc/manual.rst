@@ -792,11 +792,10 @@ by sqrt(2), because the fit already sits 19 % above the model value. That test i
 expected failure and listed in ``signoff/pending``.
 
 Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
-``unit_source`` and ``dummy_ring`` beside it, took 18 s for DRC, 18 s for LVS, 155 s for the
-"rc" extraction and 2 s for the LEF check. The extraction runs beside the benches, so
-``.ci/run`` on a fresh clone took 4 min 8 s on 8 cores (``make test`` 243 s, against 114 s
-before the matrix). Pinned to 2 cores it took 7 min 53 s (``make test`` 470 s), measured
-before check-order and the tail_swap fault were added, which cost about 10 s on 8 cores.
+``unit_source`` and ``dummy_ring`` beside it, took 9 s for DRC, 13 s for LVS and 49 s for the
+"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone took 11 min 20 s on
+8 cores (``make test`` 677 s, of which the spec check took 504 s and the faults 138 s),
+against 4 min 8 s before the sources bench. The run used 63 core-minutes.
 
 Rules for parts not built yet
 -----------------------------
