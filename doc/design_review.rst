@@ -8,10 +8,10 @@ cells answer two and the source matrix one. The work on the first cells found th
 cases and the work on the switch cells seven. The switch cells, which change the
 architecture's latch, load, bench and integration settings, were then given to one reviewer
 who had no part in them, with the requirements and the architecture, and nine more cases
-came back. The work on the source matrix found four more cases, its independent review
-seven, and the sources bench two. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it. Where that test is not built yet,
-the row names the part that will carry it.
+came back. The work on the source matrix found four more cases and its independent review
+seven; the sources bench found two and its independent review four. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Where that test is not built yet, the row names the part that will carry it.
 
 First review of the architecture
 --------------------------------
@@ -515,9 +515,9 @@ Found while building the sources bench
      - Covered by
    * - 43
      - The matrix cells read 0.42 to 0.47 % under a cell16 cell on the same VBIAS. The
-       matrix is extracted with "rc" and the reference with "c", and each unit's source
-       contact (one licon of 585 ohm at 2 uA) and li add about 1.3 mV of degeneration that
-       only the matrix carries.
+       matrix is extracted with "rc" and the reference with "c". The review of the bench put
+       the units' sources 2.4 mV under the pin at tt: about 1 mV of the feed's common drop,
+       and 1.4 mV of each unit's source contact (one licon of 585 ohm) and li.
      - low
      - None needed for the matching rows, which compare cells of one netlist. The bias tile
        must aim its replica at the "rc" figure of the matrix, not at cell16.
@@ -528,3 +528,48 @@ Found while building the sources bench
      - low
      - The currents move to a plot with a 67-point scale before wrdata.
      - the post script's refusal of a short file (tests/test_linearity.py)
+
+Review of the sources bench
+---------------------------
+
+The sources bench, the linearity script, the rows and faults of the matching step and the
+thinned unit were given to one reviewer who had no part in them. The reviewer's runs are its
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - With the deck's bias doubled (Ibias 4 uA), reference_check still passes (0.994),
+       because the reference cell shares the deck's replica. Only unit_sigma_check failed
+       (0.766 %), and spread_check passed.
+     - medium
+     - A row holds the deck's reference cell at tt to the cell16 bench's 31.77 uA within 1 %.
+     - reference_current_check row
+   * - 46
+     - Row 43 put the whole gap between the matrix and the reference on the units' source
+       contacts, which explains about half of it.
+     - low
+     - Row 43 and the manual give the feed's common drop and the contact's part.
+     - this table and the manual
+   * - 47
+     - The manual said that both the matrix and the reference sit 1.1 % under 32 uA; the
+       reference sits 0.5 to 0.9 % under. The manual's fault table left out the faults of
+       the matching step, and the feed_strap figures were only in signoff/pending.
+     - low
+     - Corrected.
+     - the manual
+   * - 48
+     - signoff/pending called the spread miss a tool limit without saying why signoff's
+       ``extracted`` key, which takes a netlist of the project's own, was not used; it also
+       quoted tt only, while ss_cold reads 0.137 %.
+     - low
+     - The row gives the reason (no extraction of the project's own models the n-well, and
+       pruning Magic's resistors by value would be a guess) and the worst corner.
+     - signoff/pending

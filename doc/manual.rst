@@ -402,7 +402,11 @@ Project row        Figure                        Limit           Meaning
 inl_matched        inl_matched_lsb               at most 1 LSB   matched INL
 dnl_matched        dnl_matched_lsb               at most 1 LSB   matched DNL
 reference_check    reference_ratio               0.99 to 1.01    one cell against a
-                                                                 cell16 run
+                                                                 cell16 circuit on
+                                                                 the same VBIAS
+reference_current  reference_ua at tt            31.45 to 32.09  the deck's reference
+_check                                           uA              against the cell16
+                                                                 bench (31.77 uA)
 unit_sigma_check   unit_sigma_pct, 40 samples    0.992 to 1.488  the unit fit's 1.24 %
                    at tt                         %               within 20 %
 spread_check       unary_spread_pct at tt        0.0091 to       the feed
@@ -431,9 +435,16 @@ Every sample at every corner keeps INL and DNL below 1 LSB, so inl_yield and dnl
 unit_sigma_pct averages 1.217 % over the 40 samples at tt (0.94 to 1.50 %), against 1.236 %
 from the unit fit's own run and the 1.5 % of the stretch row. The mismatch spread of the unary
 cells is 1.0 to 2.2 %. The matrix cells sit 0.4 to 0.5 % below the cell16 reference on the
-same VBIAS; most of that is the source contact's resistance (one licon of 585 ohm carries each
-unit's 2 uA), which only the "rc" extraction of the matrix includes. Both sit about 1.1 %
-below 32 uA, because the one-unit replica runs at Vsd = Vsg; the bias tile must correct it.
+same VBIAS. At tt the units' sources sit 2.4 mV under the pin: about 1 mV is the feed's drop
+common to every cell, most of it across the first resistors from the pin, and 1.4 mV is each
+unit's own source contact (one licon of 585 ohm) and li, which only the "rc" extraction of the
+matrix includes. The reference cell sits 0.5 to 0.9 % below 32 uA and the matrix cells 0.9 to
+1.4 %, because the one-unit replica runs at Vsd = Vsg; the bias tile must correct it.
+
+The feed_strap copy reads 0.124, 0.137 and 0.109 % of spread (tt, ss_cold, ff_hot) on its
+extracted netlist, under the 0.2 % limit, and its mean unary cell 3.4 to 4.2 % under the
+reference, which reference_check catches. The calculation gives 1.05 % for that copy; see the
+VDDA feed section for why the extraction reads less.
 
 One run loads about 85,000 resistors and takes about 22 s on one core, most of it reading
 the netlist. The bench costs 123 runs (3 matched, 120 with mismatch): 7 min 21 s on 8 cores
@@ -785,6 +796,14 @@ ring_removed     tests/faults/ring_removed.patch: the n-well   codtile check-rin
 tail_swap        tests/faults/tail_swap.patch: the tails of    codtile check-order, which
                  T0 and T1 trade names; LVS still passes       must print ``TU0  reaches
                                                                16 units``
+unary_short_dnl  the patch of unary_short_lvs                  spec:dnl_matched (4.012
+                                                               LSB)
+feed_strap       tests/faults/feed_strap.patch: the straps     spec:spread; not caught
+                 and the units' via2 left out, the bus on      (0.109 to 0.137 %), listed
+                 the n-well ring through one 0.14 um met1      in signoff/pending
+                 strap
+feed_strap_mean  the patch of feed_strap                       spec:reference_check (0.958
+                                                               to 0.966)
 ===============  ============================================  ==========================
 
 The 20 % window of the unit-fit cross-check catches a factor of 2, but not a fitted sigma low
