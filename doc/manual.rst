@@ -814,7 +814,8 @@ Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with o
 ``unit_source`` and ``dummy_ring`` beside it, took 9 s for DRC, 13 s for LVS and 49 s for the
 "rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone took 11 min 20 s on
 8 cores (``make test`` 677 s, of which the spec check took 504 s and the faults 138 s),
-against 4 min 8 s before the sources bench. The run used 63 core-minutes.
+against 4 min 8 s before the sources bench. The run used 63 core-minutes, and pinned to
+2 cores it took 35 min 17 s (``make test`` 2113 s).
 
 Rules for parts not built yet
 -----------------------------
