@@ -129,7 +129,7 @@ fn missing_or_garbled_inputs_exit_two() {
     );
     assert!(stdout(&output).is_empty());
 
-    let garbled = root().join("tests/cases/rings/garbled.gds");
+    let garbled = root().join("tests/cases/rings/garbled_stream.txt");
     let output = check(&garbled);
     assert_eq!(output.status.code(), Some(2));
     assert!(

@@ -785,7 +785,7 @@ fn missing_garbled_and_cut_files_are_refused() {
     refused("missing", &dir.join("absent.gds"), "can't read");
     refused(
         "garbled",
-        &root().join("tests/cases/rings/garbled.gds"),
+        &root().join("tests/cases/rings/garbled_stream.txt"),
         "not a readable GDS stream",
     );
 

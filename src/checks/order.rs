@@ -598,11 +598,16 @@ mod tests {
         }
 
         fn drain(&self, slot: (u32, u32), index: u32) -> Rect {
+            self.unit_pin(slot, index, "D")
+        }
+
+        /// A pin of a unit where the drawn cell has it.
+        fn unit_pin(&self, slot: (u32, u32), index: u32, name: &str) -> Rect {
             let (x, y) = self.origin(slot, index);
             self.unit()
                 .pins
                 .iter()
-                .find(|p| p.name == "D")
+                .find(|p| p.name == name)
                 .unwrap()
                 .rect
                 .shift(x, y)
@@ -792,15 +797,7 @@ mod tests {
     fn drain_tied_to_the_bias_rail_fails() {
         let mut case = Case::new();
         let pad = case.drain((0, 0), 0);
-        let (x, y) = case.origin((0, 0), 0);
-        let rail = case
-            .unit()
-            .pins
-            .iter()
-            .find(|p| p.name == "VBIAS")
-            .unwrap()
-            .rect
-            .shift(x, y);
+        let rail = case.unit_pin((0, 0), 0, "VBIAS");
         case.cell.add(MET1, Rect::new(pad.x0, pad.y0, pad.x1, rail.y1));
         assert_eq!(
             lines(&case.judge()),
@@ -816,15 +813,7 @@ mod tests {
         // the rails of every row meet in the rings, so the spare's drain is on this tail too
         let mut case = Case::new();
         let pad = case.drain((6, 5), 12);
-        let (x, y) = case.origin((6, 5), 12);
-        let rail = case
-            .unit()
-            .pins
-            .iter()
-            .find(|p| p.name == "VDDA")
-            .unwrap()
-            .rect
-            .shift(x, y);
+        let rail = case.unit_pin((6, 5), 12, "VDDA");
         case.cell.add(MET1, Rect::new(pad.x0, rail.y0, pad.x1, pad.y1));
         let tail = case.tail((6, 5));
         assert_eq!(
@@ -1046,9 +1035,9 @@ mod tests {
         let err = check(&case.description, &absent).unwrap_err();
         assert!(err.contains("absent.gds: can't read"), "{}", err);
 
-        let garbled = root().join("tests/cases/rings/garbled.gds");
+        let garbled = root().join("tests/cases/rings/garbled_stream.txt");
         let err = check(&case.description, &garbled).unwrap_err();
-        assert!(err.contains("garbled.gds: not a readable GDS stream"), "{}", err);
+        assert!(err.contains("garbled_stream.txt: not a readable GDS stream"), "{}", err);
 
         let mut description = case.description.clone();
         description.sequence_path = root().join("tests/cases/sequence/garbled.sequence");

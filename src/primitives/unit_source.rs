@@ -50,7 +50,7 @@ pub fn draw(size: UnitSize) -> Cell {
         mcon_at(&mut cell, cx, cy);
     }
 
-    // the gates sit closer than npc.2, so one npc covers them all
+    // one npc over both gate contacts
     let span = gate_cuts.iter().fold(gate_cuts[0], |acc, c| acc.union(c));
     cell.add(NPC, span.grow(NPC_ENCLOSURE.value, NPC_ENCLOSURE.value));
     let vbias = Rect::new(outline.x0, gate_y - RAIL_HALF, outline.x1, gate_y + RAIL_HALF);
