@@ -1,4 +1,5 @@
 use crate::array::{self, sequence::Sequence};
+use crate::bias;
 use crate::description::{Description, Ring};
 use crate::geometry::Cell;
 use crate::netlist::{self, Subckt};
@@ -14,10 +15,12 @@ pub struct Views {
     pub spice: String,
 }
 
-/// The weight in a name such as switch_cell_8, where the description has that weight.
+/// The weight in a name such as switch_cell_8, where the description has that weight. The
+/// bias tile's replica adds a switch pair of its own weight.
 fn weight(description: &Description, name: &str, prefix: &str) -> Option<u32> {
     let weight = name.strip_prefix(prefix)?.parse().ok()?;
-    description.weights().contains(&weight).then_some(weight)
+    let replica = prefix == "switch_pair_" && weight == bias::replica_units(description);
+    (description.weights().contains(&weight) || replica).then_some(weight)
 }
 
 fn ring(description: &Description, name: &str) -> Option<Ring> {
@@ -62,6 +65,10 @@ pub fn schematic(description: &Description, name: &str) -> Result<Subckt, String
     match name {
         "unit_source" => Ok(netlist::unit_source(description.unit)),
         "latch_driver" => Ok(netlist::latch_driver(description.latch)),
+        "mos_decap" => Ok(netlist::mos_decap()),
+        "diode_mirror" => Ok(netlist::diode_mirror(description)),
+        "aid_mirror" => Ok(netlist::aid_mirror(description)),
+        "bias_tile" => Ok(netlist::bias_tile()),
         _ => Err(format!("no netlist for cell {}", name)),
     }
 }

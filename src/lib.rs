@@ -1,4 +1,5 @@
 pub mod array;
+pub mod bias;
 pub mod checks;
 pub mod compile;
 pub mod description;

@@ -21,6 +21,8 @@ enum Command {
         #[arg(long = "cell")]
         cells: Vec<String>,
     },
+    /// Print the SPICE of one cell of a description
+    Netlist { description: PathBuf, cell: String },
     /// Recompute the matching budget and hold the unit fit to it
     Budget { description: PathBuf },
     /// Search the switching sequence and print each gradient profile's worst INL
@@ -58,6 +60,13 @@ fn build(path: &PathBuf, out: &PathBuf, cells: &[String]) -> Result<(), String> 
     Ok(())
 }
 
+fn netlist(path: &PathBuf, cell: &str) -> Result<bool, String> {
+    let description = description::read(path).map_err(|e| e.to_string())?;
+    let subckt = compile::schematic(&description, cell).map_err(|e| format!("{}: {}", path.display(), e))?;
+    print!("{}", codtile::views::spice::text(&subckt, &path.display().to_string()));
+    Ok(true)
+}
+
 fn report_budget(path: &PathBuf) -> Result<bool, String> {
     let description = description::read(path).map_err(|e| e.to_string())?;
     let verdict = budget::judge(description.bits, description.unit_sigma_pct)
@@ -74,6 +83,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Build { description, out, cells } => build(description, out, cells).map(|_| true),
+        Command::Netlist { description, cell } => netlist(description, cell),
         Command::Budget { description } => report_budget(description),
         Command::Sequence { description, check, out } => {
             array::search::run(description, check.as_deref(), out.as_deref())

@@ -1,4 +1,5 @@
 use crate::array::sequence::Sequence;
+use crate::bias;
 use crate::description::{Description, LatchSize, LoadSize, Ring, SwitchSize, UnitSize, BLOCK_UNITS};
 
 pub const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
@@ -224,6 +225,79 @@ pub fn sources(description: &Description, sequence: &Sequence) -> Subckt {
         ports: port_names,
         instances,
         devices: Vec::new(),
+    }
+}
+
+fn part(part: &bias::Part) -> Device {
+    let model = match part.kind {
+        bias::Kind::Nmos => NFET,
+        bias::Kind::Pmos => PFET,
+    };
+    mos(model, part.name, [part.drain, part.gate, part.source, part.body], part.width, part.length)
+}
+
+/// Equal PMOS fingers with the gate on TOP and the rest on BOTTOM, the n-well included.
+pub fn mos_decap() -> Subckt {
+    let mut capacitor = pfet("XC1", "BOTTOM", "TOP", "BOTTOM", "BOTTOM", bias::DECAP_WIDTH, bias::DECAP_LENGTH);
+    capacitor.multiplier = bias::DECAP_FINGERS;
+    Subckt {
+        name: "mos_decap".to_string(),
+        ports: ports("TOP BOTTOM"),
+        instances: Vec::new(),
+        devices: vec![capacitor],
+    }
+}
+
+/// A row of replica units with a dummy at each end, and the replica's switch pair: its
+/// switch on `switch`, the other side off, both outputs on VBIAS.
+fn replica_row(description: &Description, gate: &str, switch: &str) -> Vec<Instance> {
+    let units = bias::replica_units(description);
+    let mut row = vec![instance("XU0", "VDDA VDDA VDDA", "unit_source")];
+    row.extend((1..=units).map(|u| instance(&format!("XU{}", u), &format!("VDDA {} T", gate), "unit_source")));
+    row.push(instance(&format!("XU{}", units + 1), "VDDA VDDA VDDA", "unit_source"));
+    row.push(instance("XP", &format!("T {} VDDA VCAS VBIAS VBIAS", switch), &bias::replica_pair(description)));
+    row
+}
+
+/// IREF into the NMOS diode, and the replica of the array's cell that its mirror leg
+/// pulls down to VBIAS.
+pub fn diode_mirror(description: &Description) -> Subckt {
+    Subckt {
+        name: "diode_mirror".to_string(),
+        ports: ports("IREF VBIAS VCAS VDDA VSS"),
+        instances: replica_row(description, "VBIAS", "VSS"),
+        devices: bias::DIODE_MIRROR.iter().map(part).collect(),
+    }
+}
+
+/// One row of the start-up aid: the replica on GA, switched by AIDB, and a leg on GN.
+pub fn aid_mirror(description: &Description) -> Subckt {
+    Subckt {
+        name: "aid_mirror".to_string(),
+        ports: ports("GA GN AID AIDB VBIAS VCAS VDDA VSS"),
+        instances: replica_row(description, "GA", "AIDB"),
+        devices: bias::AID_MIRROR.iter().map(part).collect(),
+    }
+}
+
+/// The mirror, the aid rows, the VCAS branch, power-down, the aid window and the decaps.
+pub fn bias_tile() -> Subckt {
+    let mut instances = vec![instance("XM", "IREF VBIAS VCAS VDDA VSS", "diode_mirror")];
+    for row in 1..=bias::AID_ROWS {
+        instances.push(instance(&format!("XA{}", row), "GA GN AID AIDB VBIAS VCAS VDDA VSS", "aid_mirror"));
+    }
+    for (prefix, count, nets) in [
+        ("XDB", bias::VBIAS_DECAPS, "VBIAS VDDA"),
+        ("XDC", bias::VCAS_DECAPS, "VCAS VSS"),
+        ("XDT", bias::TIMER_DECAPS, "TM VSS"),
+    ] {
+        instances.extend((1..=count).map(|k| instance(&format!("{}{}", prefix, k), nets, "mos_decap")));
+    }
+    Subckt {
+        name: "bias_tile".to_string(),
+        ports: ports("IREF PD VBIAS VCAS VDDA VSS"),
+        instances,
+        devices: bias::TILE.iter().map(part).collect(),
     }
 }
 
