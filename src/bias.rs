@@ -31,36 +31,44 @@ pub struct Part {
     pub gate: &'static str,
     pub source: &'static str,
     pub body: &'static str,
+    /// width of one finger
     pub width: i64,
     pub length: i64,
+    pub fingers: usize,
 }
 
 const fn n(name: &'static str, drain: &'static str, gate: &'static str, source: &'static str, width: i64, length: i64) -> Part {
-    Part { name, kind: Kind::Nmos, drain, gate, source, body: "VSS", width, length }
+    Part { name, kind: Kind::Nmos, drain, gate, source, body: "VSS", width, length, fingers: 1 }
 }
 
 const fn p(name: &'static str, drain: &'static str, gate: &'static str, source: &'static str, width: i64, length: i64) -> Part {
-    Part { name, kind: Kind::Pmos, drain, gate, source, body: "VDDA", width, length }
+    Part { name, kind: Kind::Pmos, drain, gate, source, body: "VDDA", width, length, fingers: 1 }
 }
 
-/// NMOS composite of the input mirror: a long device at VSS under a wide one that shields
-/// its drain, so that the leg on VBIAS copies the diode whatever VBIAS is.
+const fn fingers(part: Part, fingers: usize) -> Part {
+    Part { fingers, ..part }
+}
+
+/// NMOS composite of the input mirror: a long device at VSS under a wide one of four
+/// fingers that shields its drain, so that the leg on VBIAS copies the diode whatever
+/// VBIAS is. Finger widths and lengths.
 pub const LOWER: (i64, i64) = (8000, 4000);
-pub const UPPER: (i64, i64) = (32000, 1000);
+pub const UPPER: (i64, i64) = (8000, 1000);
+pub const UPPER_FINGERS: usize = 4;
 
 /// The input diode on IREF and the leg that pulls the replica's current from VBIAS.
 pub const DIODE_MIRROR: &[Part] = &[
     n("XD1", "ND", "IREF", "VSS", LOWER.0, LOWER.1),
-    n("XD2", "IREF", "IREF", "ND", UPPER.0, UPPER.1),
+    fingers(n("XD2", "IREF", "IREF", "ND", UPPER.0, UPPER.1), UPPER_FINGERS),
     n("XL1", "NL", "IREF", "VSS", LOWER.0, LOWER.1),
-    n("XL2", "VBIAS", "IREF", "NL", UPPER.0, UPPER.1),
+    fingers(n("XL2", "VBIAS", "IREF", "NL", UPPER.0, UPPER.1), UPPER_FINGERS),
 ];
 
 /// One aid row's leg: its gate GN is joined to IREF only during the window, and its drain
 /// reaches VBIAS through a switch on AID.
 pub const AID_MIRROR: &[Part] = &[
     n("XL1", "NL", "GN", "VSS", LOWER.0, LOWER.1),
-    n("XL2", "NA", "GN", "NL", UPPER.0, UPPER.1),
+    fingers(n("XL2", "NA", "GN", "NL", UPPER.0, UPPER.1), UPPER_FINGERS),
     n("XS", "VBIAS", "AID", "NA", 1000, 500),
 ];
 
@@ -68,7 +76,7 @@ pub const AID_MIRROR: &[Part] = &[
 pub const TILE: &[Part] = &[
     // wide-swing VCAS: a fifth of the reference into four long PMOS in series
     n("XC1", "NC", "IREF", "VSS", LOWER.0 / 5, LOWER.1),
-    n("XC2", "VCAS", "IREF", "NC", UPPER.0 / 5, UPPER.1),
+    fingers(n("XC2", "VCAS", "IREF", "NC", UPPER.0 / 5, UPPER.1), UPPER_FINGERS),
     p("XE", "C0", "PD", "VDDA", 550, 500),
     p("XS1", "C1", "VCAS", "C0", 550, 3050),
     p("XS2", "C2", "VCAS", "C1", 550, 3050),
@@ -124,6 +132,7 @@ mod tests {
             names.sort();
             names.dedup();
             assert_eq!(names.len(), parts.len());
+            assert!(parts.iter().all(|part| part.fingers >= 1));
             for part in parts {
                 assert!(part.width >= crate::description::LEAST_WIDTH, "{}", part.name);
                 assert!(part.length >= 500 && part.length <= 20000, "{}", part.name);
@@ -134,7 +143,7 @@ mod tests {
 
     #[test]
     fn composites_match_between_diode_and_legs() {
-        let size = |parts: &[Part], name: &str| parts.iter().find(|p| p.name == name).map(|p| (p.width, p.length)).unwrap();
+        let size = |parts: &[Part], name: &str| parts.iter().find(|p| p.name == name).map(|p| (p.width, p.length, p.fingers)).unwrap();
         for name in ["XL1", "XL2"] {
             assert_eq!(size(DIODE_MIRROR, name), size(AID_MIRROR, name));
         }

@@ -233,7 +233,9 @@ fn part(part: &bias::Part) -> Device {
         bias::Kind::Nmos => NFET,
         bias::Kind::Pmos => PFET,
     };
-    mos(model, part.name, [part.drain, part.gate, part.source, part.body], part.width, part.length)
+    let mut device = mos(model, part.name, [part.drain, part.gate, part.source, part.body], part.width, part.length);
+    device.multiplier = part.fingers;
+    device
 }
 
 /// Equal PMOS fingers with the gate on TOP and the rest on BOTTOM, the n-well included.
