@@ -5,8 +5,10 @@ use crate::geometry::Cell;
 use crate::netlist::{self, Subckt};
 use crate::primitives;
 use crate::views;
+use std::collections::HashMap;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::rc::Rc;
 
 pub struct Views {
     pub cell: String,
@@ -43,8 +45,22 @@ pub fn layout(description: &Description, name: &str) -> Result<Cell, String> {
     match name {
         "unit_source" => Ok(primitives::unit_source::draw(description.unit)),
         "latch_driver" => Ok(primitives::latch_driver::draw(description.latch)),
+        "bias_tile" => primitives::bias_tile::draw(&bias_blocks(description)?),
         _ => Err(format!("no layout generator for cell {}", name)),
     }
+}
+
+/// The cells that the bias tile places whole, with their ports.
+fn bias_blocks(description: &Description) -> Result<HashMap<String, primitives::bias_tile::Block>, String> {
+    let mut blocks = HashMap::new();
+    for name in ["diode_mirror", "aid_mirror", "mos_decap"] {
+        let block = primitives::bias_tile::Block {
+            cell: Rc::new(layout(description, name)?),
+            ports: schematic(description, name)?.ports,
+        };
+        blocks.insert(name.to_string(), block);
+    }
+    Ok(blocks)
 }
 
 pub fn schematic(description: &Description, name: &str) -> Result<Subckt, String> {

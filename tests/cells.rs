@@ -12,7 +12,7 @@ fn hand_written(cell: &str) -> Vec<String> {
 }
 
 // the hand-written schematics must keep up with the description and the unit fit; the
-// rings and the matrix have no hand-written schematic, LVS takes the netlister's
+// rings, the matrix and the bias tile have no hand-written schematic, LVS takes the netlister's
 #[test]
 fn cells_match_the_description() {
     let description = description::read(&root().join("descriptions/dac10.toml")).unwrap();
@@ -20,7 +20,7 @@ fn cells_match_the_description() {
         .rings
         .iter()
         .map(|ring| ring.name().to_string())
-        .chain(std::iter::once(description.sources_name()))
+        .chain([description.sources_name(), "bias_tile".to_string()])
         .collect();
     for name in description.cells().into_iter().filter(|name| !generated.contains(name)) {
         let subckt = compile::schematic(&description, &name).unwrap();

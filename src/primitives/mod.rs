@@ -1,7 +1,10 @@
+pub mod bias_tile;
+pub mod device;
 pub mod latch_driver;
 pub mod mos;
 pub mod mos_decap;
 pub mod rings;
+pub mod router;
 pub mod switch_cell;
 pub mod switch_pair;
 pub mod unit_source;
