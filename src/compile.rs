@@ -43,6 +43,9 @@ pub fn layout(description: &Description, name: &str) -> Result<Cell, String> {
     match name {
         "unit_source" => Ok(primitives::unit_source::draw(description.unit)),
         "latch_driver" => Ok(primitives::latch_driver::draw(description.latch)),
+        "mos_decap" => Ok(primitives::mos_decap::draw(primitives::mos_decap::cell_size())),
+        "diode_mirror" => Ok(primitives::diode_mirror::draw_diode(&primitives::diode_mirror::Parts::new(description))),
+        "aid_mirror" => Ok(primitives::diode_mirror::draw_aid(&primitives::diode_mirror::Parts::new(description))),
         _ => Err(format!("no layout generator for cell {}", name)),
     }
 }

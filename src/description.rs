@@ -277,6 +277,8 @@ impl Description {
         cells.extend(self.weights().iter().map(|w| format!("switch_cell_{}", w)));
         cells.extend(self.rings.iter().map(|ring| ring.name().to_string()));
         cells.push(self.sources_name());
+        cells.push(crate::bias::replica_pair(self));
+        cells.extend(["mos_decap", "diode_mirror", "aid_mirror"].map(str::to_string));
         cells
     }
 }

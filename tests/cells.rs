@@ -1,4 +1,4 @@
-use codtile::{compile, description, views::spice};
+use codtile::{bias, compile, description, views::spice};
 use std::path::Path;
 
 fn root() -> &'static Path {
@@ -12,7 +12,8 @@ fn hand_written(cell: &str) -> Vec<String> {
 }
 
 // the hand-written schematics must keep up with the description and the unit fit; the
-// rings and the matrix have no hand-written schematic, LVS takes the netlister's
+// rings, the matrix and the bias tile's cells have no hand-written schematic, LVS takes the
+// netlister's
 #[test]
 fn cells_match_the_description() {
     let description = description::read(&root().join("descriptions/dac10.toml")).unwrap();
@@ -21,6 +22,8 @@ fn cells_match_the_description() {
         .iter()
         .map(|ring| ring.name().to_string())
         .chain(std::iter::once(description.sources_name()))
+        .chain(std::iter::once(bias::replica_pair(&description)))
+        .chain(["mos_decap", "diode_mirror", "aid_mirror"].map(str::to_string))
         .collect();
     for name in description.cells().into_iter().filter(|name| !generated.contains(name)) {
         let subckt = compile::schematic(&description, &name).unwrap();

@@ -1,3 +1,4 @@
+pub mod diode_mirror;
 pub mod latch_driver;
 pub mod mos;
 pub mod mos_decap;

@@ -1,4 +1,6 @@
+use super::finish_well;
 use super::mos::*;
+use crate::bias;
 use crate::description::LoadSize;
 use crate::geometry::{Cell, Rect};
 use crate::tech::*;
@@ -71,6 +73,46 @@ pub fn draw_into(cell: &mut Cell, x0: i64, y0: i64, size: LoadSize) -> Decap {
     }
 }
 
+/// Drop from the bottom-plate bar to the n-tap below it. The tap's li overlaps the bar, and
+/// the tap keeps difftap.3 from the strip.
+const TAP_DROP: i64 = 200;
+
+/// Size of the standalone capacitor cell.
+pub fn cell_size() -> LoadSize {
+    LoadSize {
+        finger_width: bias::DECAP_WIDTH,
+        fingers: bias::DECAP_FINGERS,
+        length: bias::DECAP_LENGTH,
+    }
+}
+
+/// The capacitor as a cell of its own: TOP on the gates, BOTTOM on the rest and on the
+/// n-well, both on met1 bars across the cell with no met2 above them.
+pub fn draw(size: LoadSize) -> Cell {
+    let mut cell = Cell::new("mos_decap");
+    let decap = draw_into(&mut cell, 0, 0, size);
+
+    // well tie under the bottom plate
+    let tap_y0 = decap.bottom.y0 - TAP_DROP;
+    let (tap_li, tap_cuts) = ntap_strip(&mut cell, decap.diff.x0, tap_y0, decap.diff.x1);
+    cell.add(LI, Rect::new(tap_li.x0, tap_li.y0, tap_li.x1, decap.bottom.y1));
+    let bottom = strap(&mut cell, &tap_cuts, false);
+    let top = strap(&mut cell, &decap.top_cuts, false);
+    cell.pin("TOP", MET1, top);
+    cell.pin("BOTTOM", MET1, bottom);
+
+    // outline: half of npc.2 above the gate pads, so that stacked cells abut
+    let npc_top = decap.top.centre().1 + LICON_1.value / 2 + NPC_ENCLOSURE.value;
+    let outline = Rect::new(
+        decap.well.x0,
+        tap_y0 - DIFFTAP_19.value,
+        decap.well.x1,
+        snap(npc_top + NPC_1.value / 2 + GRID.value - 1),
+    );
+    finish_well(&mut cell, outline);
+    cell
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -100,5 +142,23 @@ mod tests {
         // the contacts' li reach down to the bottom bar and stop short of the top plate
         let highest_contact = cell.shapes_on(LI).filter(|r| r.y0 == decap.bottom.y0 && r.height() > LI_1.value).map(|r| r.y1).max().unwrap();
         assert!(decap.top.y0 - highest_contact >= LI_3.value);
+    }
+
+    #[test]
+    fn cell_ties_the_well_to_the_bottom_plate() {
+        let cell = draw(cell_size());
+        let mut names: Vec<_> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        names.sort();
+        assert_eq!(names, vec!["BOTTOM", "TOP"]);
+        assert!(cell.pins.iter().all(|p| p.layer == MET1));
+        assert_eq!(cell.shapes_on(MET2).count(), 0);
+        let outline = cell.outline.unwrap();
+        assert_eq!(outline.width(), well_width(cell_size()));
+        let tap = *cell.shapes_on(TAP).next().unwrap();
+        let diff = *cell.shapes_on(DIFF).next().unwrap();
+        assert!(diff.y0 - tap.y1 >= DIFFTAP_3.value);
+        assert!(tap.y0 - outline.y0 >= DIFFTAP_19.value);
+        let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap().rect;
+        assert!(pin("TOP").y0 - pin("BOTTOM").y1 >= MET1_2.value);
     }
 }
