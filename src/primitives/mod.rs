@@ -1,5 +1,6 @@
 pub mod bias_tile;
 pub mod device;
+pub mod diode_mirror;
 pub mod latch_driver;
 pub mod mos;
 pub mod mos_decap;
