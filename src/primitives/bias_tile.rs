@@ -18,6 +18,9 @@ pub const SHIELDED: [&str; 2] = ["VBIAS", "VCAS"];
 /// outline: nwell.8 between two such wells.
 const BLOCK_GAP: i64 = NWELL_8.value;
 
+/// Space between the cells of two rows, for nwell.8 between wells on their outlines.
+const ROW_GAP: i64 = NWELL_8.value;
+
 /// Space from the last spine to the rows.
 const SPINE_GAP: i64 = 1000;
 
@@ -146,25 +149,90 @@ fn block_item(instance: &Instance, blocks: &HashMap<String, Block>) -> Result<It
 /// The cells of the tile in placing order: the mirrors, the devices, then the capacitors.
 fn items(blocks: &HashMap<String, Block>, instances: &[Instance]) -> Result<Vec<Item>, String> {
     let mut items = Vec::new();
-    for instance in instances.iter().filter(|i| i.cell != "mos_decap") {
+    for instance in instances.iter().filter(|i| i.cell != DECAP) {
         items.push(block_item(instance, blocks)?);
     }
     items.extend(devices());
-    for instance in instances.iter().filter(|i| i.cell == "mos_decap") {
-        items.push(block_item(instance, blocks)?);
+    let decaps: Vec<&Instance> = instances.iter().filter(|i| i.cell == DECAP).collect();
+    let mut k = 0;
+    while k < decaps.len() {
+        let item = block_item(decaps[k], blocks)?;
+        if k + 1 < decaps.len() && decaps[k + 1].nets == decaps[k].nets {
+            items.push(pair(item));
+            k += 2;
+        } else {
+            items.push(item);
+            k += 1;
+        }
     }
     Ok(items)
 }
 
-/// Items in rows no wider than `width`, in order, each row's cells from x = 0 with their
-/// gaps; returns each row's items and left edges.
-fn shelves(items: &[Item], extents: &[Rect], width: i64) -> Vec<Vec<(usize, i64)>> {
+const DECAP: &str = "mos_decap";
+const DECAP_PAIR: &str = "bias_decap_pair";
+
+/// Two capacitors on the same nets, one on the other. The cell is drawn to abut so, and
+/// the two n-wells, on one net, merge.
+fn pair(decap: Item) -> Item {
+    let outline = decap.cell.outline.expect("mos_decap without an outline");
+    let mut cell = Cell::new(DECAP_PAIR);
+    for dy in [0, outline.height()] {
+        cell.instance(&decap.cell, 0, dy);
+        for pin in &decap.cell.pins {
+            cell.pin(&pin.name, pin.layer, pin.rect.shift(0, dy));
+        }
+    }
+    cell.outline = Some(Rect::new(outline.x0, outline.y0, outline.x1, outline.y1 + outline.height()));
+    Item {
+        cell: Rc::new(cell),
+        ..decap
+    }
+}
+
+fn is_decap(item: &Item) -> bool {
+    item.cell.name == DECAP || item.cell.name == DECAP_PAIR
+}
+
+/// Placing orders to try. Rows of capacitors between the mirrors are free of met2, so a
+/// mirror's channel can lie over the row above it; the devices go first or last.
+fn orders(items: &[Item]) -> Vec<Vec<usize>> {
+    let pick = |test: &dyn Fn(&Item) -> bool| -> Vec<usize> { (0..items.len()).filter(|&i| test(&items[i])).collect() };
+    let mirrors = pick(&|i| i.block && !is_decap(i));
+    let devices = pick(&|i| !i.block);
+    let decaps = pick(&is_decap);
+
+    // each mirror followed by `share` capacitor cells
+    let between = |share: usize| {
+        let mut order = Vec::new();
+        let mut rest = decaps.iter();
+        for &mirror in &mirrors {
+            order.push(mirror);
+            order.extend(rest.by_ref().take(share));
+        }
+        order.extend(rest);
+        order
+    };
+    let join = |parts: &[&[usize]]| parts.concat();
+    let mut orders = Vec::new();
+    for share in 1..=3 {
+        let order = between(share);
+        orders.push(join(&[&order, &devices]));
+        orders.push(join(&[&devices, &order]));
+    }
+    orders.push(join(&[&mirrors, &devices, &decaps]));
+    orders.push(join(&[&decaps, &devices, &mirrors]));
+    orders
+}
+
+/// Items in rows no wider than `width`, in the given order, each row's cells from x = 0
+/// with their gaps; returns each row's items and left edges.
+fn shelves(items: &[Item], extents: &[Rect], order: &[usize], width: i64) -> Vec<Vec<(usize, i64)>> {
     let mut rows: Vec<Vec<(usize, i64)>> = vec![Vec::new()];
     let mut x = 0;
-    for (i, item) in items.iter().enumerate() {
+    for &i in order {
         let row = rows.last_mut().unwrap();
         let gap = match row.last() {
-            Some(&(previous, _)) if item.block || items[previous].block => BLOCK_GAP,
+            Some(&(previous, _)) if items[i].block || items[previous].block => BLOCK_GAP,
             _ => 0,
         };
         if !row.is_empty() && x + gap + extents[i].width() > width {
@@ -179,42 +247,88 @@ fn shelves(items: &[Item], extents: &[Rect], width: i64) -> Vec<Vec<(usize, i64)
     rows
 }
 
-/// Tile nets of a set of rows' pins, row by row.
-fn row_nets(items: &[Item], rows: &[Vec<(usize, i64)>]) -> Result<Vec<Vec<String>>, String> {
-    rows.iter()
-        .map(|row| {
-            let mut nets = Vec::new();
-            for &(i, _) in row {
-                for pin in &items[i].cell.pins {
-                    let net = items[i].nets.get(&pin.name).ok_or_else(|| format!("bias_tile: pin {} of {} has no net", pin.name, items[i].cell.name))?;
-                    nets.push(net.clone());
-                }
+/// Rows, their channels and where both go. The top channel carries the ports. Channels
+/// may lie over the cells of rows without met2, whose stripes then run down as well as
+/// up; a row with met2 has its channel above it.
+struct Plan {
+    rows: Vec<Vec<(usize, i64)>>,
+    channels: Vec<Channel>,
+    /// bottom of each row and start of its channel
+    levels: Vec<(i64, i64)>,
+    spines: Vec<router::Spine>,
+    /// left edge of the rows
+    x0: i64,
+    width: i64,
+    height: i64,
+}
+
+/// The devices put first-fit at the ends of the rows of `order` where there is room,
+/// the rest in rows of their own at the top.
+fn filled(items: &[Item], extents: &[Rect], order: &[usize], devices: &[usize], width: i64) -> Vec<Vec<(usize, i64)>> {
+    let mut rows = shelves(items, extents, order, width);
+    let mut left_over = Vec::new();
+    for &i in devices {
+        let room = rows.iter_mut().find(|row| {
+            let &(last, x) = row.last().unwrap();
+            let gap = if items[last].block { BLOCK_GAP } else { 0 };
+            x + extents[last].width() + gap + extents[i].width() <= width
+        });
+        match room {
+            Some(row) => {
+                let &(last, x) = row.last().unwrap();
+                let gap = if items[last].block { BLOCK_GAP } else { 0 };
+                row.push((i, x + extents[last].width() + gap));
             }
-            Ok(nets)
-        })
-        .collect()
+            None => left_over.push(i),
+        }
+    }
+    if !left_over.is_empty() {
+        rows.extend(shelves(items, extents, &left_over, width));
+    }
+    rows
 }
 
-/// Channels of a set of rows: the top one carries the ports.
-fn channels(nets: &[Vec<String>], ports: &[&str]) -> Vec<Channel> {
-    let last = nets.len() - 1;
-    nets.iter()
-        .enumerate()
-        .map(|(k, n)| if k == last { Channel::with_ports(n, ports, &SHIELDED, "VSS") } else { Channel::new(n) })
-        .collect()
-}
-
-/// Width and height of the tile for a set of rows.
-fn size(extents: &[Rect], rows: &[Vec<(usize, i64)>], channels: &[Channel]) -> (i64, i64) {
+fn plan(items: &[Item], extents: &[Rect], metal: &[bool], rows: Vec<Vec<(usize, i64)>>, ports: &[&str]) -> Result<Plan, String> {
+    let last = rows.len() - 1;
+    let mut channels = Vec::new();
+    for (k, row) in rows.iter().enumerate() {
+        let mut nets = Vec::new();
+        for &(i, _) in row {
+            for pin in &items[i].cell.pins {
+                let net = items[i].nets.get(&pin.name).ok_or_else(|| format!("bias_tile: pin {} of {} has no net", pin.name, items[i].cell.name))?;
+                nets.push(net.clone());
+            }
+        }
+        channels.push(if k == last { Channel::with_ports(&nets, ports, &SHIELDED, "VSS") } else { Channel::new(&nets) });
+    }
     let refs: Vec<&Channel> = channels.iter().collect();
-    let (_, spine_end) = router::spines(&refs, EDGE);
-    let widest = rows.iter().map(|row| row.last().map_or(0, |&(i, x)| x + extents[i].width())).max().unwrap_or(0);
-    let height: i64 = rows
-        .iter()
-        .zip(channels)
-        .map(|(row, channel)| row.iter().map(|&(i, _)| extents[i].height()).max().unwrap_or(0) + channel.height())
-        .sum();
-    (spine_end + SPINE_GAP + widest + EDGE, height)
+    let (spines, spine_end) = router::spines(&refs, EDGE);
+    let x0 = spine_end + SPINE_GAP;
+
+    // a channel goes as low as its pins allow, above every channel below it; a row with
+    // met2 starts above every channel below it too
+    let mut levels = Vec::new();
+    let mut floor = 0;
+    let mut top = -ROW_GAP;
+    let mut widest = 0;
+    for (row, channel) in rows.iter().zip(&channels) {
+        let walled = row.iter().any(|&(i, _)| metal[i]);
+        let y = if walled { (top + ROW_GAP).max(floor) } else { top + ROW_GAP };
+        top = y + row.iter().map(|&(i, _)| extents[i].height()).max().unwrap_or(0);
+        let base = floor.max(if walled { top } else { y });
+        floor = base + channel.height();
+        levels.push((y, base));
+        widest = widest.max(row.last().map_or(0, |&(i, x)| x + extents[i].width()));
+    }
+    Ok(Plan {
+        rows,
+        channels,
+        levels,
+        spines,
+        x0,
+        width: x0 + widest + EDGE,
+        height: top.max(floor),
+    })
 }
 
 /// Draws the tile from its blocks; `instances` are the block instances to place.
@@ -223,40 +337,46 @@ pub fn draw_with(blocks: &HashMap<String, Block>, instances: &[Instance]) -> Res
     let ports: Vec<&str> = subckt.ports.iter().map(String::as_str).collect();
     let items = items(blocks, instances)?;
     let extents: Vec<Rect> = items.iter().map(Item::extent).collect();
+    let metal: Vec<bool> = items.iter().map(|i| i.cell.flatten().shapes_on(MET2).next().is_some()).collect();
 
-    // narrowest arrangement of least area
-    let least = extents.iter().map(Rect::width).max().unwrap_or(0);
+    // arrangements over the orders and row widths, least area first; the first that routes
+    // is drawn
+    let least = extents.iter().map(Rect::width).max().ok_or("bias_tile: nothing to place")?;
     let total: i64 = extents.iter().map(Rect::width).sum::<i64>() + items.len() as i64 * BLOCK_GAP;
-    let mut best: Option<(i64, i64)> = None;
-    let mut width = least;
-    while width <= total {
-        let rows = shelves(&items, &extents, width);
-        let channels = channels(&row_nets(&items, &rows)?, &ports);
-        let (w, h) = size(&extents, &rows, &channels);
-        if best.map_or(true, |(area, _)| w * h < area) {
-            best = Some((w * h, width));
+    let devices: Vec<usize> = (0..items.len()).filter(|&i| !items[i].block).collect();
+    let mut plans = Vec::new();
+    for order in orders(&items) {
+        let mut width = least;
+        while width <= total {
+            plans.push(plan(&items, &extents, &metal, shelves(&items, &extents, &order, width), &ports)?);
+            let blocks: Vec<usize> = order.iter().copied().filter(|&i| items[i].block).collect();
+            plans.push(plan(&items, &extents, &metal, filled(&items, &extents, &blocks, &devices, width), &ports)?);
+            width += WIDTH_STEP;
         }
-        width += WIDTH_STEP;
     }
-    let (_, width) = best.ok_or("bias_tile: nothing to place")?;
-    let rows = shelves(&items, &extents, width);
-    let channels = channels(&row_nets(&items, &rows)?, &ports);
-    let refs: Vec<&Channel> = channels.iter().collect();
-    let (spines, spine_end) = router::spines(&refs, EDGE);
-    let x0 = spine_end + SPINE_GAP;
+    plans.sort_by_key(|p| (p.width * p.height, p.height));
+    let mut first_error = None;
+    for plan in &plans {
+        match place(&items, &extents, plan, &ports) {
+            Ok(tile) => return Ok(tile),
+            Err(e) => {
+                first_error.get_or_insert(e);
+            }
+        }
+    }
+    Err(first_error.unwrap_or_else(|| "bias_tile: nothing to place".to_string()))
+}
 
-    // place the rows bottom up, each with its channel above
+/// Places and routes one arrangement.
+fn place(items: &[Item], extents: &[Rect], plan: &Plan, ports: &[&str]) -> Result<Cell, String> {
     let mut tile = Cell::new("bias_tile");
     let mut route_rows = Vec::new();
-    let mut y = 0;
-    let mut right = x0;
-    for (row, channel) in rows.iter().zip(channels) {
+    for ((row, channel), &(y, base)) in plan.rows.iter().zip(&plan.channels).zip(&plan.levels) {
         let mut terminals = Vec::new();
         let mut obstacles = Vec::new();
-        let mut top = y;
         for &(i, left) in row {
             let item = &items[i];
-            let (dx, dy) = (x0 + left - extents[i].x0, y - extents[i].y0);
+            let (dx, dy) = (plan.x0 + left - extents[i].x0, y - extents[i].y0);
             tile.instance(&item.cell, dx, dy);
             for pin in &item.cell.pins {
                 terminals.push(Terminal {
@@ -265,25 +385,21 @@ pub fn draw_with(blocks: &HashMap<String, Block>, instances: &[Instance]) -> Res
                     rect: pin.rect.shift(dx, dy),
                 });
             }
-            if item.block {
-                obstacles.extend(item.cell.flatten().shapes_on(MET2).map(|r| r.shift(dx, dy)));
-            }
-            top = top.max(y + extents[i].height());
-            right = right.max(x0 + left + extents[i].width());
+            obstacles.extend(item.cell.flatten().shapes_on(MET2).map(|r| r.shift(dx, dy)));
         }
-        y = top + channel.height();
         route_rows.push(Row {
             terminals,
             obstacles,
-            top,
-            channel,
+            base,
+            channel: channel.clone(),
         });
     }
-    let routing = router::route(&mut tile, &route_rows, &spines, 0, right)?;
+    let right = plan.width - EDGE;
+    let routing = router::route(&mut tile, &route_rows, &plan.spines, 0, right)?;
 
     // ports at the left end of the top channel's tracks
     let last = route_rows.len() - 1;
-    for port in &ports {
+    for port in ports {
         let (_, _, track) = routing
             .tracks
             .iter()
@@ -293,7 +409,7 @@ pub fn draw_with(blocks: &HashMap<String, Block>, instances: &[Instance]) -> Res
         tile.pin(port, MET3, pin);
     }
 
-    let outline = Rect::new(0, 0, right + EDGE, y);
+    let outline = Rect::new(0, 0, plan.width, plan.height);
     tile.add(HVI, outline);
     tile.add(BOUNDARY, outline);
     tile.outline = Some(outline);
@@ -411,10 +527,10 @@ mod tests {
             let row = Row {
                 terminals,
                 obstacles: Vec::new(),
-                top: item.cell.outline.unwrap().y1,
-                channel: Channel::new(&[]),
+                base: item.cell.outline.unwrap().y1,
+                channel: Channel::new(&item.cell.pins.iter().map(|p| p.name.clone()).collect::<Vec<_>>()),
             };
-            router::columns(&row).unwrap_or_else(|e| panic!("{}: {}", item.cell.name, e));
+            router::columns(&[row]).unwrap_or_else(|e| panic!("{}: {}", item.cell.name, e));
         }
     }
 
@@ -426,7 +542,7 @@ mod tests {
         assert_eq!(names, vec!["IREF", "PD", "VBIAS", "VCAS", "VDDA", "VSS"]);
         let outline = tile.outline.unwrap();
         assert!(tile.pins.iter().all(|p| p.layer == MET3 && p.rect.x0 == outline.x0));
-        assert_eq!(tile.references.len(), 1 + 3 + 16 + 26);
+        assert_eq!(tile.references.len(), 1 + 3 + 8 + 26);
         let hvi: Vec<_> = tile.shapes_on(HVI).collect();
         assert_eq!(hvi, vec![&outline]);
     }

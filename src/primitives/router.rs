@@ -18,7 +18,7 @@ pub const SIGNAL_SPINE: i64 = STRIPE;
 pub const POWER_SPINE: i64 = 1000;
 
 /// Space between a row's cells and the tracks of the channel above it.
-pub const CLEARANCE: i64 = 500;
+pub const CLEARANCE: i64 = 300;
 
 /// A track runs this far past the centre of the last via2 on it.
 const TRACK_REACH: i64 = VIA2_1A.value / 2 + 100;
@@ -135,12 +135,13 @@ impl Channel {
 }
 
 /// A row of placed cells: their pins, the met2 inside them that a stripe must keep clear
-/// of, and its channel, which starts at `top`.
+/// of, and its channel, which starts at `base`. Where the row holds no met2 the channel may
+/// lie over its cells, and stripes run down as well as up.
 #[derive(Clone, Debug)]
 pub struct Row {
     pub terminals: Vec<Terminal>,
     pub obstacles: Vec<Rect>,
-    pub top: i64,
+    pub base: i64,
     pub channel: Channel,
 }
 
@@ -179,8 +180,8 @@ pub fn spines(channels: &[&Channel], x0: i64) -> (Vec<Spine>, i64) {
 /// Drawn routes, for checks.
 #[derive(Clone, Debug, Default)]
 pub struct Routing {
-    /// row, net, stripe and the pin that it starts on
-    pub stripes: Vec<(usize, String, Rect, Rect)>,
+    /// row, net, stripe, the pin that it starts on and the height of its via2
+    pub stripes: Vec<(usize, String, Rect, Rect, i64)>,
     /// row, net and track
     pub tracks: Vec<(usize, String, Rect)>,
     pub spines: Vec<(String, Rect)>,
@@ -226,46 +227,92 @@ fn overlaps(a: &Rect, b: &Rect) -> bool {
     a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
-/// Bottom of the stripe of a pin.
-fn stripe_foot(terminal: &Terminal) -> i64 {
-    if terminal.layer == MET2 {
-        return terminal.rect.y0;
-    }
-    let (_, _, cy) = via_range(&terminal.rect).unwrap();
-    cy - VIA_1A.value / 2 - END
+/// One pin's stripe before its column is known: the track that it lands on, the height of
+/// its via2 and of its via, if any, and the y range of its met2.
+struct Leg {
+    row: usize,
+    terminal: usize,
+    track: usize,
+    via2_y: i64,
+    via_y: Option<i64>,
+    low: i64,
+    high: i64,
 }
 
-/// A column for every pin of a row, at least COLUMN_PITCH apart, with a stripe that keeps
-/// met2.2 from every obstacle that is not part of its own pin. Pins with the fewest choices
-/// go first.
-pub fn columns(row: &Row) -> Result<Vec<i64>, String> {
-    let mut choices = Vec::new();
-    for terminal in &row.terminals {
-        choices.push(candidates(terminal)?);
+fn legs(rows: &[Row]) -> Result<Vec<Leg>, String> {
+    let via2_reach = VIA2_1A.value / 2 + END;
+    let via_reach = VIA_1A.value / 2 + END;
+    let mut legs = Vec::new();
+    for (index, row) in rows.iter().enumerate() {
+        let spans = row.channel.spans(row.base);
+        for (k, terminal) in row.terminals.iter().enumerate() {
+            let track = row
+                .channel
+                .tracks
+                .iter()
+                .position(|t| t.net == terminal.net)
+                .ok_or_else(|| format!("row {} has no track for {}", index, terminal.net))?;
+            let (y0, y1) = spans[track];
+            let via2_y = snap((y0 + y1) / 2);
+            let (via_y, low, high) = if terminal.layer == MET1 {
+                let (_, _, via_y) = via_range(&terminal.rect).ok_or_else(|| format!("pin of {} at {:?} is too small for a via", terminal.net, terminal.rect))?;
+                (Some(via_y), (via_y - via_reach).min(via2_y - via2_reach), (via_y + via_reach).max(via2_y + via2_reach))
+            } else {
+                (None, terminal.rect.y0.min(via2_y - via2_reach), terminal.rect.y1.max(via2_y + via2_reach))
+            };
+            legs.push(Leg {
+                row: index,
+                terminal: k,
+                track,
+                via2_y,
+                via_y,
+                low,
+                high,
+            });
+        }
     }
-    let mut order: Vec<usize> = (0..row.terminals.len()).collect();
-    order.sort_by_key(|&i| (choices[i].len(), row.terminals[i].rect.x0, row.terminals[i].rect.y0));
+    Ok(legs)
+}
 
-    let mut taken: Vec<Option<i64>> = vec![None; row.terminals.len()];
+/// A column for every pin of every row. Two stripes that come within met2.2 of each other
+/// in y stand at least COLUMN_PITCH apart, and every stripe keeps met2.2 from the met2 of
+/// the cells that is not part of its own pin. A channel may lie over a row above its own,
+/// so stripes of different rows can meet. Pins with the fewest choices go first.
+pub fn columns(rows: &[Row]) -> Result<Vec<Vec<i64>>, String> {
+    let legs = legs(rows)?;
+    let terminal = |leg: &Leg| &rows[leg.row].terminals[leg.terminal];
+    let mut choices = Vec::new();
+    for leg in &legs {
+        choices.push(candidates(terminal(leg))?);
+    }
+    let obstacles: Vec<&Rect> = rows.iter().flat_map(|r| r.obstacles.iter()).collect();
+    let mut order: Vec<usize> = (0..legs.len()).collect();
+    order.sort_by_key(|&i| (choices[i].len(), terminal(&legs[i]).rect.x0, terminal(&legs[i]).rect.y0));
+
+    let mut taken: Vec<Option<i64>> = vec![None; legs.len()];
     for i in order {
-        let terminal = &row.terminals[i];
-        let foot = stripe_foot(terminal);
-        let own: Vec<&Rect> = row.obstacles.iter().filter(|o| terminal.layer == MET2 && touches(o, &terminal.rect)).collect();
+        let leg = &legs[i];
+        let pin = terminal(leg);
+        let own: Vec<&&Rect> = obstacles.iter().filter(|o| pin.layer == MET2 && touches(o, &pin.rect)).collect();
         let free = |x: i64| {
-            if taken.iter().flatten().any(|c| (c - x).abs() < COLUMN_PITCH) {
-                return false;
-            }
-            let keep = Rect::new(x - STRIPE / 2, foot, x + STRIPE / 2, row.top).grow(MET2_2.value, MET2_2.value);
-            row.obstacles.iter().all(|o| own.contains(&o) || !overlaps(o, &keep))
+            let near = legs.iter().zip(&taken).any(|(other, column)| {
+                column.map_or(false, |c| (c - x).abs() < COLUMN_PITCH && other.low < leg.high + MET2_2.value && leg.low < other.high + MET2_2.value)
+            });
+            let keep = Rect::new(x - STRIPE / 2, leg.low, x + STRIPE / 2, leg.high).grow(MET2_2.value, MET2_2.value);
+            !near && obstacles.iter().all(|o| own.contains(&o) || !overlaps(o, &keep))
         };
         let x = choices[i]
             .iter()
             .copied()
             .find(|&x| free(x))
-            .ok_or_else(|| format!("no free column for the {} pin at {:?}", terminal.net, terminal.rect))?;
+            .ok_or_else(|| format!("no free column for the {} pin at {:?}", pin.net, pin.rect))?;
         taken[i] = Some(x);
     }
-    Ok(taken.into_iter().map(Option::unwrap).collect())
+    let mut result: Vec<Vec<i64>> = rows.iter().map(|r| vec![0; r.terminals.len()]).collect();
+    for (leg, x) in legs.iter().zip(taken) {
+        result[leg.row][leg.terminal] = x.unwrap();
+    }
+    Ok(result)
 }
 
 fn via2_at(cell: &mut Cell, cx: i64, cy: i64) {
@@ -276,33 +323,22 @@ fn via2_at(cell: &mut Cell, cx: i64, cy: i64) {
 /// edge tracks start, and `right` the end of the rows, where through tracks stop.
 pub fn route(cell: &mut Cell, rows: &[Row], spines: &[Spine], left: i64, right: i64) -> Result<Routing, String> {
     let mut routing = Routing::default();
-    let mut reaches: Vec<Vec<(i64, i64)>> = Vec::new();
-    let spans: Vec<Vec<(i64, i64)>> = rows.iter().map(|r| r.channel.spans(r.top)).collect();
+    let columns = columns(rows)?;
+    let mut reaches: Vec<Vec<(i64, i64)>> = rows.iter().map(|r| vec![(i64::MAX, i64::MIN); r.channel.tracks.len()]).collect();
 
     // stripes
-    for (index, row) in rows.iter().enumerate() {
-        let xs = columns(row)?;
-        let mut reach: Vec<(i64, i64)> = vec![(i64::MAX, i64::MIN); row.channel.tracks.len()];
-        for (terminal, x) in row.terminals.iter().zip(xs) {
-            let track = row
-                .channel
-                .tracks
-                .iter()
-                .position(|t| t.net == terminal.net)
-                .ok_or_else(|| format!("row {} has no track for {}", index, terminal.net))?;
-            let (y0, y1) = spans[index][track];
-            let cy = snap((y0 + y1) / 2);
-            if terminal.layer == MET1 {
-                let (_, _, via_y) = via_range(&terminal.rect).unwrap();
-                via_at(cell, x, via_y);
-            }
-            let stripe = Rect::new(x - STRIPE / 2, stripe_foot(terminal), x + STRIPE / 2, cy + VIA2_1A.value / 2 + END);
-            cell.add(MET2, stripe);
-            via2_at(cell, x, cy);
-            reach[track] = (reach[track].0.min(x - TRACK_REACH), reach[track].1.max(x + TRACK_REACH));
-            routing.stripes.push((index, terminal.net.clone(), stripe, terminal.rect));
+    for leg in legs(rows)? {
+        let terminal = &rows[leg.row].terminals[leg.terminal];
+        let x = columns[leg.row][leg.terminal];
+        if let Some(via_y) = leg.via_y {
+            via_at(cell, x, via_y);
         }
-        reaches.push(reach);
+        let stripe = Rect::new(x - STRIPE / 2, leg.low, x + STRIPE / 2, leg.high);
+        cell.add(MET2, stripe);
+        via2_at(cell, x, leg.via2_y);
+        let reach = &mut reaches[leg.row][leg.track];
+        *reach = (reach.0.min(x - TRACK_REACH), reach.1.max(x + TRACK_REACH));
+        routing.stripes.push((leg.row, terminal.net.clone(), stripe, terminal.rect, leg.via2_y));
     }
 
     // tracks
@@ -322,7 +358,7 @@ pub fn route(cell: &mut Cell, rows: &[Row], spines: &[Spine], left: i64, right: 
             if x0 > x1 {
                 return Err(format!("track of {} in row {} joins nothing", track.net, index));
             }
-            let (y0, y1) = spans[index][k];
+            let (y0, y1) = row.channel.spans(row.base)[k];
             let least = MET3_6.value / track.width + 1;
             let rect = Rect::new(x0, y0, x1.max(x0 + least), y1);
             cell.add(MET3, rect);
@@ -358,10 +394,10 @@ pub fn route(cell: &mut Cell, rows: &[Row], spines: &[Spine], left: i64, right: 
     Ok(routing)
 }
 
-/// met2 of different nets keeps met2.2, and every stripe lands on a track of its own net
-/// in its own row.
+/// met2 of different nets keeps met2.2, every stripe lands on a track of its own net in
+/// its own row, and no via2 lands on another net's track.
 fn check(routing: &Routing) -> Result<(), String> {
-    let mut wires: Vec<(&str, &Rect)> = routing.stripes.iter().map(|(_, n, r, _)| (n.as_str(), r)).collect();
+    let mut wires: Vec<(&str, &Rect)> = routing.stripes.iter().map(|(_, n, r, _, _)| (n.as_str(), r)).collect();
     wires.extend(routing.spines.iter().map(|(n, r)| (n.as_str(), r)));
     for (i, (net, a)) in wires.iter().enumerate() {
         for (other, b) in &wires[i + 1..] {
@@ -370,12 +406,12 @@ fn check(routing: &Routing) -> Result<(), String> {
             }
         }
     }
-    for (row, net, stripe, _) in &routing.stripes {
+    for (row, net, stripe, _, via_y) in &routing.stripes {
         let (cx, _) = stripe.centre();
-        let via = Rect::centred(cx, stripe.y1 - END - VIA2_1A.value / 2, VIA2_1A.value, VIA2_1A.value);
-        let landing = routing.tracks.iter().filter(|(r, _, t)| r == row && overlaps(t, &via));
-        let nets: Vec<&str> = landing.map(|(_, n, _)| n.as_str()).collect();
-        if nets != [net.as_str()] {
+        let via = Rect::centred(cx, *via_y, VIA2_1A.value, VIA2_1A.value);
+        let landing: Vec<_> = routing.tracks.iter().filter(|(_, _, t)| overlaps(t, &via)).collect();
+        let nets: Vec<&str> = landing.iter().map(|(_, n, _)| n.as_str()).collect();
+        if nets != [net.as_str()] || landing[0].0 != *row {
             return Err(format!("via2 of the {} stripe at {:?} lands on {:?}", net, stripe, nets));
         }
     }
@@ -398,12 +434,12 @@ mod tests {
         names.iter().map(|n| n.to_string()).collect()
     }
 
-    fn row(terminals: Vec<Terminal>, top: i64) -> Row {
+    fn row(terminals: Vec<Terminal>, base: i64) -> Row {
         let names: Vec<String> = terminals.iter().map(|t| t.net.clone()).collect();
         Row {
             terminals,
             obstacles: Vec::new(),
-            top,
+            base,
             channel: Channel::new(&names),
         }
     }
@@ -418,7 +454,7 @@ mod tests {
             pin("C", 1150, 50, 1440, 370),
         ];
         let row = row(terminals, 2000);
-        let xs = columns(&row).unwrap();
+        let xs = columns(&[row.clone()]).unwrap().remove(0);
         for (i, a) in xs.iter().enumerate() {
             for b in &xs[i + 1..] {
                 assert!((a - b).abs() >= COLUMN_PITCH);
@@ -430,9 +466,9 @@ mod tests {
     #[test]
     fn crowded_pins_are_refused() {
         let terminals = vec![pin("A", 0, 0, 290, 320), pin("B", 300, 0, 590, 320)];
-        let error = columns(&row(terminals, 1000)).unwrap_err();
+        let error = columns(&[row(terminals, 1000)]).unwrap_err();
         assert!(error.contains("no free column"));
-        let error = columns(&row(vec![pin("A", 0, 0, 250, 320)], 1000)).unwrap_err();
+        let error = columns(&[row(vec![pin("A", 0, 0, 250, 320)], 1000)]).unwrap_err();
         assert!(error.contains("too small for a via"));
     }
 
@@ -440,7 +476,7 @@ mod tests {
     fn stripes_keep_clear_of_other_met2() {
         let mut row = row(vec![pin("A", 0, 0, 3000, 290)], 2000);
         row.obstacles.push(Rect::new(1300, 500, 1700, 1500));
-        let x = columns(&row).unwrap()[0];
+        let x = columns(&[row.clone()]).unwrap()[0][0];
         assert!(x + STRIPE / 2 + MET2_2.value <= 1300 || x - STRIPE / 2 - MET2_2.value >= 1700);
         // a met2 pin owns the met2 that touches it
         let mut own = row.clone();
@@ -449,7 +485,7 @@ mod tests {
             layer: MET2,
             rect: Rect::new(1360, 400, 1640, 700),
         }];
-        assert_eq!(columns(&own).unwrap(), vec![1500]);
+        assert_eq!(columns(&[own]).unwrap()[0], vec![1500]);
     }
 
     #[test]
@@ -464,10 +500,10 @@ mod tests {
         assert_eq!(names, vec!["A", "VDDA", "VSS"]);
         let mut cell = Cell::new("probe");
         let routing = route(&mut cell, &[first, second.clone()], &spines, -9000, 6000).unwrap();
-        for (row, net, stripe, pin) in &routing.stripes {
-            assert!(stripe.y0 <= pin.y1 && stripe.y0 >= pin.y0 - END - VIA_1A.value);
+        for (row, net, stripe, pin, via_y) in &routing.stripes {
+            assert!(overlaps(stripe, pin));
             let track = routing.tracks.iter().find(|(r, n, _)| r == row && n == net).unwrap().2;
-            assert!(track.y0 < stripe.y1 && stripe.y1 <= track.y1 + END + VIA2_1A.value);
+            assert!(track.y0 < *via_y && *via_y < track.y1 && stripe.y0 < *via_y && *via_y < stripe.y1);
         }
         // the shielded net runs the whole length between two grounds, and leaves at the edge
         let order: Vec<_> = second.channel.tracks.iter().map(|t| t.net.as_str()).collect();
@@ -479,6 +515,29 @@ mod tests {
             assert!(joined >= 2, "{}", net);
         }
         assert_eq!(cell.shapes_on(VIA).count(), 5);
+    }
+
+    #[test]
+    fn stripes_run_down_to_a_channel_over_the_cells() {
+        let over = row(vec![pin("A", 0, 5000, 1000, 5290), pin("VSS", 0, 0, 6000, 290)], 500);
+        let mut cell = Cell::new("probe");
+        let routing = route(&mut cell, &[over], &[], 0, 6000).unwrap();
+        let (_, _, stripe, pin, via_y) = &routing.stripes.iter().find(|s| s.1 == "A").unwrap();
+        assert!(*via_y < pin.y0 && stripe.y0 < *via_y && stripe.y1 > pin.y0);
+    }
+
+    #[test]
+    fn a_channel_over_the_next_row_keeps_its_stripes_apart() {
+        // the lower row's channel lies over the upper row's cells, so the upper row's
+        // stripes must dodge the lower row's stripes running up through it
+        let lower = row(vec![pin("A", 0, 0, 4000, 290)], 5000);
+        let upper = row(vec![pin("B", 1500, 2500, 2500, 2790), pin("VSS", 0, 2000, 4000, 2290)], 2000 + lower.channel.height() + 3000);
+        let mut cell = Cell::new("probe");
+        let routing = route(&mut cell, &[lower, upper], &[], 0, 4000).unwrap();
+        let a = routing.stripes.iter().find(|s| s.1 == "A").unwrap().2;
+        for stripe in routing.stripes.iter().filter(|s| s.0 == 1) {
+            assert!(!overlaps(&a.grow(MET2_2.value, MET2_2.value), &stripe.2));
+        }
     }
 
     #[test]
