@@ -394,14 +394,15 @@ pub fn route(cell: &mut Cell, rows: &[Row], spines: &[Spine], left: i64, right: 
     Ok(routing)
 }
 
-/// met2 of different nets keeps met2.2, every stripe lands on a track of its own net in
-/// its own row, and no via2 lands on another net's track.
+/// met2 keeps met2.2 unless it joins met2 of its own net, every stripe lands on a track of
+/// its own net in its own row, and no via2 lands on another net's track.
 fn check(routing: &Routing) -> Result<(), String> {
     let mut wires: Vec<(&str, &Rect)> = routing.stripes.iter().map(|(_, n, r, _, _)| (n.as_str(), r)).collect();
     wires.extend(routing.spines.iter().map(|(n, r)| (n.as_str(), r)));
     for (i, (net, a)) in wires.iter().enumerate() {
         for (other, b) in &wires[i + 1..] {
-            if net != other && overlaps(&a.grow(MET2_2.value, MET2_2.value), b) {
+            let near = overlaps(&a.grow(MET2_2.value, MET2_2.value), b);
+            if near && (net != other || !touches(a, b)) {
                 return Err(format!("met2 of {} and {} too close at {:?}", net, other, a));
             }
         }
@@ -470,6 +471,22 @@ mod tests {
         assert!(error.contains("no free column"));
         let error = columns(&[row(vec![pin("A", 0, 0, 250, 320)], 1000)]).unwrap_err();
         assert!(error.contains("too small for a via"));
+    }
+
+    #[test]
+    fn pitch_is_held_exactly() {
+        // two pads that each take one via position, their centres `apart`
+        let pads = |apart: i64| vec![pin("A", 0, 0, VIA_ALONG, VIA_ACROSS), pin("B", apart, 0, apart + VIA_ALONG, VIA_ACROSS)];
+        let xs = columns(&[row(pads(COLUMN_PITCH), 1000)]).unwrap().remove(0);
+        assert_eq!(xs[1] - xs[0], COLUMN_PITCH);
+        assert!(columns(&[row(pads(COLUMN_PITCH - GRID.value), 1000)]).is_err());
+    }
+
+    #[test]
+    fn pins_off_met1_and_met2_are_refused() {
+        let mut odd = pin("A", 0, 0, 1000, 1000);
+        odd.layer = LI;
+        assert!(columns(&[row(vec![odd], 2000)]).unwrap_err().contains("only met1 and met2"));
     }
 
     #[test]
