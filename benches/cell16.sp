@@ -5,8 +5,11 @@ Vdda vdda 0 {vdd}
 Vs s 0 0
 Vsb sb 0 {vdd}
 
-* the bias tile will set vcas; a fixed 0.2 V stands in until then
-Vcas vcas 0 0.2
+* VCAS from the bias tile on an ideal 20 uA reference; its VBIAS output serves only
+* the tile's own replica here
+Vpd pd 0 0
+Iref 0 iref 20u
+Xbias iref pd vbiastile vcas vdda 0 bias_tile
 
 * one-unit bias replica at 2 uA
 Xreplica vdda vbias vbias unit_source
@@ -64,6 +67,14 @@ let unit_margin_v = unit_vsd_v - $knee
 let cascode_vsd_v = v(xdut.xp) - v(outp)
 let cell_ua = i(voutp)*1e6
 print tail_v unit_vsd_v unit_margin_v cascode_vsd_v cell_ua
+
+* cascode saturation: the cell current barely moves when the output falls 100 mV below full scale
+let full = i(voutp)
+set full = "$&full"
+alter voutp dc=0.41
+op
+let output_step_pct = (1 - i(voutp)/$full)*100
+print output_step_pct
 .endc
 
 .end

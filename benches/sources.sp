@@ -4,10 +4,10 @@ sources cell currents of the extracted matrix from its one VDDA pin
 Vdda vdda 0 {vdd}
 Vss vss 0 0
 
-* the bias tile will set vbias and vcas; cell16's one-unit replica and a fixed 0.2 V stand in
-Xreplica vdda vbias vbias unit_source
-Ibias vbias 0 2u
-Vcas vcas 0 0.2
+* the bias tile on an ideal 20 uA reference
+Vpd pd 0 0
+Iref 0 iref dc 20u ac 0
+Xbias iref pd vbias vcas vdda 0 bias_tile
 
 * tail reference: cell16 at full scale, on the same vbias
 Xref1 vdda vbias tailref unit_source
@@ -103,6 +103,17 @@ Etb1 tb1 0 tailref 0 1
 Etb2 tb2 0 tailref 0 1
 Etb3 tb3 0 tailref 0 1
 
+* one unit's gate and one mos_decap for their capacitance; the deck sets their bias
+* after the operating point
+Vgate gate 0 dc 1 ac 0
+Vgatedrain gatedrain 0 dc 1.5
+Xgate vdda gate gatedrain unit_source
+Vcap captop 0 dc 1 ac 0
+Xcap captop vdda mos_decap
+
+* 1 in mismatch samples, whose runs leave the corner figures out
+Vsample sample 0 {MC_MM_SWITCH}
+
 .control
 op
 
@@ -190,6 +201,53 @@ let unary_ua = mean(cells[0,62])*1e6
 let reference_ratio = unary_ua/reference_ua
 let tail_v = v(tailref)
 print reference_ua unary_ua reference_ratio tail_v
+let vbias_v = v(vbias)
+set vbias_v = "$&vbias_v"
+let vdda_v = v(vdda)
+set vdda_v = "$&vdda_v"
+set tail_v = "$&tail_v"
+
+* the VBIAS corner is judged on the matched runs only, so the samples stop here
+let sample = v(sample)
+if sample < 0.5
+  * composite transconductance of the replica from IREF +-1 %
+  dc iref 19.8u 20.2u 0.4u
+  let gm = 0.4e-6/(v(vbias)[0] - v(vbias)[1])
+  set gm = "$&gm"
+
+  * gate loads at 100 kHz and the VBIAS corner, in one sweep
+  alter vgate dc = $vbias_v
+  alter vgatedrain dc = $tail_v
+  alter vcap dc = $vbias_v
+  alter @vgate[acmag] = 1
+  alter @vcap[acmag] = 1
+  alter @iref[acmag] = 1
+  ac dec 5 1k 10meg
+  let at = 10
+  let c_unit = abs(imag(i(vgate)[at]))/(2*pi*real(frequency[at]))
+  set c_unit = "$&c_unit"
+  let c_decap = abs(imag(i(vcap)[at]))/(2*pi*real(frequency[at]))
+  set c_decap = "$&c_decap"
+  let response = abs(v(vbias))
+  let half = response[0]/sqrt(2)
+  meas ac corner_hz when response=half fall=1
+  set corner_hz = "$&corner_hz"
+
+  setplot new
+  let index = vector(7)
+  setscale index
+  let probe = vector(7)
+  let probe[0] = $gm
+  let probe[1] = $c_unit
+  let probe[2] = $c_decap
+  let probe[3] = $corner_hz
+  let probe[4] = $vbias_v
+  let probe[5] = $vdda_v
+  let probe[6] = 20e-6
+  wrdata vbias.txt probe
+  let vbias_corner_khz = $corner_hz/1e3
+  print vbias_corner_khz
+end
 .endc
 
 .end

@@ -4,8 +4,11 @@ switch_cell crossing, static current, transition charge and delay of every weigh
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* the bias tile will set vcas; a fixed 0.2 V stands in until then
-Vcas vcas 0 0.2
+* VCAS from the bias tile on an ideal 20 uA reference; its VBIAS output serves only
+* the tile's own replica here
+Vpd pd 0 0
+Iref 0 iref 20u
+Xbias iref pd vbiastile vcas vdda 0 bias_tile
 
 * one-unit bias replica at 2 uA, as in cell16
 Xreplica vdda vbias vbias unit_source

@@ -56,19 +56,24 @@ pub const LOWER: (i64, i64) = (8000, 4000);
 pub const UPPER: (i64, i64) = (8000, 1000);
 pub const UPPER_FINGERS: usize = 4;
 
+/// Finger width of the legs. They are 15 nm (0.19 %) wider than the diode, because the
+/// matrix's units sit about 1 mV further below the VDDA pin than the replica's, behind the
+/// feed's common drop, and carry about 0.19 % less at the same VBIAS.
+pub const LEG_WIDTH: i64 = 8015;
+
 /// The input diode on IREF and the leg that pulls the replica's current from VBIAS.
 pub const DIODE_MIRROR: &[Part] = &[
     n("XD1", "ND", "IREF", "VSS", LOWER.0, LOWER.1),
     fingers(n("XD2", "IREF", "IREF", "ND", UPPER.0, UPPER.1), UPPER_FINGERS),
-    n("XL1", "NL", "IREF", "VSS", LOWER.0, LOWER.1),
-    fingers(n("XL2", "VBIAS", "IREF", "NL", UPPER.0, UPPER.1), UPPER_FINGERS),
+    n("XL1", "NL", "IREF", "VSS", LEG_WIDTH, LOWER.1),
+    fingers(n("XL2", "VBIAS", "IREF", "NL", LEG_WIDTH, UPPER.1), UPPER_FINGERS),
 ];
 
 /// One aid row's leg: its gate GN is joined to IREF only during the window, and its drain
 /// reaches VBIAS through a switch on AID.
 pub const AID_MIRROR: &[Part] = &[
-    n("XL1", "NL", "GN", "VSS", LOWER.0, LOWER.1),
-    fingers(n("XL2", "NA", "GN", "NL", UPPER.0, UPPER.1), UPPER_FINGERS),
+    n("XL1", "NL", "GN", "VSS", LEG_WIDTH, LOWER.1),
+    fingers(n("XL2", "NA", "GN", "NL", LEG_WIDTH, UPPER.1), UPPER_FINGERS),
     n("XS", "VBIAS", "AID", "NA", 1000, 500),
 ];
 
@@ -147,7 +152,9 @@ mod tests {
         for name in ["XL1", "XL2"] {
             assert_eq!(size(DIODE_MIRROR, name), size(AID_MIRROR, name));
         }
-        assert_eq!(size(DIODE_MIRROR, "XD1"), size(DIODE_MIRROR, "XL1"));
-        assert_eq!(size(DIODE_MIRROR, "XD2"), size(DIODE_MIRROR, "XL2"));
+        let trimmed = |(width, length, fingers): (i64, i64, usize)| (width * LEG_WIDTH / LOWER.0, length, fingers);
+        assert_eq!(trimmed(size(DIODE_MIRROR, "XD1")), size(DIODE_MIRROR, "XL1"));
+        assert_eq!(trimmed(size(DIODE_MIRROR, "XD2")), size(DIODE_MIRROR, "XL2"));
+        assert!(LEG_WIDTH > LOWER.0 && LEG_WIDTH - LOWER.0 < LOWER.0 / 200);
     }
 }

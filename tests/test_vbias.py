@@ -188,8 +188,20 @@ class Refusals(unittest.TestCase):
 
 
 class Script(unittest.TestCase):
-    def run_script(self, environment):
-        return subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True, cwd=ROOT)
+    def run_script(self, environment, *arguments):
+        command = [sys.executable, str(SCRIPT), *arguments]
+        return subprocess.run(command, env=environment, capture_output=True, text=True, cwd=ROOT)
+
+    def test_samples_print_nothing_and_matched_runs_still_need_the_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_folder(folder, None)
+            sample = self.run_script(dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED="3"), "--matched-only")
+            matched = self.run_script(dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED=""), "--matched-only")
+            plain = self.run_script(dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED="3"))
+        self.assertEqual(sample.returncode, 0, sample.stderr)
+        self.assertEqual(sample.stdout, "")
+        self.assertNotEqual(matched.returncode, 0)
+        self.assertNotEqual(plain.returncode, 0)
 
     def test_good_folder_and_no_folder(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -491,7 +491,7 @@ mod tests {
     fn strip_shapes(cell: &Cell, x0: i64, length: i64) -> Vec<(Layer, Rect)> {
         let flat = cell.flatten();
         let outline = cell.outline.unwrap();
-        let diff = flat.shapes.iter().filter(|s| s.layer == DIFF && s.rect.height() == 8000).map(|s| s.rect).min_by_key(|r| r.x0).unwrap();
+        let diff = flat.shapes.iter().filter(|s| s.layer == DIFF && (bias::LOWER.0..=bias::LEG_WIDTH).contains(&s.rect.height())).map(|s| s.rect).min_by_key(|r| r.x0).unwrap();
         let origin = (outline.x0 + x0, diff.y0);
         let bounds = Rect::new(-TAP_VIA, -INNER_DROP, length + TAP_VIA, diff.height() + GATE_CONTACT_OFFSET + 500);
         let mut shapes: Vec<(Layer, Rect)> = flat
@@ -513,8 +513,13 @@ mod tests {
         let plan = Plan::new(&parts, length, lower.width);
         let diode = draw_diode(&parts);
         let first = strip_shapes(&diode, plan.strips[0], length);
+        let leg = strip_shapes(&diode, plan.strips[1], length);
         assert!(first.iter().any(|(layer, _)| *layer == POLY));
-        assert_eq!(first, strip_shapes(&diode, plan.strips[1], length));
-        assert_eq!(first, strip_shapes(&draw_aid(&parts), plan.strips[0], length));
+        // the legs differ from the diode only in their trimmed width
+        let count = |shapes: &[(Layer, Rect)], layer: Layer| shapes.iter().filter(|(l, _)| *l == layer).count();
+        for layer in [DIFF, POLY, LICON, MCON] {
+            assert_eq!(count(&first, layer), count(&leg, layer));
+        }
+        assert_eq!(leg, strip_shapes(&draw_aid(&parts), plan.strips[0], length));
     }
 }

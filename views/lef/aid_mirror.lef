@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO aid_mirror
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 91.68 BY 13.23 ;
+    SIZE 91.68 BY 13.245 ;
     PIN GA 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 39.625 12.75 39.885 13.23 ; 
+                RECT 39.625 12.765 39.885 13.245 ; 
         END 
     END GA 
     PIN GN 
@@ -17,7 +17,7 @@ MACRO aid_mirror
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 22.16 12.73 22.42 13.23 ; 
+                RECT 22.16 12.745 22.42 13.245 ; 
         END 
     END GN 
     PIN AID 
@@ -25,7 +25,7 @@ MACRO aid_mirror
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 33.15 12.73 33.41 13.23 ; 
+                RECT 33.15 12.745 33.41 13.245 ; 
         END 
     END AID 
     PIN AIDB 
@@ -33,7 +33,7 @@ MACRO aid_mirror
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 47.02 12.73 47.28 13.23 ; 
+                RECT 47.02 12.745 47.28 13.245 ; 
         END 
     END AIDB 
     PIN VBIAS 
@@ -41,7 +41,7 @@ MACRO aid_mirror
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 49.005 12.73 49.265 13.23 ; 
+                RECT 49.005 12.745 49.265 13.245 ; 
         END 
     END VBIAS 
     PIN VCAS 
@@ -49,7 +49,7 @@ MACRO aid_mirror
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 44.85 12.73 45.11 13.23 ; 
+                RECT 44.85 12.745 45.11 13.245 ; 
         END 
     END VCAS 
     PIN VDDA 
@@ -57,7 +57,7 @@ MACRO aid_mirror
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 51.48 12.73 51.74 13.23 ; 
+                RECT 51.48 12.745 51.74 13.245 ; 
         END 
     END VDDA 
     PIN VSS 
@@ -65,16 +65,16 @@ MACRO aid_mirror
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 19.17 12.73 19.43 13.23 ; 
+                RECT 19.17 12.745 19.43 13.245 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 0.39 0.36 91.29 13.085 ; 
+            RECT 0.39 0.36 91.29 13.1 ; 
         LAYER met1 ;
-            RECT 0 0.3 91.68 13.055 ; 
+            RECT 0 0.3 91.68 13.07 ; 
         LAYER met2 ;
-            RECT 19.17 0.285 51.74 13.23 ; 
+            RECT 19.17 0.285 51.74 13.245 ; 
     END 
 END aid_mirror 
 END LIBRARY 
