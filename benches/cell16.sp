@@ -38,25 +38,32 @@ Xdut tail s sb vcas outp outn switch_pair_16
 Voutp outp 0 0.51
 Voutn outn 0 0.51
 
-* knee probe, outside the cell; the source reads as the probe's vsd
+* knee probe, outside the cell; the source reads as the probe's vsd, and ramps at 1 V/ms
+* in the transient that stands in for a dc sweep
 Xprobe vdda vbias probe unit_source
-Vprobe vdda probe 2.0
+Vprobe vdda probe dc 2.0 pwl(0 0 2.4m 2.4)
 
 .control
-* probe sweep; it starts at 0 so a point's index is vsd/step
+* probe sweep as a slow ramp: every point of a dc sweep needs gmin stepping once the bias
+* tile is in the circuit, while a transient steps from point to point; the probe's own
+* capacitance draws about 10 pA at this rate
 let step = 5m
 let near = 2.0
 let far = 2.2
-dc vprobe 0 2.4 $&step
+tran 5u 2.4m 0 5u
+linearize
 let vsd = v(vdda) - v(probe)
 let unit = -i(vprobe)
 let unit_near = unit[floor(near/step + 0.5)]
 let unit_far = unit[floor(far/step + 0.5)]
 
-* knee, 1 % under the saturation line
+* knee, 1 % under the saturation line; the ramp's time in ms is the vsd in V
 let line = unit_near + (unit_far - unit_near)*(vsd - near)/(far - near)
 let ratio = unit/line
-meas dc knee_v when ratio=0.99 cross=last to=$&near
+let near_time = near*1e-3
+meas tran knee_time when ratio=0.99 cross=last to=$&near_time
+let knee_v = knee_time*1e3
+print knee_v
 set knee = "$&knee_v"
 
 * cell operating point

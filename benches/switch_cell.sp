@@ -24,7 +24,7 @@ Vd d 0 pulse(0 {vdd} 15n 200p 200p 19.8n 40n)
 
 * one unit alone, swept for the hand estimate of the transition charge
 Xprobe vdda vbias probe unit_source
-Vprobe vdda probe 1.7
+Vprobe vdda probe dc 1.7 pwl(0 0.5 2.8m 3.3)
 
 * switch cells on their own units, outputs at the full-scale voltage; units are single
 * instances because an instance multiplier does not reach the devices of an extracted cell
@@ -254,8 +254,16 @@ print delay_rise_ps1 delay_fall_ps1 transition_rise_ps1 transition_fall_ps1
 
 * unary tail and one unit's current against its Vsd, for the hand estimate of the charge
 wrdata tail16.txt v(tail16)
-dc vprobe 0.5 3.3 0.02
+* the unit's sweep is a slow ramp of the probe with the clock and the data held low: every
+* point of a dc sweep needs gmin stepping once the bias tile is in the circuit, while a
+* transient steps from point to point
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vd[pulse] = [ 0 0 0 1n 1n 1 2 ]
+tran 20u 2.8m 0 20u
+linearize
 let unit = -i(vprobe)
+let sweep = v(vdda) - v(probe)
+setscale sweep
 wrdata unit.txt unit
 
 * held pairs: every gate at the crossing voltage of each edge in turn

@@ -4,11 +4,9 @@ switch_cell held transitions: each side turns on after 400 ns off
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* VCAS from the bias tile on an ideal 20 uA reference; its VBIAS output serves only
-* the tile's own replica here
-Vpd pd 0 0
-Iref 0 iref 20u
-Xbias iref pd vbiastile vcas vdda 0 bias_tile
+* a fixed 0.2 V stands in for VCAS: the bias tile's "rc" netlist made this long transient
+* run about twenty minutes, and cell16 and the switch_cell bench hold the tile's VCAS
+Vcas vcas 0 0.2
 
 * bias as in the switch_cell bench
 Xreplica vdda vbias vbias unit_source

@@ -9,7 +9,8 @@ cases and the work on the switch cells seven. The switch cells, which change the
 architecture's latch, load, bench and integration settings, were then given to one reviewer
 who had no part in them, with the requirements and the architecture, and nine more cases
 came back. The work on the source matrix found four more cases and its independent review
-seven; the sources bench found two and its independent review four. Each row gives the
+seven; the sources bench found two and its independent review four, and the bias tile
+found seven. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -32,21 +33,24 @@ First review of the architecture
      - high
      - 4 pF of decap, about 11 pF in all, which settles in 3.3 to 3.9 us, and a start-up aid
        that scales the reference and the replica together.
-     - startup row at every corner and the settle-time cross-check, carried by bias_tile and
-       the startup bench (not built)
+     - startup bench on the extracted bias_tile and dac10_sources: the startup row (2.25 to
+       2.82 us) and the startup_check row (settle time over the piecewise hand model, 0.7 to
+       1.3); 4.96 pF of decap on VBIAS, 16.9 to 17.0 pF in all with the wiring and gates
    * - 2
      - VCAS pulled to VDDA in power-down must swing about 3 V after release, and no cell
        conducts until it is within 0.1 V of its final value.
      - high
      - Power-down pulls VCAS to VSS. VBIAS at VDDA already turns every source off.
-     - startup row, carried by bias_tile (not built)
+     - startup row on the startup bench, which releases PD with VCAS at VSS; the bias bench's
+       pd_vcas row holds VCAS at 50 mV or less in power-down (0.3 mV)
    * - 3
      - In power-down the ideal 20 uA reference drives an off NMOS, and the operating point
        puts IREF at 638 V. The charge kicks VBIAS at release.
      - high
      - Power-down diverts IREF to VSS through an NMOS switch and pulls the diode gate to VSS.
        The pd_iref row holds IREF at 3.6 V or less.
-     - pd_iref row at every corner, carried by bias_tile and the startup bench (not built)
+     - pd_iref row on the startup bench (24 to 33 mV at the three corners); XPI is a
+       2 / 0.5 um NMOS and the diode's gate is its drain
    * - 4
      - The feed_strap fault could not fail spread: its strap sat in an ideally fed,
        "c"-extracted cell, where its drop is common to every cell, and a point feed into a
@@ -102,7 +106,8 @@ First review of the architecture
        AC figure by a factor of about 35, because the decap and the unit gates are devices.
      - medium
      - C is the extracted wiring plus the device capacitance from the operating point.
-     - vbias corner cross-check, carried by the sources bench (not built)
+     - vbias_corner_check row (0.75 to 1.25) on the sources bench, with C from the extracted
+       wiring, ten mos_decap and 1034 one-unit gate loads from an AC run (see 3.5)
    * - 10
      - The architecture's own CI table summed to 139 core-minutes, over 60 minutes on two cores.
      - high
@@ -190,6 +195,27 @@ Third review of the architecture
      - codtile sequence: the committed order reads 0.060 to 0.087 LSB on all seven; the test
        case tests/cases/sequence/y_squared.sequence holds the other six under 0.2 LSB and must
        fail on y squared (0.547 LSB); the raster order must fail on y (1.280 LSB)
+   * - 3.4
+     - The settle-time cross-check (slew plus 6.9 time constants, 30 %) rejects a design with
+       a 1 us aid that settles in 2.14 us and passes a 2 us aid that settles in 3.10 us,
+       because the hand-over step decides the settle time and is not in its model.
+     - medium
+     - A piecewise hand model: the aided slew and time constant up to the end of the window,
+       then the unaided time constant times ln(handover / 0.1 %). The startup bench prints
+       handover_pct and the window from the tile's own supply current.
+     - benches/startup.py and tests/test_startup.py: a waveform with a 1 us window and a 2 %
+       step, where the piecewise model lands within 30 % and the plain model is 60 % off;
+       ratios just either side of 0.7 and 1.3; the startup_check row (0.75 to 0.90)
+   * - 3.5
+     - The VBIAS corner recomputed from operating-point gm and cgg reads 776 kHz against
+       405 kHz from AC, because the device gm of a stacked unit sums to about twice the
+       composite gm and cgg overstates the gate by 12 %. A cell-current cross-check against
+       cell16 disagrees by 0.6 to 1.3 % with a correct bias tile.
+     - medium
+     - gm from two operating points at IREF +-1 %, C from extracted wiring, decaps and 1034
+       one-unit AC gate loads. The cell-current check compares cells on one VBIAS.
+     - benches/vbias.py and tests/test_vbias.py (a hand case, ratios either side of 0.75 and
+       1.25); the vbias_corner_check row (0.86 to 0.87); reference_check on one VBIAS
 
 Found while building the first cells
 ------------------------------------
@@ -573,3 +599,75 @@ own.
      - The row gives the reason (no extraction of the project's own models the n-well, and
        pruning Magic's resistors by value would be a guess) and the worst corner.
      - signoff/pending
+
+Found while building the bias tile
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - A plain NMOS diode and leg (8 / 4 um) lost 6 % of the reference, because the leg's drain
+       sits at VBIAS (about 1.0 V) and the diode's at its gate (about 1.25 V). A composite of
+       one width with a 0.5 um upper device still lost 0.9 to 1.3 % (schematic runs).
+     - high
+     - Each side is a composite: 8 / 4 um under four fingers of 8 / 1 um, which holds the
+       long device's drain within a few mV of the diode's.
+     - unary_current row on the sources bench
+   * - 50
+     - At the end of the aid window, rows whose switch pair stayed on let their tails discharge
+       through the cascodes into VBIAS (-2.6 % of the current tens of ns later), and legs that
+       kept their gates on IREF kicked the diode's gate as their drains fell (-2.1 %). The
+       settle time grew by about 1.7 us (schematic runs).
+     - high
+     - The rows' pairs switch off on AIDB, their units' gates (GA) park at VDDA and the legs'
+       gates (GN) at VSS, each joined to VBIAS or IREF only during the window. The step is
+       0.40 to 0.48 % on the extracted cells.
+     - startup row and handover_pct on the startup bench
+   * - 51
+     - With the tile's replica extracted like the matrix ("rc"), the matrix's mean cell read
+       0.17 to 0.31 % under 32 uA, outside the 0.3 % window at ss_cold, because the matrix's
+       units sit about 1 mV further below the VDDA pin, behind the feed's common drop.
+     - medium
+     - The legs are 15 nm (0.19 %) wider than the diode. The mean cell then reads 31.958 to
+       32.003 uA.
+     - unary_current row (31.904 to 32.096 uA)
+   * - 52
+     - The sources deck's reference cell now sits on the tile's VBIAS, which aims at the
+       matrix's "rc" units, so it reads 32.11 uA and reference_current_check (the cell16
+       bench's 31.77 uA within 1 %) failed for a correct tile.
+     - low
+     - The row holds the reference to the bias bench's cell on the tile (32.113 uA at tt)
+       within the same 1 %. A doubled reference still fails it, and unary_current holds the
+       matrix's own cells within 0.3 % at every corner.
+     - reference_current_check and unary_current rows
+   * - 53
+     - An operating point of the extracted matrix with the tile takes about 250 Newton
+       iterations (20 s), so the corner's DC sweep and AC sweep would add about a minute to
+       each of the 120 mismatch samples.
+     - medium
+     - The deck reads MC_MM_SWITCH and runs the corner probes in matched runs only. The
+       corner rows are judged on matched runs, and vbias.py prints nothing for a sample.
+     - tests/test_vbias.py (a sample prints nothing; a matched run without the file fails)
+   * - 54
+     - The schematic study had found the start-up transient to need reltol 1e-6. At ff_hot
+       on the schematic, reltol 1e-6, 1e-5 and 1e-4 and steps of 5 and 20 ns gave 2.916 to
+       2.918 us.
+     - low
+     - The startup deck uses reltol 1e-4 with gear and 20 ns steps. A run on the extracted
+       cells takes about 6 to 7 minutes, most of it the transient.
+     - startup bench
+   * - 55
+     - A settle time taken against the last sample can never be undecided, because the last
+       sample is always inside its own band.
+     - low
+     - startup.py fails a run whose last exit from the band is less than five unaided time
+       constants before its end.
+     - tests/test_startup.py (a current still drifting with a 3 us time constant fails)
+

@@ -289,6 +289,134 @@ Row     0    1    2    3    4    5    6    7
 0       45   51   33   26    5   56   16   21
 =====  ===  ===  ===  ===  ===  ===  ===  ===
 
+switch_pair_10, mos_decap, diode_mirror, aid_mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the parts of the bias tile, each a signoff cell of its own. ``switch_pair_10`` is
+the switch pair of a ten-unit weight (4.2 um switches and cascodes), drawn by the same
+generator as the array's pairs. ``mos_decap`` is one PMOS capacitor of seven 5 um by 5 um
+fingers on one strip, gate on TOP, drains, sources and n-well on BOTTOM through an n-tap
+(about 0.50 pF, 37.98 um by 6.62 um); the tile stacks two on one net into a pair whose
+n-wells merge.
+
+``diode_mirror`` takes IREF into an NMOS diode and copies it into the replica of a unary
+cell, whose units set VBIAS:
+
+======  ==============================================================
+Port    Use
+======  ==============================================================
+IREF    reference input, drain and gate of the diode
+VBIAS   gate of the replica's units, drain of the leg
+VCAS    cascode gates of the replica's switch pair
+VDDA    supply, units' sources and n-wells, the pair's off side
+VSS     NMOS sources and p-tap, the replica's switch gate
+======  ==============================================================
+
+================  ===================================  ===============================
+Device            Nets (D G S)                         W / L (um)
+================  ===================================  ===============================
+XD1, XD2          ND IREF VSS, IREF IREF ND            8 / 4, and 4 fingers of 8 / 1
+XL1, XL2          NL IREF VSS, VBIAS IREF NL           8.015 / 4, 4 fingers of 8.015 / 1
+XU1 to XU10       ``unit_source`` on VBIAS, drains T   0.42 / 3.05, two in series
+XU0, XU11         dummy ``unit_source``, all on VDDA
+XP                ``switch_pair_10``: T, S on VSS, SB on VDDA, both outputs on VBIAS
+================  ===================================  ===============================
+
+Each NMOS side is a composite on one 8 um strip: the long device at VSS, then the four
+fingers of the short one, which hold the long one's drain near 0.3 V whatever the drain of
+the pair is. The leg therefore copies the diode although its drain sits at VBIAS (0.95 to
+1.03 V) and the diode's at its gate (1.25 to 1.31 V). A plain 8 / 4 diode and leg lost 6 %
+to that difference in a schematic run, and a composite of one width with an 8 / 0.5 upper
+device still 0.9 to 1.3 %.
+
+The replica is the array's own cell: ten ``unit_source`` between two dummies, joined at T,
+behind a switch pair whose switch is on (gate at 0 V) and whose cascode takes VCAS. Its units
+therefore run at the tail voltage of a unary cell at full scale, 1.40 to 1.67 V, and not at
+Vsd = Vsg as a plain diode would. The legs are 15 nm wider than the diode because the
+matrix's units sit about 1 mV further below the VDDA pin than the replica's, behind the feed's
+common drop, and the extracted matrix read 0.17 to 0.31 % under 32 uA without the trim.
+
+``aid_mirror`` (ports GA GN AID AIDB VBIAS VCAS VDDA VSS) is the same row with its units on
+GA and its pair's switch on AIDB, and a leg on GN whose drain reaches VBIAS through an NMOS
+switch (1 / 0.5 um) on AID. Both mirrors are 91.68 um by 13.23 um, with every port a met2
+stripe that ends on the top edge. A unit test holds the strips of the diode, the leg and the
+aid leg alike but for the leg's width.
+
+bias_tile
+~~~~~~~~~
+
+The bias tile takes the 20 uA reference, sets VBIAS for 2 uA a unit and VCAS for the
+cascodes, and holds both off in power-down. It measures 102.59 um by 138.06 um
+(14,164 um2), against the architecture's estimate of 0.01 mm2.
+
+======  ===============================================================================
+Port    Use
+======  ===============================================================================
+IREF    20 uA reference into the diode
+PD      power-down, active high, VDDA logic levels
+VBIAS   gate bias of the units, met3 between two VSS tracks
+VCAS    cascode gate bias, met3 between two VSS tracks
+VDDA    supply
+VSS     ground and substrate
+======  ===============================================================================
+
+=====================  =================================================================
+Part                   Contents
+=====================  =================================================================
+diode_mirror           input diode, leg and replica, as above
+3 x aid_mirror         start-up aid: three more replicas and legs
+VCAS branch            XC1, XC2: the composite at a fifth of the width (1.6 um fingers),
+                       about 2.6 uA; XE (0.55 / 0.5) on PD and XS1 to XS4
+                       (0.55 / 3.05) in series from VDDA, gates and last drain on VCAS
+power-down             XPI (2 / 0.5) IREF to VSS, XPB (1 / 0.5) VBIAS to VDDA on PDB,
+                       XPC (1 / 0.5) VCAS to VSS, inverter XI0N, XI0P for PDB
+aid window             XTR (1 / 0.5) holds TM at VSS in power-down; XT1, XT2
+                       (0.42 / 20 in series, gates at VSS) charge TM into two mos_decap;
+                       inverters to TMB and DONE, AID = NOR(PD, DONE), inverters to AIDB
+                       and AIDD
+aid gates              XGS joins GA to VBIAS and XNS joins GN to IREF while AID is high;
+                       XGP parks GA at VDDA on AIDD, XNQ parks GN at VSS on AIDB
+decoupling             10 mos_decap on VBIAS to VDDA (4.96 pF), 4 on VCAS to VSS
+                       (1.98 pF)
+=====================  =================================================================
+
+VCAS is VDDA less the Vsg of the four-device stack at about 2.6 uA, 0.19 to 0.21 V, which
+follows the units' Vsg over the corners. With 0.51 V on each output the cascodes stay
+saturated: the cell16 bench moves its output from 0.51 to 0.41 V and the cell current
+changes by under 0.01 % at every corner (row ``cascode_saturation``, at most 0.1 %).
+
+Power-down states, from the bias bench on the extracted tile (a 16-unit cell on the tile
+draws no current in power-down):
+
+=======  =========================  ======================  ======================
+Net      PD low                     PD high                 Set by
+=======  =========================  ======================  ======================
+IREF     1.25 to 1.31 V             24 to 33 mV             XPI
+VBIAS    0.95 to 1.03 V             3.30 V (VDDA)           XPB
+VCAS     0.19 to 0.21 V             0.3 mV                  XPC, XE off
+TM       VDDA                       VSS                     XTR
+AID      VSS after the window       VSS                     NOR
+GA, GN   VDDA, VSS                  VDDA, VSS               XGP, XNQ
+=======  =========================  ======================  ======================
+
+The tile draws 22.5 to 22.9 uA from VDDA when running (the replica's 20 uA and the VCAS
+branch; the reference's 20 uA come through IREF) and 0.7 to 0.9 uA in power-down, which is
+the window charger working against XTR.
+
+Start-up. When PD falls, VBIAS starts at VDDA and every unit is off. For a window of about
+1.7 us the aid joins the three aid rows to VBIAS and IREF, so that four legs pull four
+replicas: the reference and the replica are multiplied together, the operating point of
+VBIAS is the same, and the slew and the time constant are four times shorter. At the end of
+the window the rows are parked, and the hand-over step that remains decays with the unaided
+time constant. The order of the hand-over was chosen by schematic runs: a row whose pair
+stayed on let its tail discharge through the cascode into VBIAS (-2.6 % of the current a few
+tens of ns later), and legs that kept their gates on IREF kicked the diode's gate when their
+drains fell (-2.1 %). With the pair switched off on AIDB, the units' gates parked on GA and
+the legs' gates parked on GN, the step is about 0.5 %.
+
+The VBIAS line's 1/gm and its capacitance set the flicker-noise filter of the bias. Its corner
+from an AC run of the sources bench is printed as ``vbias_corner_khz``.
+
 Switching sequence
 ------------------
 
@@ -376,10 +504,10 @@ Matching
 --------
 
 The ``sources`` bench runs the extracted ``dac10_sources`` ("rc") with 3.3 V at its one VDDA
-pin. VBIAS comes from cell16's one-unit replica fed by an ideal 2 uA, until the bias tile
-replaces it. The tails are held by ideal sources at the tail voltage of a cell16 circuit on
-the same VBIAS (16 ``unit_source``, ``switch_pair_16`` with VCAS at 0.2 V and both outputs at
-0.51 V), so that each corner and each sample sets its own. One operating point with KLU gives
+pin. VBIAS and VCAS come from the extracted ``bias_tile`` ("rc") on an ideal 20 uA reference.
+The tails are held by ideal sources at the tail voltage of a cell16 circuit on the same
+VBIAS and VCAS (16 ``unit_source``, ``switch_pair_16`` with both outputs at 0.51 V), so that
+each corner and each sample sets its own. One operating point with KLU gives
 the 67 cell currents, which the deck writes in sequence order. ``benches/linearity.py`` builds
 the 1024 code currents (the first code / 16 unary cells in sequence order and the binary cells
 of the low bits), and prints endpoint-fit INL and DNL and the figures below. Matched runs
@@ -394,7 +522,20 @@ inl_pass, dnl_pass  1 when the figure above is below 1 LSB
 unit_sigma_pct      four times the relative sigma of the 63 unary cells
 unary_spread_pct    largest minus smallest unary cell, over the mean
 reference_ratio     mean unary cell over the cell16 cell on the same VBIAS
+unary_ua            mean matched unary cell
+vbias_corner_khz    frequency at which VBIAS's response to the reference falls by 3 dB,
+                    from an AC sweep of five points a decade (matched runs)
 ==================  ===================================================================
+
+The matched runs also give the VBIAS corner cross-check. The deck takes the replica's
+composite transconductance from a DC sweep of IREF over 19.8 and 20.2 uA, and the gate
+capacitance of one unit and of one ``mos_decap`` from the same AC sweep at 100 kHz, each
+driven by its own source at the bias point. ``benches/vbias.py`` adds the extracted wiring
+capacitance of the VBIAS net in ``dac10_sources`` and ``bias_tile`` (every capacitor with one
+end on a VBIAS piece), ten ``mos_decap`` and 1034 gate loads (the matrix's 1024 units and the
+replica's ten), and prints gm / (2 pi C) and its ratio to the AC corner. An operating point
+of the extracted matrix takes about 20 s of Newton iterations, so the mismatch samples stop
+after the cell currents, and the script prints nothing for them.
 
 =================  ============================  ==============  ===================
 Project row        Figure                        Limit           Meaning
@@ -404,9 +545,14 @@ dnl_matched        dnl_matched_lsb               at most 1 LSB   matched DNL
 reference_check    reference_ratio               0.99 to 1.01    one cell against a
                                                                  cell16 circuit on
                                                                  the same VBIAS
-reference_current  reference_ua at tt            31.45 to 32.09  the deck's reference
-_check                                           uA              against the cell16
-                                                                 bench (31.77 uA)
+reference_current  reference_ua at tt            31.792 to       the deck's reference
+_check                                           32.434 uA       against the bias
+                                                                 bench's cell
+                                                                 (32.113 uA)
+unary_current      unary_ua                      31.904 to       32 uA within 0.3 %
+                                                 32.096 uA
+vbias_corner       vbias_corner_ratio            0.75 to 1.25    gm / (2 pi C) against
+_check                                                           the AC corner
 unit_sigma_check   unit_sigma_pct, 40 samples    0.992 to 1.488  the unit fit's 1.24 %
                    at tt                         %               within 20 %
 spread_check       unary_spread_pct at tt        0.0091 to       the feed
@@ -504,7 +650,7 @@ Measured headroom
 The ``cell16`` bench is one unary cell at full scale: 16 ``unit_source`` on one tail, one
 ``switch_pair_16`` with S at 0 V and SB at VDDA, and both outputs held at 0.51 V, the full-scale
 voltage on 250 ohm. VBIAS comes from one diode-connected ``unit_source`` fed by an ideal
-2 uA sink, and VCAS is a fixed 0.2 V until the bias tile sets it. The knee is the Vsd at which
+2 uA sink, and VCAS comes from the extracted bias tile. The knee is the Vsd at which
 a separate probe unit falls 1 % below the line through its currents at 2.0 V and 2.2 V.
 
 The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
@@ -531,8 +677,8 @@ Switch cell bench
 The ``switch_cell`` bench runs the switch cell of every weight on its own extracted unit
 sources, each unit a separate instance, with both outputs held at 0.51 V. VBIAS comes from
 cell16's one-unit replica, with a 1 nF capacitor standing in for the array's decoupled VBIAS
-line (about 11 pF behind the bias tile), and VCAS is a fixed 0.2 V until the bias tile sets
-it. CLK runs at 50 MHz with 200 ps edges, and D changes at the falling edges, so S rises at
+line (about 17 pF behind the bias tile), and VCAS comes from the extracted bias tile, whose
+own 2 pF of decoupling holds it through the transitions. CLK runs at 50 MHz with 200 ps edges, and D changes at the falling edges, so S rises at
 the rising edge at 45 ns and falls at the one at 65 ns. A second switch pair of every weight,
 on units of its own, has its gates held by sources for the operating points.
 
@@ -742,15 +888,27 @@ corners. Rows not met yet, and cells, faults and checks not built yet, stand in
 ===========  ===================================  ===========================================
 Bench        Cells                                Figures
 ===========  ===================================  ===========================================
-cell16       16 x unit_source, switch_pair_16     tail_v, unit_vsd_v, knee_v, unit_margin_v,
-                                                  cascode_vsd_v, cell_ua
+cell16       16 x unit_source, switch_pair_16,    tail_v, unit_vsd_v, knee_v, unit_margin_v,
+             bias_tile for VCAS                   cascode_vsd_v, cell_ua, output_step_pct
 switch_cell  switch_cell and switch_pair of       crossing_v, static_pct, transition_ps,
              every weight, 62 x unit_source       tail_mv, delay_ps, weight_skew_ps,
                                                   transition_ratio
-sources      dac10_sources, cell16's replica and  inl_max_lsb, dnl_max_lsb, inl_pass,
-             a cell16 circuit for the tails       dnl_pass, unit_sigma_pct,
-                                                  unary_spread_pct, reference_ratio
+sources      dac10_sources, bias_tile and a       inl_max_lsb, dnl_max_lsb, inl_pass,
+             cell16 circuit for the tails         dnl_pass, unit_sigma_pct,
+                                                  unary_spread_pct, reference_ratio,
+                                                  unary_ua, vbias_corner_khz,
+                                                  vbias_corner_ratio
+bias         bias_tile and one cell16 circuit     iq_ua, vbias_v, vcas_v, cell_ua, and
+                                                  with PD high iq_pd_ua, vbias_pd_v,
+                                                  vcas_pd_v, iref_pd_v
+startup      bias_tile, dac10_sources with its    ifs_ma, settle_us, iref_pd_max_v,
+             tails held as in sources             handover_pct, window_us,
+                                                  settle_model_us, settle_ratio
 ===========  ===================================  ===========================================
+
+cell16, switch_cell and switch_cell_hold take VCAS from the extracted bias tile, and cell16
+also prints output_step_pct, the change of the cell current when its output falls from 0.51
+to 0.41 V.
 
 =================  =====================  ===================================================
 Own check          Figure                 Compared with
@@ -778,6 +936,16 @@ check-order                               track, a missing or doubled label, a b
 feed_network.py    spread of the feed     a ladder solved in closed form; the strap drop
                                           against I R / 2 of a uniformly loaded strip,
                                           within 10 % on the mean of the straps
+vbias.py           VBIAS corner           gm / (2 pi C) within 25 % of the AC corner
+                                          (vbias_corner_check row); tests: a hand case
+                                          (25 uS, 13.83 pF, 287.6 kHz), ratios either side
+                                          of 0.75 and 1.25, broken and missing inputs
+startup.py         settle time            the piecewise hand model within 30 %
+                                          (startup_check row); tests: hand cases of each
+                                          branch, a 2 % hand-over step after a 1 us window
+                                          that the plain slew-and-time-constant model
+                                          misses by 60 %, both orders of two excursions and
+                                          of two steps, an undecided run, broken inputs
 =================  =====================  ===================================================
 
 Each strap alone does not meet I R / 2 within 10 % (0.66 to 1.47), because the rows' supply

@@ -8,7 +8,9 @@ product is the array of a 10-bit segmented current-steering DAC (6 unary MSBs, 4
 fit, the current cell (`unit_source`, `latch_driver`, and the switch pair and switch cell of
 every weight: 16, 8, 4, 2 and 1 units) and the source matrix `dac10_sources` with its
 switching sequence, dummy ring, n-well and substrate rings and VDDA feed, with its INL, DNL
-and spread from the extracted matrix.
+and spread from the extracted matrix, and the bias tile `bias_tile` (20 uA reference input,
+replica mirror, VCAS, power-down, start-up aid and decoupling) with its parts
+`diode_mirror`, `aid_mirror`, `mos_decap` and `switch_pair_10`.
 
 ## Use
 
@@ -23,6 +25,7 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 |---|---|
 | `codtile build descriptions/dac10.toml` | writes the views of every cell of the description under `build/` |
 | `codtile build descriptions/dac10.toml --cell latch_driver` | writes the views of the named cells only |
+| `codtile netlist descriptions/dac10.toml bias_tile` | prints the SPICE of one cell |
 | `codtile budget descriptions/dac10.toml` | recomputes the matching budget and holds the unit fit to it |
 | `codtile sequence descriptions/dac10.toml` | searches the switching sequence and rewrites `descriptions/dac10.sequence` |
 | `codtile check-rings descriptions/dac10.toml` | holds every ring of `build/gds/dac10_sources.gds` present, closed and around the matrix |
@@ -36,8 +39,8 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 The project's sign-off is the machine's `signoff` command, which the project needs and does
 not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
 Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
-project's benches (cell16, switch_cell, switch_cell_hold and sources, the last with 40
-mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
+project's benches (cell16, switch_cell, switch_cell_hold, bias, startup and sources, the
+last with 40 mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
 project's faults. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
 run. The specification's limits are the locked copies in `signoff/*.limits.toml`.
