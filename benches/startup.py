@@ -18,9 +18,6 @@ AID_MIN = 20e-6
 # PD's edge moves the supply current for some tens of ns, so the window's end is looked for after it
 EDGE_GUARD = 0.05e-6
 HANDOVER_SPAN = 0.5e-6
-# the last exit from the band must be followed by this many unaided time constants inside it,
-# because the band is drawn around the last sample and a current still drifting would pass
-HOLD_TAUS = 5
 
 
 def read_waveforms(path):
@@ -50,32 +47,45 @@ def read_waveforms(path):
         raise BenchError(f"{path}: time does not rise from row to row")
     if time[0] > RELEASE or time[-1] <= RELEASE:
         raise BenchError(f"{path}: {time[0]:g} to {time[-1]:g} s does not span the release at {RELEASE:g} s")
-    if ifs[-1] <= 0:
-        raise BenchError(f"{path}: the final full-scale current is {ifs[-1]:g} A")
     return time, ifs, itile
 
 
-def deviation(ifs):
-    return ifs / ifs[-1] - 1
+def read_final(path):
+    """The full-scale current of the deck's operating point with PD low, from final.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape != (1, 2) or data[0, 0] != 0:
+        raise BenchError(f"{path}: expected one line, index 0 and the current")
+    final = float(data[0, 1])
+    if not math.isfinite(final) or final <= 0:
+        raise BenchError(f"{path}: the final full-scale current is {final:g} A")
+    return final
 
 
-def settle_time(time, ifs, hold):
-    """Time after release of the last exit from the band around the final current."""
+def deviation(ifs, final):
+    return ifs / final - 1
+
+
+def settle_time(time, ifs, final):
+    """Time after release of the last exit from the band around the operating point's current."""
     after = time >= RELEASE
-    time, error = time[after], deviation(ifs)[after]
+    time, error = time[after], deviation(ifs, final)[after]
     outside = np.abs(error) > BAND
     if not outside.any():
         return 0.0
     last = int(np.flatnonzero(outside)[-1])
+    if last == len(time) - 1:
+        raise BenchError(f"the full-scale current is {100 * error[-1]:.3g} % off its final value at the end of the run")
     edge = math.copysign(BAND, error[last])
     fraction = (error[last] - edge) / (error[last] - error[last + 1])
-    leaves = time[last] + fraction * (time[last + 1] - time[last])
-    if time[-1] - leaves < hold:
-        raise BenchError(
-            f"the full-scale current leaves the band {(time[-1] - leaves) * 1e6:.3g} us before the end of the run, "
-            f"under the {hold * 1e6:.3g} us needed to call it settled"
-        )
-    return leaves - RELEASE
+    return time[last] + fraction * (time[last + 1] - time[last]) - RELEASE
 
 
 def aid_window(time, itile):
@@ -93,7 +103,7 @@ def aid_window(time, itile):
     return time[index] + fraction * (time[index + 1] - time[index]) - RELEASE
 
 
-def handover_step(time, ifs, window):
+def handover_step(time, ifs, final, window):
     """Largest deviation from the final current, in %, within the span after the window's end."""
     start = RELEASE + window
     if time[-1] < start + HANDOVER_SPAN:
@@ -101,7 +111,7 @@ def handover_step(time, ifs, window):
     inside = (time >= start) & (time <= start + HANDOVER_SPAN)
     if not inside.any():
         raise BenchError("no sample within the hand-over span")
-    return 100 * float(np.max(np.abs(deviation(ifs)[inside])))
+    return 100 * float(np.max(np.abs(deviation(ifs, final)[inside])))
 
 
 def hand_model(window, handover_pct, capacitance, point):
@@ -129,13 +139,13 @@ def hand_model(window, handover_pct, capacitance, point):
     return {"settle": settle, "unaided": unaided, "aided": aided, "slew": slew, "aided_settle": aided_settle}
 
 
-def figures(time, ifs, itile, capacitance, point):
-    settle = settle_time(time, ifs, HOLD_TAUS * capacitance / point["gm"])
+def figures(time, ifs, itile, final, capacitance, point):
+    settle = settle_time(time, ifs, final)
     window = aid_window(time, itile)
-    handover = handover_step(time, ifs, window)
+    handover = handover_step(time, ifs, final, window)
     model = hand_model(window, handover, capacitance, point)
     return {
-        "ifs_ma": ifs[-1] * 1e3,
+        "ifs_ma": final * 1e3,
         "settle_us": settle * 1e6,
         "window_us": window * 1e6,
         "handover_pct": handover,
@@ -149,9 +159,10 @@ def figures(time, ifs, itile, capacitance, point):
 def main():
     folder = run_folder()
     time, ifs, itile = read_waveforms(folder / "startup.txt")
+    final = read_final(folder / "final.txt")
     point = read_operating_point(folder / "vbias.txt")
     capacitance = line_capacitance(read_wiring(folder), point)
-    report(figures(time, ifs, itile, capacitance, point))
+    report(figures(time, ifs, itile, final, capacitance, point))
 
 
 if __name__ == "__main__":

@@ -116,8 +116,21 @@ Xcap captop vdda mos_decap
 .control
 option reltol=1e-4 method=gear
 
-* bias point
+* bias point, and the full-scale current that the transient must settle to
 op
+let ifs = i(etu0) + i(etu1) + i(etu2) + i(etu3) + i(etu4) + i(etu5) + i(etu6) + i(etu7) + i(etu8) + i(etu9)
+let ifs = ifs + i(etu10) + i(etu11) + i(etu12) + i(etu13) + i(etu14) + i(etu15) + i(etu16) + i(etu17) + i(etu18) + i(etu19)
+let ifs = ifs + i(etu20) + i(etu21) + i(etu22) + i(etu23) + i(etu24) + i(etu25) + i(etu26) + i(etu27) + i(etu28) + i(etu29)
+let ifs = ifs + i(etu30) + i(etu31) + i(etu32) + i(etu33) + i(etu34) + i(etu35) + i(etu36) + i(etu37) + i(etu38) + i(etu39)
+let ifs = ifs + i(etu40) + i(etu41) + i(etu42) + i(etu43) + i(etu44) + i(etu45) + i(etu46) + i(etu47) + i(etu48) + i(etu49)
+let ifs = ifs + i(etu50) + i(etu51) + i(etu52) + i(etu53) + i(etu54) + i(etu55) + i(etu56) + i(etu57) + i(etu58) + i(etu59)
+let ifs = ifs + i(etu60) + i(etu61) + i(etu62) + i(etb0) + i(etb1) + i(etb2) + i(etb3)
+setplot new
+let index = vector(1)
+setscale index
+let final = op1.ifs
+wrdata final.txt final
+setplot op1
 let vbias_v = v(vbias)
 set vbias_v = "$&vbias_v"
 let vdda_v = v(vdda)

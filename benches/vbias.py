@@ -15,6 +15,9 @@ GATE_LOADS = 1034
 DECAPS = 10
 NET = "VBIAS"
 CELLS = ("dac10_sources", "bias_tile")
+# the flat netlists above hold the wiring inside every unit and capacitor, which the AC runs of
+# one unit and one capacitor measure too, so that part comes off the AC figures
+OWN = {"unit": ("unit_source", "VBIAS"), "decap": ("mos_decap", "TOP")}
 
 ROWS = ("gm", "c_unit", "c_decap", "corner_ac", "vbias", "vdda", "iref")
 
@@ -117,7 +120,7 @@ def on_net(node, net=NET):
     return node == net or node.startswith(net + "__")
 
 
-def wiring_capacitance(text, cells=CELLS, net=NET):
+def wiring_capacitance(text, cells=CELLS, net=NET, required=True):
     """Capacitance in F from every piece of the net to anything else, summed over the cells."""
     total = 0.0
     found = 0
@@ -134,27 +137,36 @@ def wiring_capacitance(text, cells=CELLS, net=NET):
             if on_net(words[1], net) != on_net(words[2], net):
                 total += value
                 found += 1
-    if found == 0:
+    if found == 0 and required:
         raise BenchError(f"no capacitor on {net} in {', '.join(cells)}")
     return total
 
 
 def read_wiring(folder):
+    """The line's wiring, and the wiring inside one unit and one capacitor, in F."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise BenchError(f"{path} is missing")
-    return wiring_capacitance(path.read_text())
+    text = path.read_text()
+    wiring = {"line": wiring_capacitance(text)}
+    for name, (cell, net) in OWN.items():
+        wiring[name] = wiring_capacitance(text, (cell,), net, required=False)
+    return wiring
 
 
 def line_capacitance(wiring, point):
-    return wiring + DECAPS * point["c_decap"] + GATE_LOADS * point["c_unit"]
+    unit = point["c_unit"] - wiring["unit"]
+    decap = point["c_decap"] - wiring["decap"]
+    if unit <= 0 or decap <= 0:
+        raise BenchError(f"the AC loads ({point['c_unit']:g}, {point['c_decap']:g} F) are not above their own wiring")
+    return wiring["line"] + DECAPS * decap + GATE_LOADS * unit
 
 
 def figures(wiring, point):
     capacitance = line_capacitance(wiring, point)
     model = point["gm"] / (2 * math.pi * capacitance)
     return {
-        "vbias_wiring_pf": wiring * 1e12,
+        "vbias_wiring_pf": wiring["line"] * 1e12,
         "vbias_c_pf": capacitance * 1e12,
         "vbias_gm_us": point["gm"] * 1e6,
         "vbias_corner_model_khz": model / 1e3,

@@ -68,10 +68,16 @@ def write_waveforms(folder, time, ifs, itile):
             out.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_run(folder, waveforms, lines=None, netlist="cells.spice"):
+def write_final(folder, final=FULL):
+    (Path(folder) / "final.txt").write_text(f" 0.0000000000e+00  {final:.12e}\n")
+
+
+def write_run(folder, waveforms, lines=None, netlist="cells.spice", final=FULL):
     write_folder(folder, point_lines() if lines is None else lines, netlist)
     if waveforms is not None:
         write_waveforms(folder, *waveforms)
+    if final is not None:
+        write_final(folder, final)
 
 
 # 2 % of the final current at the window's end at 1 us, held to 1.2 us and then falling
@@ -132,7 +138,7 @@ class HandModel(unittest.TestCase):
 class HandFigures(unittest.TestCase):
     def test_hand_waveform(self):
         # model 2.657670 us as in HandModel, ratio 2.15 / 2.657670 = 0.808979
-        result = startup.figures(*hand_waveform(HAND), CAPACITANCE, POINT)
+        result = startup.figures(*hand_waveform(HAND), FULL, CAPACITANCE, POINT)
         self.assertAlmostEqual(result["ifs_ma"], 2.046, places=12)
         self.assertAlmostEqual(result["settle_us"], 2.15, places=9)
         self.assertAlmostEqual(result["window_us"], 1.0, places=9)
@@ -156,7 +162,7 @@ class HandFigures(unittest.TestCase):
     def test_never_leaving_the_band_is_zero(self):
         time = sampled([])
         ifs = np.full(len(time), FULL)
-        self.assertEqual(startup.settle_time(time, ifs, 0.0), 0.0)
+        self.assertEqual(startup.settle_time(time, ifs, FULL), 0.0)
 
     def test_window_ignores_the_release_edge(self):
         # a dip below the midpoint 30 ns after release comes before the guard
@@ -169,7 +175,7 @@ class Limits(unittest.TestCase):
     def test_ratio_just_either_side_of_each_limit(self):
         low, high = RATIO_LIMITS
         for target, inside in ((0.69, False), (0.71, True), (1.29, True), (1.31, False)):
-            result = startup.figures(*ratio_waveform(target), CAPACITANCE, POINT)
+            result = startup.figures(*ratio_waveform(target), FULL, CAPACITANCE, POINT)
             self.assertAlmostEqual(result["handover_pct"], 2.0, places=9)
             self.assertAlmostEqual(result["settle_ratio"], target, places=6)
             self.assertEqual(low <= result["settle_ratio"] <= high, inside, target)
@@ -180,7 +186,7 @@ class Worst(unittest.TestCase):
         # triangles of 0.2 us peaking at 2 and 3 us after release, once the start-up is over
         knots = [(0, -1), (1.0, 0), (1.9, 0), (2.0, first), (2.1, 0), (2.9, 0), (3.0, second), (3.1, 0)]
         time = sampled([after for after, _ in knots])
-        return startup.settle_time(time, FULL * (1 + piecewise(time, knots)), 0.0) / US
+        return startup.settle_time(time, FULL * (1 + piecewise(time, knots)), FULL) / US
 
     def test_later_exit_wins_in_both_orders(self):
         # +0.5 % leaves the band 0.08 us after its peak and -0.2 % 0.05 us after its peak
@@ -191,7 +197,7 @@ class Worst(unittest.TestCase):
         knots = [(0, -1), (1.0, 0), (1.05, 0), (1.1, first), (1.15, 0), (1.25, 0), (1.3, second), (1.35, 0),
                  (1.65, 0), (1.7, 0.04), (1.75, 0)]
         time = sampled([after for after, _ in knots])
-        return startup.handover_step(time, FULL * (1 + piecewise(time, knots)), 1.0 * US)
+        return startup.handover_step(time, FULL * (1 + piecewise(time, knots)), FULL, 1.0 * US)
 
     def test_largest_step_in_both_orders(self):
         # the 4 % at 1.7 us lies past the 0.5 us span
@@ -217,13 +223,27 @@ class LargeStep(unittest.TestCase):
         ifs = FULL * (1 + error)
         itile = aid_pulse(time, window / US)
 
-        result = startup.figures(time, ifs, itile, CAPACITANCE, POINT)
+        result = startup.figures(time, ifs, itile, FULL, CAPACITANCE, POINT)
         plain = (SLEW + math.log(1000) * AIDED_TAU) / US
         settle = result["settle_us"]
         self.assertAlmostEqual(result["window_us"], 1.0, places=6)
         self.assertAlmostEqual(result["handover_pct"], 1.74, places=2)
         self.assertLess(abs(result["settle_model_us"] / settle - 1), 0.3)
         self.assertGreater(abs(plain / settle - 1), 0.5)
+
+
+class Sensitivity(unittest.TestCase):
+    @unittest.expectedFailure
+    def test_halved_capacitance_leaves_the_window(self):
+        # listed in signoff/pending as codtile:miss:startup_model_capacitance: with the startup
+        # bench's tt figures (settle 2.25 us, window 2.04 us, step 0.46 %, 17 pF, 26.6 uS) the
+        # window measured on the same waveform carries most of the model, so a C wrong by 2
+        # moves the ratio from 0.75 to 0.89, still inside 0.7 to 1.3
+        point = dict(POINT, gm=26.6e-6, vbias=0.98, vdda=3.3)
+        settle, window, step = 2.25 * US, 2.04 * US, 0.46
+        ratios = [settle / startup.hand_model(window, step, capacitance, point)["settle"] for capacitance in (17e-12, 8.5e-12)]
+        self.assertTrue(RATIO_LIMITS[0] <= ratios[0] <= RATIO_LIMITS[1])
+        self.assertFalse(RATIO_LIMITS[0] <= ratios[1] <= RATIO_LIMITS[1], ratios)
 
 
 class Refusals(unittest.TestCase):
@@ -269,8 +289,7 @@ class Refusals(unittest.TestCase):
             self.assert_refused(folder)
 
     def test_undecided_settle_fails(self):
-        # still drifting with 3 us at the end of the run: relative to the last sample it leaves
-        # the band 0.76 us before the end, under the 5 x 0.553 us needed
+        # still drifting with 3 us at the end of the run, 0.37 % over the operating point
         time = sampled([])
         after = np.clip(time - startup.RELEASE, 0, None)
         ifs = FULL * (1 + 0.05 * np.exp(-after / (3 * US)))
@@ -278,6 +297,35 @@ class Refusals(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, (time, ifs, aid_pulse(time, 1.0)))
             self.assert_refused(folder)
+
+    def test_slow_drift_against_the_operating_point_fails(self):
+        # the review's case: 1 % drifting away with 50 us, which a band drawn around the last
+        # sample would call settled at about 2.4 us
+        time, ifs, itile = hand_waveform(HAND)
+        after = np.clip(time - startup.RELEASE, 0, None)
+        drifting = ifs * (1 - 0.01 * (1 - np.exp(-after / (50 * US))))
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, (time, drifting, itile))
+            self.assert_refused(folder)
+
+    def test_final_value_is_the_operating_point(self):
+        # a final value 0.2 % off the waveform's end leaves the current outside the band
+        time, ifs, itile = hand_waveform(HAND)
+        with self.assertRaises(vbias.BenchError):
+            startup.figures(time, ifs, itile, FULL * 1.002, CAPACITANCE, POINT)
+        result = startup.figures(time, ifs, itile, FULL * 1.0005, CAPACITANCE, POINT)
+        self.assertAlmostEqual(result["ifs_ma"], 2.046 * 1.0005, places=9)
+        # the fall from +2 % crosses 1.0005 x 1.001 - 1 = 0.15005 % at 2.2 - 0.15005 / 2 = 2.124975 us
+        self.assertAlmostEqual(result["settle_us"], 2.124975, places=6)
+
+    def test_bad_final_values_fail(self):
+        for name, text in {"missing": None, "empty": "", "two lines": " 0 2e-3\n 1 2e-3\n", "negative": " 0 -2e-3\n",
+                           "garbled": " 0 2e-0x\n", "nan": " 0 nan\n", "index 1": " 1 2e-3\n"}.items():
+            with self.subTest(name), tempfile.TemporaryDirectory() as folder:
+                write_run(folder, hand_waveform(HAND), final=None)
+                if text is not None:
+                    (Path(folder) / "final.txt").write_text(text)
+                self.assert_refused(folder)
 
     def test_bad_operating_point_and_netlist_fail(self):
         good = point_lines()

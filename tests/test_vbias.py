@@ -29,7 +29,7 @@ POINT = {
     "vdda": 3.3,
     "iref": 20e-6,
 }
-WIRING = 3.35e-12
+WIRING = {"line": 3.35e-12, "unit": 0.0, "decap": 0.0}
 
 
 def point_lines(point=POINT):
@@ -68,7 +68,8 @@ def printed(output):
 def wiring_for_ratio(ratio, point=POINT):
     """Wiring that puts the model corner at ratio times the AC figure."""
     capacitance = point["gm"] / (2 * math.pi * point["corner_ac"] * ratio)
-    return capacitance - vbias.DECAPS * point["c_decap"] - vbias.GATE_LOADS * point["c_unit"]
+    line = capacitance - vbias.DECAPS * point["c_decap"] - vbias.GATE_LOADS * point["c_unit"]
+    return dict(WIRING, line=line)
 
 
 class HandCase(unittest.TestCase):
@@ -112,10 +113,44 @@ class Limits(unittest.TestCase):
         low, high = RATIO_LIMITS
         for target, inside in ((0.74, False), (0.76, True), (1.24, True), (1.26, False)):
             wiring = wiring_for_ratio(target)
-            self.assertGreater(wiring, 0)
+            self.assertGreater(wiring["line"], 0)
             ratio = vbias.figures(wiring, POINT)["vbias_corner_ratio"]
             self.assertAlmostEqual(ratio, target, places=9)
             self.assertEqual(low <= ratio <= high, inside, target)
+
+
+class OwnWiring(unittest.TestCase):
+    def test_wiring_inside_a_unit_and_a_capacitor_counts_once(self):
+        # the review's case: the flat line already holds each unit's own gate wiring, 2 fF here,
+        # and each capacitor's 40 fF; C = 3.35 + 10 x 0.45 pF + 1034 x 3.4 fF = 11.3656 pF, and
+        # the model 25 uS / (2 pi x 11.3656 pF) = 350.08 kHz
+        text = (CASES / "cells.spice").read_text()
+        text = text.replace(".subckt unit_source VDDA VBIAS D\n", ".subckt unit_source VDDA VBIAS D\nC1 VBIAS VDDA 1.5f\nC2 VBIAS__x1 D 0.5f\nC3 VDDA D 9f\n")
+        text = text.replace(".subckt mos_decap TOP BOTTOM\n", ".subckt mos_decap TOP BOTTOM\nC1 TOP BOTTOM 40f\n")
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "cells.spice").write_text(text)
+            wiring = vbias.read_wiring(folder)
+        self.assertAlmostEqual(wiring["unit"], 2e-15, delta=1e-24)
+        self.assertAlmostEqual(wiring["decap"], 40e-15, delta=1e-24)
+        result = vbias.figures(wiring, POINT)
+        self.assertAlmostEqual(result["vbias_c_pf"], 11.3656, places=9)
+        self.assertAlmostEqual(result["vbias_corner_model_khz"], 350.08, places=2)
+
+    def test_loads_under_their_own_wiring_fail(self):
+        with self.assertRaises(vbias.BenchError):
+            vbias.figures(dict(WIRING, unit=POINT["c_unit"]), POINT)
+        with self.assertRaises(vbias.BenchError):
+            vbias.figures(dict(WIRING, decap=POINT["c_decap"] * 1.01), POINT)
+
+    def test_missing_unit_or_capacitor_cell_fails(self):
+        text = (CASES / "cells.spice").read_text()
+        for cell in ("unit_source", "mos_decap"):
+            start = text.index(f".subckt {cell}")
+            stripped = text[:start] + text[text.index(".ends", start) + len(".ends"):]
+            with self.subTest(cell), tempfile.TemporaryDirectory() as folder:
+                (Path(folder) / "cells.spice").write_text(stripped)
+                with self.assertRaises(vbias.BenchError):
+                    vbias.read_wiring(folder)
 
 
 class Netlist(unittest.TestCase):

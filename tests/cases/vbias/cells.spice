@@ -23,3 +23,9 @@ Cb1 VBIAS VSS 0.9p
 Cb2 VDDA VBIAS__label9xn2 100fF
 Cb3 VCAS VSS 0.7p
 .ends
+
+.subckt unit_source VDDA VBIAS D
+.ends
+
+.subckt mos_decap TOP BOTTOM
+.ends
