@@ -115,6 +115,9 @@ Xcap captop vdda mos_decap
 Vsample sample 0 {MC_MM_SWITCH}
 
 .control
+* every operating point of the extracted matrix ends in gmin stepping, so the plain Newton
+* attempt first is skipped
+option noopiter
 op
 
 * cell currents in sequence order, unary then binary, for the post script

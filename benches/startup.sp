@@ -114,7 +114,9 @@ Vcap captop 0 dc 1 ac 0
 Xcap captop vdda mos_decap
 
 .control
-option reltol=1e-4 method=gear
+* every operating point of the extracted matrix ends in gmin stepping, so the plain Newton
+* attempt first is skipped
+option reltol=1e-4 method=gear noopiter
 
 * bias point, and the full-scale current that the transient must settle to
 op
@@ -175,7 +177,7 @@ let probe[6] = 20e-6
 wrdata vbias.txt probe
 
 * release from power-down
-tran 20n 8u
+tran 20n 6.5u
 let ifs = i(etu0) + i(etu1) + i(etu2) + i(etu3) + i(etu4) + i(etu5) + i(etu6) + i(etu7) + i(etu8) + i(etu9)
 let ifs = ifs + i(etu10) + i(etu11) + i(etu12) + i(etu13) + i(etu14) + i(etu15) + i(etu16) + i(etu17) + i(etu18) + i(etu19)
 let ifs = ifs + i(etu20) + i(etu21) + i(etu22) + i(etu23) + i(etu24) + i(etu25) + i(etu26) + i(etu27) + i(etu28) + i(etu29)

@@ -10,7 +10,7 @@ architecture's latch, load, bench and integration settings, were then given to o
 who had no part in them, with the requirements and the architecture, and nine more cases
 came back. The work on the source matrix found four more cases and its independent review
 seven; the sources bench found two and its independent review four, and the bias tile
-found seven. Each row gives the
+found seven and its independent review twelve. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -670,4 +670,108 @@ Found while building the bias tile
      - startup.py fails a run whose last exit from the band is less than five unaided time
        constants before its end.
      - tests/test_startup.py (a current still drifting with a 3 us time constant fails)
+
+Review of the bias tile
+-----------------------
+
+The bias tile, its parts, its benches, the settle-time and VBIAS-corner scripts and their
+rows were given to one reviewer who had no part in them, with the requirements, the
+architecture and the issue. The reviewer ran the startup, bias and sources benches in a
+clone, added probes of its own there, and read the layout generator without running it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The startup script drew the 0.1 % band around the last sample of the run. A current
+       that drifts by 1 % with a 50 us time constant was reported settled at 2.41 us, and
+       both the startup row and startup_check passed it.
+     - high
+     - The deck writes the full-scale current of its operating point with PD low, and the
+       band is drawn around it. A run whose last sample lies outside the band fails as
+       undecided.
+     - tests/test_startup.py: the review's drift, a current still drifting at the end, a
+       final value 0.2 % off, and broken final.txt files, which must all fail
+   * - 57
+     - The hold of five unaided time constants after the last exit capped the settle time
+       that an 8 us run could report at 3.4 to 4.1 us, under the 5 us limit.
+     - low
+     - The hold is gone with case 56; the operating point decides.
+     - startup row
+   * - 58
+     - The piecewise model's tail does not describe the circuit: after the hand-over the
+       step decays with about 0.16 us at tt, not the model's 0.64 us, and startup_check sits
+       at 0.75 only because the window, taken from the same waveform, is two thirds of the
+       model. A C too small by 2 still passes (0.89 to 1.08).
+     - medium
+     - None yet. A window from the timer's own hand figure and a fitted decay would make the
+       check independent of the waveform. Listed as codtile:miss:startup_model_capacitance.
+     - tests/test_startup.py (an expected failure with the halved C)
+   * - 59
+     - The VBIAS corner check counted every unit's own gate wiring twice: the flat matrix
+       holds it, and so does the AC run of one extracted unit (2.44 fF of its 7.84 fF). C
+       read 16.97 pF instead of 14.28 pF, and the ratio 0.856 instead of about 1.02.
+     - medium
+     - vbias.py takes the extracted wiring on VBIAS inside ``unit_source`` and on TOP inside
+       ``mos_decap`` off the AC loads.
+     - tests/test_vbias.py (a case with wiring in both; loads under their own wiring fail);
+       vbias_corner_check row
+   * - 60
+     - After the window the aid rows' tails and their pairs' n-wells floated at 3.66 to
+       3.71 V, 0.4 V above VDDA, with the units' drains forward-biased into their wells.
+     - medium
+     - XKT (0.42 / 0.5 um) in each aid row parks the tail at VDDA on AIDD, which falls after
+       AIDB has switched the pair off.
+     - aid_mirror LVS; the startup bench
+   * - 61
+     - While aided the full-scale current sits 0.58 to 0.93 % over its final value, so the
+       hand-over is a step of about 1.2 % and handover_pct gives only what is left after it.
+       TM ramps slowly into a plain inverter, whose crowbar current reached 199 to 247 uA.
+     - low
+     - The first inverter is 4 um long, which cuts the crowbar current. The aided offset is
+       not explained yet; the hand-over step is small against the 5 us row.
+     - startup row and handover_pct
+   * - 62
+     - The VCAS sink runs in triode (2.66 uA against the 4 uA drawn), so VCAS is the balance
+       of a triode NMOS and the PMOS stack. It was not run at 3.0 and 3.6 V.
+     - low
+     - The manual describes VCAS as it is. VCAS sits at 0.19 to 0.21 V over the corners.
+     - cascode_saturation and knee_margin rows
+   * - 63
+     - The 0.19 % leg trim gives unary_current its margin and assumes that the replica's
+       VDDA is the node that the matrix's pin sees, which dac10 has not settled.
+     - low
+     - The manual gives the trim and its reason; it must be derived again with dac10.
+     - unary_current row
+   * - 64
+     - reference_current_check now compares two runs of the same tile and cell, and its
+       32.113 uA was copied from a figure that no row holds.
+     - low
+     - None. The check now guards the sources deck's wiring only, and unary_current holds the
+       absolute current at every corner.
+     - reference_current_check and unary_current rows
+   * - 65
+     - iq_ua leaves out the reference's 20 uA.
+     - low
+     - The manual says that iq_ua is the tile's own draw from VDDA.
+     - bias_current row (stretch)
+   * - 66
+     - VBIAS is shielded only in the channel where it leaves the tile; inside, it couples
+       61 fF to VCAS and 2 to 14 fF each to IREF, GN, PD, TM, GA, AIDB and AID.
+     - low
+     - None. These nets are static in operation; the coupling acts at start-up, which the
+       startup bench runs on the extracted tile.
+     - startup bench
+   * - 67
+     - The router's own check leaves out stripe-to-cell met2 spacing, met3 between channels
+       and via1 landings.
+     - low
+     - None. The kit's DRC and LVS in every signoff run judge the drawn tile.
+     - drc and lvs of bias_tile
 

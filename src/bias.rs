@@ -97,8 +97,10 @@ pub const TILE: &[Part] = &[
     n("XTR", "TM", "PD", "VSS", 1000, 500),
     p("XT1", "TC", "VSS", "VDDA", 420, 20000),
     p("XT2", "TM", "VSS", "TC", 420, 20000),
-    n("XI1N", "TMB", "TM", "VSS", 500, 500),
-    p("XI1P", "TMB", "TM", "VDDA", 1000, 500),
+    // long, because TM ramps through the threshold for about a microsecond and a short
+    // inverter draws about 200 uA of crowbar current meanwhile
+    n("XI1N", "TMB", "TM", "VSS", 500, 4000),
+    p("XI1P", "TMB", "TM", "VDDA", 1000, 4000),
     n("XI2N", "DONE", "TMB", "VSS", 2000, 500),
     p("XI2P", "DONE", "TMB", "VDDA", 4000, 500),
     // AID = NOR(PD, DONE)
