@@ -70,11 +70,14 @@ pub const DIODE_MIRROR: &[Part] = &[
 ];
 
 /// One aid row's leg: its gate GN is joined to IREF only during the window, and its drain
-/// reaches VBIAS through a switch on AID.
+/// reaches VBIAS through a switch on AID. XKT holds the replica's tail T at VDDA after the
+/// window. It turns on with AIDD, which falls after AIDB has turned the row's pair off, so
+/// that the tail's charge goes to VDDA and not into VBIAS.
 pub const AID_MIRROR: &[Part] = &[
     n("XL1", "NL", "GN", "VSS", LEG_WIDTH, LOWER.1),
     fingers(n("XL2", "NA", "GN", "NL", LEG_WIDTH, UPPER.1), UPPER_FINGERS),
     n("XS", "VBIAS", "AID", "NA", 1000, 500),
+    p("XKT", "T", "AIDD", "VDDA", 420, 500),
 ];
 
 /// Devices of bias_tile outside its mirror cells and capacitors.

@@ -272,11 +272,12 @@ pub fn diode_mirror(description: &Description) -> Subckt {
     }
 }
 
-/// One row of the start-up aid: the replica on GA, switched by AIDB, and a leg on GN.
+/// One row of the start-up aid: the replica on GA, switched by AIDB, a leg on GN, and the
+/// PMOS on AIDD that holds the replica's tail at VDDA after the window.
 pub fn aid_mirror(description: &Description) -> Subckt {
     Subckt {
         name: "aid_mirror".to_string(),
-        ports: ports("GA GN AID AIDB VBIAS VCAS VDDA VSS"),
+        ports: ports("GA GN AID AIDB AIDD VBIAS VCAS VDDA VSS"),
         instances: replica_row(description, "GA", "AIDB"),
         devices: bias::AID_MIRROR.iter().map(part).collect(),
     }
@@ -286,7 +287,7 @@ pub fn aid_mirror(description: &Description) -> Subckt {
 pub fn bias_tile() -> Subckt {
     let mut instances = vec![instance("XM", "IREF VBIAS VCAS VDDA VSS", "diode_mirror")];
     for row in 1..=bias::AID_ROWS {
-        instances.push(instance(&format!("XA{}", row), "GA GN AID AIDB VBIAS VCAS VDDA VSS", "aid_mirror"));
+        instances.push(instance(&format!("XA{}", row), "GA GN AID AIDB AIDD VBIAS VCAS VDDA VSS", "aid_mirror"));
     }
     for (prefix, count, nets) in [
         ("XDB", bias::VBIAS_DECAPS, "VBIAS VDDA"),

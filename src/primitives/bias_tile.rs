@@ -487,7 +487,7 @@ mod tests {
     fn stand_ins() -> HashMap<String, Block> {
         let mut blocks = HashMap::new();
         blocks.insert("diode_mirror".to_string(), stand_in("diode_mirror", &["IREF", "VBIAS", "VCAS", "VDDA", "VSS"], 90000));
-        blocks.insert("aid_mirror".to_string(), stand_in("aid_mirror", &["GA", "GN", "AID", "AIDB", "VBIAS", "VCAS", "VDDA", "VSS"], 90000));
+        blocks.insert("aid_mirror".to_string(), stand_in("aid_mirror", &["GA", "GN", "AID", "AIDB", "AIDD", "VBIAS", "VCAS", "VDDA", "VSS"], 90000));
         blocks.insert("mos_decap".to_string(), stand_in("mos_decap", &["TOP", "BOTTOM"], 40000));
         blocks
     }

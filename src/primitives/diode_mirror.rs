@@ -1,5 +1,5 @@
 use super::mos::*;
-use super::{rings, switch_pair, unit_source};
+use super::{device, rings, switch_pair, unit_source};
 use crate::bias::{self, Part};
 use crate::description::Description;
 use crate::geometry::{Cell, Rect};
@@ -37,6 +37,9 @@ const VDDA_OFFSET: i64 = 2000;
 const BOTTOM_MARGIN: i64 = 175;
 
 const PIN_LENGTH: i64 = 500;
+
+/// XKT's well starts this far right of the aid row's VDDA stripe.
+const KEEPER_OFFSET: i64 = 1000;
 
 /// Half width of a met2 stripe over a via, and its reach beyond the via's centre at an end.
 const STRIPE_HALF: i64 = VIA_1A.value / 2 + MET2_4.value;
@@ -415,10 +418,36 @@ pub fn draw_aid(parts: &Parts) -> Cell {
     riser(&mut cell, pair.tail.0, pair.tail.1, rails.drain);
     landing(&mut cell, pair.tail.0, rails.drain);
 
-    let order = ["GA", "GN", "AID", "AIDB", "VBIAS", "VCAS", "VDDA", "VSS"];
+    keeper(&mut cell, part(table, "XKT"), &plan, &rails);
+
+    let order = ["GA", "GN", "AID", "AIDB", "AIDD", "VBIAS", "VCAS", "VDDA", "VSS"];
     cell.pins.sort_by_key(|p| order.iter().position(|n| *n == p.name));
     finish(&mut cell, parts, &plan);
     cell
+}
+
+/// XKT in its own n-well right of the VDDA stripe, nwell.8 below the replica row: drain
+/// to the units' drains, source and body to the row's VDDA rail, gate to the AIDD port.
+fn keeper(cell: &mut Cell, keeper: &Part, plan: &Plan, rails: &Rails) {
+    assert!(keeper.drain == "T" && keeper.source == "VDDA" && keeper.body == "VDDA", "{} is not drawn as a tail keeper", keeper.name);
+    let drawn = device::draw("aid_keeper", Polarity::Pmos, keeper.width, &device::fingers(keeper.length, keeper.fingers));
+    let height = drawn.outline.unwrap().height();
+    let pins = cell.place(&drawn, plan.vdda_x + KEEPER_OFFSET, plan.row_y - NWELL_8.value - height, &[HVI, BOUNDARY]);
+    let at = |name: &str| pins.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("{} without pin {}", keeper.name, name)).rect;
+    let centre = |rect: Rect| (snap(rect.centre().0), snap(rect.centre().1));
+    let (source, body) = (at("S"), at("B"));
+
+    // body to source, both up to VDDA, drain up to T
+    cell.add(MET1, Rect::new(source.x0, body.y0, source.x1, source.y1));
+    for (pin, rail) in [("S", rails.vdda), ("D", rails.drain)] {
+        let (x, y) = centre(at(pin));
+        landing(cell, x, y);
+        riser(cell, x, y, rail);
+        landing(cell, x, rail);
+    }
+    let (x, y) = centre(at("G"));
+    landing(cell, x, y);
+    port(cell, keeper.gate, x, y, plan.top);
 }
 
 #[cfg(test)]
@@ -445,7 +474,7 @@ mod tests {
     fn every_port_ends_on_the_top_edge() {
         let parts = parts();
         check_ports(&draw_diode(&parts), &["IREF", "VBIAS", "VCAS", "VDDA", "VSS"]);
-        check_ports(&draw_aid(&parts), &["GA", "GN", "AID", "AIDB", "VBIAS", "VCAS", "VDDA", "VSS"]);
+        check_ports(&draw_aid(&parts), &["GA", "GN", "AID", "AIDB", "AIDD", "VBIAS", "VCAS", "VDDA", "VSS"]);
     }
 
     #[test]
@@ -472,6 +501,24 @@ mod tests {
             r.cell.outline.unwrap().shift(r.dx, r.dy)
         };
         assert!(placed("unit_source").y0 - placed(&parts.pair.name).y1 >= NWELL_8.value);
+    }
+
+    #[test]
+    fn keeper_well_keeps_clear_of_the_other_wells() {
+        let cell = draw_aid(&parts());
+        let own: Vec<&Rect> = cell.shapes_on(NWELL).collect();
+        assert_eq!(own.len(), 1);
+        let keeper = own[0];
+        let mut others = 0;
+        for reference in &cell.references {
+            for well in reference.cell.flatten().shapes_on(NWELL) {
+                let well = well.shift(reference.dx, reference.dy);
+                let apart = (well.x0 - keeper.x1).max(keeper.x0 - well.x1).max(well.y0 - keeper.y1).max(keeper.y0 - well.y1);
+                assert!(apart >= NWELL_8.value, "{:?} and {:?}", keeper, well);
+                others += 1;
+            }
+        }
+        assert!(others > 0);
     }
 
     #[test]

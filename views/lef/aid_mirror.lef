@@ -36,6 +36,14 @@ MACRO aid_mirror
                 RECT 47.02 12.745 47.28 13.245 ; 
         END 
     END AIDB 
+    PIN AIDD 
+        DIRECTION INOUT ; 
+        USE ANALOG ; 
+        PORT 
+            LAYER met2 ;
+                RECT 53.95 12.745 54.21 13.245 ; 
+        END 
+    END AIDD 
     PIN VBIAS 
         DIRECTION INOUT ; 
         USE ANALOG ; 
@@ -74,7 +82,7 @@ MACRO aid_mirror
         LAYER met1 ;
             RECT 0 0.3 91.68 13.07 ; 
         LAYER met2 ;
-            RECT 19.17 0.285 51.74 13.245 ; 
+            RECT 19.17 0.285 54.705 13.245 ; 
     END 
 END aid_mirror 
 END LIBRARY 

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bias_tile
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 102.59 BY 138.105 ;
+    SIZE 103.07 BY 140.205 ;
     PIN IREF 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 133.705 2 134.105 ; 
+                RECT 0 135.805 2 136.205 ; 
         END 
     END IREF 
     PIN PD 
@@ -17,7 +17,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 134.405 2 134.805 ; 
+                RECT 0 136.505 2 136.905 ; 
         END 
     END PD 
     PIN VBIAS 
@@ -25,7 +25,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 127.405 2 127.805 ; 
+                RECT 0 129.505 2 129.905 ; 
         END 
     END VBIAS 
     PIN VCAS 
@@ -33,7 +33,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 128.805 2 129.205 ; 
+                RECT 0 130.905 2 131.305 ; 
         END 
     END VCAS 
     PIN VDDA 
@@ -41,7 +41,7 @@ MACRO bias_tile
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 0 135.805 2 137.805 ; 
+                RECT 0 137.905 2 139.905 ; 
         END 
     END VDDA 
     PIN VSS 
@@ -49,18 +49,18 @@ MACRO bias_tile
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 0 125.105 2 127.105 ; 
+                RECT 0 127.205 2 129.205 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 9.03 0.36 101.48 128.71 ; 
+            RECT 9.51 0.36 101.96 130.11 ; 
         LAYER met1 ;
-            RECT 8.7 0.3 101.55 128.665 ; 
+            RECT 9.18 0.3 102.03 130.065 ; 
         LAYER met2 ;
-            RECT 0.5 0.285 101.445 136.99 ; 
+            RECT 0.5 0.285 101.925 139.09 ; 
         LAYER met3 ;
-            RECT 0 13.53 102.09 137.805 ; 
+            RECT 0 13.53 102.57 139.905 ; 
     END 
 END bias_tile 
 END LIBRARY 
