@@ -21,6 +21,12 @@ pub const NMOS_MARGIN: i64 = 550;
 /// Clearance above and below an NMOS cell, for the implants.
 const NMOS_MARGIN_Y: i64 = 200;
 
+/// Licons in each contact column, and the length of tap that each tap licon serves from its
+/// middle, which keeps every diffusion inside the latch-up distance of LU.3. The tile's
+/// devices carry microamps, and every cut adds to its extracted netlist.
+const COLUMN_CUTS: usize = 3;
+const TAP_PITCH: i64 = 20_000;
+
 /// met1 around a via, along the side with via.5a and across it with via.4a.
 pub const VIA_ALONG: i64 = VIA_1A.value + 2 * VIA_5A.value;
 pub const VIA_ACROSS: i64 = VIA_1A.value + 2 * VIA_4A.value;
@@ -41,7 +47,7 @@ const TAP_TOPS: [i64; 3] = [-TAP_GAP, BAR_TOP - VIA_ACROSS - 160, -1110];
 /// via.4a and via.5a.
 pub fn draw(name: &str, polarity: Polarity, width: i64, pieces: &[Piece]) -> Cell {
     let mut cell = Cell::new(name);
-    let row = draw_row_of(&mut cell, polarity, 0, 0, width, pieces);
+    let row = draw_row_sparse(&mut cell, polarity, 0, 0, width, pieces, COLUMN_CUTS);
     let diff = row.diff;
 
     // gates, one licon each, joined along each run on one net
@@ -126,11 +132,12 @@ pub fn draw(name: &str, polarity: Polarity, width: i64, pieces: &[Piece]) -> Cel
     let tap_y1 = TAP_TOPS[joined];
     let tap_y0 = tap_y1 - DIFFTAP_14.value;
     let tap_x0 = diff.x0 - TAP_REACH;
-    let (_, cuts) = match polarity {
-        Polarity::Nmos => ptap_strip(&mut cell, tap_x0, tap_y0, diff.x1),
-        Polarity::Pmos => ntap_strip(&mut cell, tap_x0, tap_y0, diff.x1),
+    let count = tap_cuts(tap_x0, diff.x1, TAP_PITCH);
+    let (li, cuts) = match polarity {
+        Polarity::Nmos => ptap_strip_centred(&mut cell, tap_x0, tap_y0, diff.x1, count),
+        Polarity::Pmos => ntap_strip_centred(&mut cell, tap_x0, tap_y0, diff.x1, count),
     };
-    mcons(&mut cell, &cuts, false);
+    mcons_sparse(&mut cell, &[tap_row(&li)], false, &cuts);
     let rail = Rect::new(tap_x0, tap_y0, diff.x1, tap_y1);
     cell.add(MET1, rail);
     cell.pin("B", MET1, rail);
@@ -164,7 +171,7 @@ fn snap_up(value: i64) -> i64 {
 
 /// A vertical strap over a contact, at least VIA_ALONG long so that it takes a via.
 fn tall_strap(cell: &mut Cell, cuts: &[Rect]) -> Rect {
-    let metal = strap(cell, cuts, true);
+    let metal = strap_sparse(cell, cuts, true, cuts);
     if metal.height() >= VIA_ALONG {
         return metal;
     }
@@ -232,6 +239,19 @@ mod tests {
         let bar = cell.shapes_on(LI).find(|r| r.y1 < diff.y0 && r.height() == LI_1.value && r.width() > 1000).unwrap();
         let tap_li = cell.shapes_on(LI).filter(|r| r.y1 < bar.y0).map(|r| r.y1).max().unwrap();
         assert!(bar.y0 - tap_li >= LI_3.value);
+    }
+
+    #[test]
+    fn wide_columns_take_few_cuts() {
+        let cell = draw("probe", Polarity::Pmos, 4000, &fingers(500, 2));
+        let diff = *cell.shapes_on(DIFF).next().unwrap();
+        let in_diff = cell.shapes_on(LICON).filter(|c| c.y0 >= diff.y0 && c.y1 <= diff.y1).count();
+        assert_eq!(in_diff, 3 * COLUMN_CUTS);
+        let tap = *cell.shapes_on(TAP).next().unwrap();
+        let on_tap = cell.shapes_on(LICON).filter(|c| c.y0 >= tap.y0 && c.y1 <= tap.y1).count();
+        assert_eq!(on_tap, tap_cuts(tap.x0, tap.x1, TAP_PITCH));
+        let mcons_on_tap = cell.shapes_on(MCON).filter(|c| c.y0 >= tap.y0 && c.y1 <= tap.y1).count();
+        assert_eq!(mcons_on_tap, on_tap);
     }
 
     #[test]

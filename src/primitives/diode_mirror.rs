@@ -15,6 +15,13 @@ const TAP_DROP: i64 = 800;
 const TAP_REACH: i64 = 1000;
 const TAP_VIA: i64 = 700;
 
+/// Licons in each contact column and on each gate of a strip, and the length of the p-tap
+/// below that each of its licons serves from its middle. The strips carry tens of
+/// microamps, and every cut adds to the tile's extracted netlist.
+const COLUMN_CUTS: usize = 3;
+const GATE_CUTS: usize = 3;
+const TAP_PITCH: i64 = 20_000;
+
 /// Space between the strips, and from the second strip to the switch pair.
 const STRIP_GAP: i64 = 3000;
 const FIRST_STRIP: i64 = 20_000;
@@ -99,6 +106,7 @@ fn track(cell: &mut Cell, from: i64, to: i64, y: i64) {
 /// Via positions of one NMOS composite.
 pub struct Composite {
     pub diff: Rect,
+    pub source: i64,
     pub gate: (i64, i64),
     pub out: (i64, i64),
 }
@@ -123,15 +131,15 @@ fn composite(cell: &mut Cell, x0: i64, y0: i64, lower: &Part, upper: &Part) -> C
         pieces.push(Piece::Gate(upper.gate, upper.length));
         pieces.push(Piece::Contact(if finger % 2 == 0 { upper.drain } else { inner }));
     }
-    let row = draw_row_of(cell, Polarity::Nmos, x0, y0, lower.width, &pieces);
+    let row = draw_row_sparse(cell, Polarity::Nmos, x0, y0, lower.width, &pieces, COLUMN_CUTS);
 
     // gates
     let mut pad: Option<Rect> = None;
     let mut covered: Option<Rect> = None;
     let mut cuts = Vec::new();
     for gate in &row.gates {
-        let (li, gate_cuts) = gate_contact(cell, gate, &row.diff, true);
-        let span = mcons(cell, &gate_cuts, false);
+        let (li, gate_cuts) = gate_contact_sparse(cell, gate, &row.diff, true, GATE_CUTS);
+        let span = mcons_sparse(cell, &gate_cuts, false, &gate_cuts);
         pad = Some(pad.map_or(li, |all| all.union(&li)));
         covered = Some(covered.map_or(span, |all| all.union(&span)));
         cuts.extend(gate_cuts);
@@ -148,16 +156,18 @@ fn composite(cell: &mut Cell, x0: i64, y0: i64, lower: &Part, upper: &Part) -> C
     let tap_y = y0 - TAP_DROP + DIFFTAP_14.value / 2;
     let mut bar: Option<Rect> = None;
     let mut outs: Vec<Rect> = Vec::new();
+    let mut source = None;
     for contact in &row.contacts {
         let li = contact.li;
         if contact.net == lower.source {
             cell.add(LI, Rect::new(li.x0, tap_y, li.x1, li.y1));
+            source = Some(li.centre().0);
         } else if contact.net == inner {
             cell.add(LI, Rect::new(li.x0, y0 - INNER_DROP, li.x1, li.y1));
             let foot = Rect::new(li.x0, y0 - INNER_DROP, li.x1, y0 - INNER_DROP + LI_1.value);
             bar = Some(bar.map_or(foot, |all| all.union(&foot)));
         } else {
-            outs.push(strap(cell, &contact.cuts, true));
+            outs.push(strap_sparse(cell, &contact.cuts, true, &contact.cuts));
         }
     }
     cell.add(LI, bar.expect("composite without an inner contact"));
@@ -170,6 +180,7 @@ fn composite(cell: &mut Cell, x0: i64, y0: i64, lower: &Part, upper: &Part) -> C
 
     Composite {
         diff: row.diff,
+        source: source.expect("composite without a source contact"),
         gate: (gate_x, gate_y),
         out: (out_x, out_y),
     }
@@ -275,10 +286,15 @@ fn replica_pair(cell: &mut Cell, parts: &Parts, plan: &Plan) -> Pair {
     pair
 }
 
-/// p-tap on VSS under the strips, and the VSS stripe at its left end.
-fn ptap(cell: &mut Cell, plan: &Plan, x1: i64) {
-    let (_, cuts) = ptap_strip(cell, plan.strips[0] - TAP_REACH, -TAP_DROP, x1);
-    strap(cell, &cuts, false);
+/// p-tap on VSS under the strips, and the VSS stripe at its left end. An mcon sits at the
+/// foot of each source column, where the strip's current leaves the li.
+fn ptap(cell: &mut Cell, plan: &Plan, x1: i64, sources: &[i64]) {
+    let x0 = plan.strips[0] - TAP_REACH;
+    let (li, cuts) = ptap_strip_centred(cell, x0, -TAP_DROP, x1, tap_cuts(x0, x1, TAP_PITCH));
+    let tap_y = -TAP_DROP + DIFFTAP_14.value / 2;
+    let mut near = cuts.clone();
+    near.extend(sources.iter().map(|&x| Rect::centred(x, tap_y, MCON_1.value, MCON_1.value)));
+    strap_sparse(cell, &[tap_row(&li)], false, &near);
     landing(cell, plan.vss_x, -TAP_DROP + DIFFTAP_14.value / 2);
 }
 
@@ -306,7 +322,7 @@ pub fn draw_diode(parts: &Parts) -> Cell {
     let pair = replica_pair(&mut cell, parts, &plan);
     let diode = composite(&mut cell, plan.strips[0], 0, diode, diode_upper);
     let leg = composite(&mut cell, plan.strips[1], 0, leg, leg_upper);
-    ptap(&mut cell, &plan, leg.diff.x1 + TAP_REACH);
+    ptap(&mut cell, &plan, leg.diff.x1 + TAP_REACH, &[diode.source, leg.source]);
     let [vss_y, iref_y] = plan.tracks;
 
     // IREF: diode gate and drain, leg gate
@@ -378,7 +394,7 @@ pub fn draw_aid(parts: &Parts) -> Cell {
     let vbias_x = drain.x1 + VDDA_OFFSET / 4;
     cell.add(MET1, Rect::new(drain.x0, leg.out.1 - TRACK_HALF, vbias_x + VIA_PAD.0 / 2, leg.out.1 + TRACK_HALF));
     landing(&mut cell, vbias_x, leg.out.1);
-    ptap(&mut cell, &plan, xs.diff.x1 + TAP_REACH);
+    ptap(&mut cell, &plan, xs.diff.x1 + TAP_REACH, &[leg.source]);
     let [_, vbias_y] = plan.tracks;
 
     // NA: leg drain to XS source on met2
@@ -485,6 +501,28 @@ mod tests {
         gates.sort();
         assert_eq!(gates, vec![upper.length, upper.length, upper.length, upper.length, lower.length]);
         assert_eq!(cell.shapes_on(DIFF).count(), 1);
+        let diff = composite.diff;
+        let in_diff = cell.shapes_on(LICON).filter(|c| c.y0 >= diff.y0 && c.y1 <= diff.y1).count();
+        assert_eq!(in_diff, (upper.fingers + 2) * COLUMN_CUTS);
+    }
+
+    #[test]
+    fn every_source_column_has_an_mcon_at_its_foot() {
+        let parts = parts();
+        let cell = draw_diode(&parts);
+        let tap = *cell.shapes_on(TAP).next().unwrap();
+        let tap_y = tap.centre().1;
+        let source_feet: Vec<i64> = cell
+            .shapes_on(LI)
+            .filter(|r| r.y0 == tap_y && r.width() == LICON_1.value)
+            .map(|r| r.centre().0)
+            .collect();
+        assert_eq!(source_feet.len(), 2);
+        let on_tap: Vec<Rect> = cell.shapes_on(MCON).filter(|m| m.y0 >= tap.y0 && m.y1 <= tap.y1).copied().collect();
+        assert!(on_tap.len() < (tap.width() / (MCON_1.value + MCON_2.value)) as usize / 4);
+        for x in source_feet {
+            assert!(on_tap.iter().any(|m| (m.centre().0 - x).abs() <= (MCON_1.value + MCON_2.value) / 2));
+        }
     }
 
     /// Shapes below the channel that lie wholly inside a strip's box.

@@ -73,6 +73,29 @@ pub fn cut_offsets(length: i64, margin: i64, size: i64, pitch: i64) -> Vec<i64> 
     (0..count).map(|i| start + i * pitch).collect()
 }
 
+/// `count` of the offsets, spread from the first to the last, or the middle one for a count
+/// of one; all of them when there are no more than `count`.
+pub fn spread(offsets: Vec<i64>, count: usize) -> Vec<i64> {
+    if count == 0 || count >= offsets.len() {
+        return offsets;
+    }
+    if count == 1 {
+        return vec![offsets[offsets.len() / 2]];
+    }
+    let last = offsets.len() - 1;
+    (0..count).map(|i| offsets[i * last / (count - 1)]).collect()
+}
+
+/// `count` of the offsets, each at the middle of an equal share of the row, so that no
+/// point of the row is further than half a share from one.
+pub fn spread_centred(offsets: Vec<i64>, count: usize) -> Vec<i64> {
+    if count == 0 || count >= offsets.len() {
+        return offsets;
+    }
+    let length = offsets.len();
+    (0..count).map(|i| offsets[(2 * i + 1) * length / (2 * count)]).collect()
+}
+
 /// Diffusion length of a row of pieces.
 pub fn row_length(pieces: &[Piece]) -> i64 {
     pieces
@@ -92,6 +115,16 @@ pub fn draw_row(cell: &mut Cell, x0: i64, y0: i64, width: i64, pieces: &[Piece])
 
 /// Draws a row of thick-oxide devices of either type on one diffusion strip, left to right.
 pub fn draw_row_of(cell: &mut Cell, polarity: Polarity, x0: i64, y0: i64, width: i64, pieces: &[Piece]) -> Row {
+    draw_row_with(cell, polarity, x0, y0, width, pieces, None)
+}
+
+/// As draw_row_of, with at most `count` licons in each source or drain column, spread from
+/// end to end, for devices that carry microamps.
+pub fn draw_row_sparse(cell: &mut Cell, polarity: Polarity, x0: i64, y0: i64, width: i64, pieces: &[Piece], count: usize) -> Row {
+    draw_row_with(cell, polarity, x0, y0, width, pieces, Some(count))
+}
+
+fn draw_row_with(cell: &mut Cell, polarity: Polarity, x0: i64, y0: i64, width: i64, pieces: &[Piece], count: Option<usize>) -> Row {
     let pitch = LICON_1.value + LICON_2.value;
     let mut x = x0;
     let mut contacts = Vec::new();
@@ -101,7 +134,11 @@ pub fn draw_row_of(cell: &mut Cell, polarity: Polarity, x0: i64, y0: i64, width:
         match piece {
             Piece::Contact(net) => {
                 let cut_x = x + LICON_5C.value;
-                let cuts: Vec<Rect> = cut_offsets(width, LICON_5C.value, LICON_1.value, pitch)
+                let mut offsets = cut_offsets(width, LICON_5C.value, LICON_1.value, pitch);
+                if let Some(count) = count {
+                    offsets = spread(offsets, count);
+                }
+                let cuts: Vec<Rect> = offsets
                     .into_iter()
                     .map(|dy| Rect::new(cut_x, y0 + dy, cut_x + LICON_1.value, y0 + dy + LICON_1.value))
                     .collect();
@@ -148,6 +185,12 @@ pub fn gate_contact(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool) -> (
     poly_contact(cell, gate.poly.x0, gate.poly.x1, cy)
 }
 
+/// As gate_contact, with at most `count` licons spread along the gate.
+pub fn gate_contact_sparse(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool, count: usize) -> (Rect, Vec<Rect>) {
+    let cy = gate_stub(cell, gate, diff, above);
+    poly_contact_with(cell, gate.poly.x0, gate.poly.x1, cy, Some(count))
+}
+
 /// As gate_contact, with one licon at the middle of the gate, so that the pad of a long
 /// gate is no wider than that of a short one.
 pub fn gate_contact_single(cell: &mut Cell, gate: &Gate, diff: &Rect, above: bool) -> (Rect, Vec<Rect>) {
@@ -188,8 +231,16 @@ pub fn poly_contact_single(cell: &mut Cell, cx: i64, cy: i64) -> (Rect, Vec<Rect
 /// Contacts poly that spans x0..x1 and covers cy with licon.8a to spare. Returns the li pad
 /// and the cuts.
 pub fn poly_contact(cell: &mut Cell, x0: i64, x1: i64, cy: i64) -> (Rect, Vec<Rect>) {
+    poly_contact_with(cell, x0, x1, cy, None)
+}
+
+fn poly_contact_with(cell: &mut Cell, x0: i64, x1: i64, cy: i64, count: Option<usize>) -> (Rect, Vec<Rect>) {
     let pitch = LICON_1.value + LICON_2.value;
-    let cuts: Vec<Rect> = cut_offsets(x1 - x0, LICON_8.value, LICON_1.value, pitch)
+    let mut offsets = cut_offsets(x1 - x0, LICON_8.value, LICON_1.value, pitch);
+    if let Some(count) = count {
+        offsets = spread(offsets, count);
+    }
+    let cuts: Vec<Rect> = offsets
         .into_iter()
         .map(|dx| Rect::centred(x0 + dx + LICON_1.value / 2, cy, LICON_1.value, LICON_1.value))
         .collect();
@@ -209,28 +260,64 @@ pub fn poly_contact(cell: &mut Cell, x0: i64, x1: i64, cy: i64) -> (Rect, Vec<Re
 /// mcons along the span of a row or column of licons, at the mcon pitch, which is wider
 /// than the licon pitch. Returns the span that they cover.
 pub fn mcons(cell: &mut Cell, cuts: &[Rect], vertical: bool) -> Rect {
+    let row = mcon_row(cuts, vertical);
+    for mcon in &row {
+        cell.add(MCON, *mcon);
+    }
+    row.iter().fold(row[0], |acc, m| acc.union(m))
+}
+
+/// As mcons, with only the mcons of that row nearest to each of `near`. Returns the span
+/// that the whole row would cover, so that met1 over it is drawn as over a full row.
+pub fn mcons_sparse(cell: &mut Cell, cuts: &[Rect], vertical: bool, near: &[Rect]) -> Rect {
+    let row = mcon_row(cuts, vertical);
+    let along = |r: &Rect| if vertical { r.centre().1 } else { r.centre().0 };
+    let mut picked: Vec<usize> = near
+        .iter()
+        .map(|target| (0..row.len()).min_by_key(|&i| (along(&row[i]) - along(target)).abs()).unwrap())
+        .collect();
+    picked.sort();
+    picked.dedup();
+    for i in picked {
+        cell.add(MCON, row[i]);
+    }
+    row.iter().fold(row[0], |acc, m| acc.union(m))
+}
+
+fn mcon_row(cuts: &[Rect], vertical: bool) -> Vec<Rect> {
     let first = cuts.first().expect("mcons over no cuts");
     let span = cuts.iter().fold(*first, |acc, c| acc.union(c));
     let pitch = MCON_1.value + MCON_2.value;
     let size = MCON_1.value;
     let (length, across) = if vertical { (span.height(), span.width()) } else { (span.width(), span.height()) };
     assert!(across >= size, "cut row narrower than an mcon");
-    let mut covered: Option<Rect> = None;
-    for offset in cut_offsets(length, 0, size, pitch) {
-        let mcon = if vertical {
-            Rect::new(span.x0, span.y0 + offset, span.x0 + size, span.y0 + offset + size)
-        } else {
-            Rect::new(span.x0 + offset, span.y0, span.x0 + offset + size, span.y0 + size)
-        };
-        cell.add(MCON, mcon);
-        covered = Some(covered.map_or(mcon, |c| c.union(&mcon)));
-    }
-    covered.expect("cut row shorter than an mcon")
+    let row: Vec<Rect> = cut_offsets(length, 0, size, pitch)
+        .into_iter()
+        .map(|offset| {
+            if vertical {
+                Rect::new(span.x0, span.y0 + offset, span.x0 + size, span.y0 + offset + size)
+            } else {
+                Rect::new(span.x0 + offset, span.y0, span.x0 + offset + size, span.y0 + size)
+            }
+        })
+        .collect();
+    assert!(!row.is_empty(), "cut row shorter than an mcon");
+    row
 }
 
 /// mcons over a row or column of licons, and met1 that covers them with met1.5 on the long sides.
 pub fn strap(cell: &mut Cell, cuts: &[Rect], vertical: bool) -> Rect {
     let span = mcons(cell, cuts, vertical);
+    strap_metal(cell, span, vertical)
+}
+
+/// As strap, with mcons only next to each of `near`; the met1 is that of a full strap.
+pub fn strap_sparse(cell: &mut Cell, cuts: &[Rect], vertical: bool, near: &[Rect]) -> Rect {
+    let span = mcons_sparse(cell, cuts, vertical, near);
+    strap_metal(cell, span, vertical)
+}
+
+fn strap_metal(cell: &mut Cell, span: Rect, vertical: bool) -> Rect {
     let (dx, dy) = if vertical {
         (MET1_5.value, MET1_4.value)
     } else {
@@ -252,7 +339,12 @@ pub fn ntap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect
 /// An n-tap strip with `count` licons spread from end to end, for a tile repeated so often
 /// that every cut would weigh on the extracted netlist.
 pub fn ntap_strip_sparse(cell: &mut Cell, x0: i64, y0: i64, x1: i64, count: usize) -> (Rect, Vec<Rect>) {
-    tap_strip_of(cell, NSDM, x0, y0, x1, Some(count))
+    tap_strip_of(cell, NSDM, x0, y0, x1, Cuts::Ends(count))
+}
+
+/// An n-tap strip with `count` licons, each in the middle of an equal share of its length.
+pub fn ntap_strip_centred(cell: &mut Cell, x0: i64, y0: i64, x1: i64, count: usize) -> (Rect, Vec<Rect>) {
+    tap_strip_of(cell, NSDM, x0, y0, x1, Cuts::Centred(count))
 }
 
 /// Contacted p-tap strip on the substrate. Returns the li strip and the cuts.
@@ -260,34 +352,58 @@ pub fn ptap_strip(cell: &mut Cell, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect
     tap_strip(cell, PSDM, x0, y0, x1)
 }
 
-fn tap_strip(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
-    tap_strip_of(cell, implant, x0, y0, x1, None)
+/// A p-tap strip with `count` licons, each in the middle of an equal share of its length.
+pub fn ptap_strip_centred(cell: &mut Cell, x0: i64, y0: i64, x1: i64, count: usize) -> (Rect, Vec<Rect>) {
+    tap_strip_of(cell, PSDM, x0, y0, x1, Cuts::Centred(count))
 }
 
-fn tap_strip_of(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64, count: Option<usize>) -> (Rect, Vec<Rect>) {
+/// Licons for a centred tap strip from x0 to x1, one for each `pitch` of its length or part
+/// of it.
+pub fn tap_cuts(x0: i64, x1: i64, pitch: i64) -> usize {
+    let length = (x1 - x0).abs();
+    (((length + pitch - 1) / pitch) as usize).max(1)
+}
+
+enum Cuts {
+    All,
+    Ends(usize),
+    Centred(usize),
+}
+
+fn tap_strip(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64) -> (Rect, Vec<Rect>) {
+    tap_strip_of(cell, implant, x0, y0, x1, Cuts::All)
+}
+
+fn tap_strip_of(cell: &mut Cell, implant: Layer, x0: i64, y0: i64, x1: i64, pick: Cuts) -> (Rect, Vec<Rect>) {
     let height = DIFFTAP_14.value;
     let tap = Rect::new(x0, y0, x1, y0 + height);
     cell.add(TAP, tap);
     cell.add(implant, tap.grow(PSD_5A.value, PSD_5A.value));
     let pitch = LICON_1.value + LICON_2.value;
     let cy = y0 + height / 2;
-    let mut offsets = cut_offsets(x1 - x0, LICON_7.value, LICON_1.value, pitch);
-    if let Some(count) = count.filter(|&c| c >= 2 && c < offsets.len()) {
-        let last = offsets.len() - 1;
-        offsets = (0..count).map(|i| offsets[i * last / (count - 1)]).collect();
-    }
-    let cuts: Vec<Rect> = offsets
-        .into_iter()
-        .map(|dx| Rect::centred(x0 + dx + LICON_1.value / 2, cy, LICON_1.value, LICON_1.value))
-        .collect();
+    let cut = |dx: i64| Rect::centred(x0 + dx + LICON_1.value / 2, cy, LICON_1.value, LICON_1.value);
+    let all = cut_offsets(x1 - x0, LICON_7.value, LICON_1.value, pitch);
+    let first = cut(*all.first().expect("tap too short for a contact"));
+    let last = cut(*all.last().unwrap());
+    let offsets = match pick {
+        Cuts::All => all,
+        Cuts::Ends(count) => spread(all, count),
+        Cuts::Centred(count) => spread_centred(all, count),
+    };
+    let cuts: Vec<Rect> = offsets.into_iter().map(cut).collect();
     for cut in &cuts {
         cell.add(LICON, *cut);
     }
-    let first = cuts.first().expect("tap too short for a contact");
-    let last = cuts.last().unwrap();
+
+    // li over the whole row of cut places, so that mcons can go anywhere along it
     let li = Rect::new(first.x0 - LI_5.value, first.y0, last.x1 + LI_5.value, last.y1);
     cell.add(LI, li);
     (li, cuts)
+}
+
+/// The row of cut places under a tap strip's li, for mcons anywhere along the strip.
+pub fn tap_row(li: &Rect) -> Rect {
+    li.grow(-LI_5.value, 0)
 }
 
 /// Half width of met1 beyond the centre of an mcon that it covers with met1.5.
@@ -352,6 +468,80 @@ mod tests {
         assert!(offsets[0] >= 60);
         assert!(offsets.last().unwrap() + 170 <= 6000 - 60);
         assert!(cut_offsets(200, 60, 170, 340).is_empty());
+    }
+
+    #[test]
+    fn spread_keeps_both_ends() {
+        let offsets: Vec<i64> = (0..10).map(|i| i * 340).collect();
+        assert_eq!(spread(offsets.clone(), 3), vec![0, 1360, 3060]);
+        assert_eq!(spread(offsets.clone(), 2), vec![0, 3060]);
+        assert_eq!(spread(offsets.clone(), 10), offsets);
+        assert_eq!(spread(offsets.clone(), 11), offsets);
+        assert_eq!(spread(offsets.clone(), 1), vec![1700]);
+        assert_eq!(spread(offsets.clone(), 0), offsets);
+        assert!(spread(Vec::new(), 3).is_empty());
+    }
+
+    #[test]
+    fn sparse_row_spreads_its_column_cuts() {
+        let pieces = [Piece::Contact("S"), Piece::Gate("G", 500), Piece::Contact("D")];
+        let mut cell = Cell::new("row");
+        let full = draw_row_of(&mut cell, Polarity::Nmos, 0, 0, 5000, &pieces);
+        let mut cell = Cell::new("row");
+        let sparse = draw_row_sparse(&mut cell, Polarity::Nmos, 0, 0, 5000, &pieces, 3);
+        for (dense, thin) in full.contacts.iter().zip(&sparse.contacts) {
+            assert_eq!(thin.cuts.len(), 3);
+            assert_eq!(thin.li, dense.li);
+            assert_eq!((thin.cuts[0], thin.cuts[2]), (dense.cuts[0], *dense.cuts.last().unwrap()));
+        }
+        let mut cell = Cell::new("row");
+        let narrow = draw_row_sparse(&mut cell, Polarity::Nmos, 0, 0, 500, &pieces, 3);
+        assert_eq!(narrow.contacts[0].cuts.len(), 1);
+    }
+
+    #[test]
+    fn sparse_strap_keeps_the_full_metal() {
+        let cuts: Vec<Rect> = (0..12).map(|i| Rect::new(0, i * 340, 170, i * 340 + 170)).collect();
+        let mut cell = Cell::new("full");
+        let full = strap(&mut cell, &cuts, true);
+        let all = cell.shapes_on(MCON).count();
+        let mut cell = Cell::new("sparse");
+        let near = [cuts[11], cuts[0], cuts[0], cuts[5]];
+        let thin = strap_sparse(&mut cell, &cuts, true, &near);
+        assert_eq!(thin, full);
+        let picked: Vec<Rect> = cell.shapes_on(MCON).copied().collect();
+        assert_eq!(picked.len(), 3);
+        assert!(all > picked.len());
+        for target in [cuts[0], cuts[5], cuts[11]] {
+            let gap = picked.iter().map(|m| (m.centre().1 - target.centre().1).abs()).min().unwrap();
+            assert!(gap <= (MCON_1.value + MCON_2.value) / 2);
+        }
+    }
+
+    #[test]
+    fn tap_cuts_keep_within_the_pitch() {
+        assert_eq!(tap_cuts(0, 1000, 10000), 1);
+        assert_eq!(tap_cuts(0, 10000, 10000), 1);
+        assert_eq!(tap_cuts(0, 10001, 10000), 2);
+        assert_eq!(tap_cuts(20001, 0, 10000), 3);
+        assert_eq!(tap_cuts(0, 0, 10000), 1);
+    }
+
+    #[test]
+    fn centred_cuts_sit_in_their_shares() {
+        let offsets: Vec<i64> = (0..8).map(|i| i * 340).collect();
+        assert_eq!(spread_centred(offsets.clone(), 2), vec![680, 2040]);
+        assert_eq!(spread_centred(offsets.clone(), 1), vec![1360]);
+        assert_eq!(spread_centred(offsets.clone(), 8), offsets);
+        assert_eq!(spread_centred(offsets.clone(), 0), offsets);
+        let mut cell = Cell::new("tap");
+        let (li, cuts) = ntap_strip_centred(&mut cell, 0, 0, 20000, 2);
+        let tap = *cell.shapes_on(TAP).next().unwrap();
+        assert_eq!(cuts.len(), 2);
+        assert!(cuts[0].x0 - tap.x0 > 3000 && tap.x1 - cuts[1].x1 > 3000);
+        let (full, _) = ntap_strip(&mut Cell::new("full"), 0, 0, 20000);
+        assert_eq!(li, full);
+        assert!(cuts.iter().all(|c| c.x0 >= tap_row(&li).x0 && c.x1 <= tap_row(&li).x1));
     }
 
     #[test]

@@ -29,9 +29,27 @@ pub fn height(size: LoadSize) -> i64 {
     BAR_DROP + size.finger_width + GATE_CONTACT_OFFSET + PAD_HALF_HEIGHT
 }
 
+/// Licons in each contact column, on each gate and on the n-tap of the standalone cell. The
+/// tile holds sixteen of these cells and every cut adds to its extracted netlist, while the
+/// plates carry only the charge of the bias nodes and the well next to nothing. The two tap
+/// licons sit at a quarter and three quarters of the strip, which keeps every p-diffusion
+/// within 11 um of one, inside LU.3.
+const SPARSE_COLUMN: usize = 3;
+const SPARSE_GATE: usize = 1;
+const SPARSE_TAP: usize = 2;
+
 /// Draws a PMOS capacitor of equal fingers with its bottom-plate bar's lower edge at y0 and
 /// its well's left edge at x0. The gates are contacted above the strip.
 pub fn draw_into(cell: &mut Cell, x0: i64, y0: i64, size: LoadSize) -> Decap {
+    draw_into_with(cell, x0, y0, size, None)
+}
+
+/// As draw_into, with at most `count` licons in each contact column and on each gate.
+pub fn draw_into_sparse(cell: &mut Cell, x0: i64, y0: i64, size: LoadSize, count: (usize, usize)) -> Decap {
+    draw_into_with(cell, x0, y0, size, Some(count))
+}
+
+fn draw_into_with(cell: &mut Cell, x0: i64, y0: i64, size: LoadSize, count: Option<(usize, usize)>) -> Decap {
     let mut pieces = vec![Piece::Contact("BOTTOM")];
     for _ in 0..size.fingers {
         pieces.push(Piece::Gate("TOP", size.length));
@@ -39,13 +57,19 @@ pub fn draw_into(cell: &mut Cell, x0: i64, y0: i64, size: LoadSize) -> Decap {
     }
     let diff_x0 = x0 + DIFFTAP_17.value;
     let diff_y0 = y0 + BAR_DROP;
-    let row = draw_row(cell, diff_x0, diff_y0, size.finger_width, &pieces);
+    let row = match count {
+        Some((column, _)) => draw_row_sparse(cell, Polarity::Pmos, diff_x0, diff_y0, size.finger_width, &pieces, column),
+        None => draw_row(cell, diff_x0, diff_y0, size.finger_width, &pieces),
+    };
 
     // top plate
     let mut top: Option<Rect> = None;
     let mut top_cuts = Vec::new();
     for gate in &row.gates {
-        let (li, cuts) = gate_contact(cell, gate, &row.diff, true);
+        let (li, cuts) = match count {
+            Some((_, per_gate)) => gate_contact_sparse(cell, gate, &row.diff, true, per_gate),
+            None => gate_contact(cell, gate, &row.diff, true),
+        };
         top = Some(top.map_or(li, |all| all.union(&li)));
         top_cuts.extend(cuts);
     }
@@ -90,14 +114,17 @@ pub fn cell_size() -> LoadSize {
 /// n-well, both on met1 bars across the cell with no met2 above them.
 pub fn draw(size: LoadSize) -> Cell {
     let mut cell = Cell::new("mos_decap");
-    let decap = draw_into(&mut cell, 0, 0, size);
+    let decap = draw_into_sparse(&mut cell, 0, 0, size, (SPARSE_COLUMN, SPARSE_GATE));
 
     // well tie under the bottom plate
     let tap_y0 = decap.bottom.y0 - TAP_DROP;
-    let (tap_li, tap_cuts) = ntap_strip(&mut cell, decap.diff.x0, tap_y0, decap.diff.x1);
+    let (tap_li, tap_cuts) = ntap_strip_centred(&mut cell, decap.diff.x0, tap_y0, decap.diff.x1, SPARSE_TAP);
     cell.add(LI, Rect::new(tap_li.x0, tap_li.y0, tap_li.x1, decap.bottom.y1));
-    let bottom = strap(&mut cell, &tap_cuts, false);
-    let top = strap(&mut cell, &decap.top_cuts, false);
+
+    // one mcon over each tap licon and one at each end of the top plate
+    let bottom = strap_sparse(&mut cell, &[tap_row(&tap_li)], false, &tap_cuts);
+    let ends = [decap.top_cuts[0], *decap.top_cuts.last().unwrap()];
+    let top = strap_sparse(&mut cell, &decap.top_cuts, false, &ends);
     cell.pin("TOP", MET1, top);
     cell.pin("BOTTOM", MET1, bottom);
 
@@ -142,6 +169,21 @@ mod tests {
         // the contacts' li reach down to the bottom bar and stop short of the top plate
         let highest_contact = cell.shapes_on(LI).filter(|r| r.y0 == decap.bottom.y0 && r.height() > LI_1.value).map(|r| r.y1).max().unwrap();
         assert!(decap.top.y0 - highest_contact >= LI_3.value);
+    }
+
+    #[test]
+    fn cell_is_sparse_and_loads_stay_full() {
+        let size = cell_size();
+        let mut loads = Cell::new("probe");
+        draw_into(&mut loads, 0, 0, size);
+        let cell = draw(size);
+        let columns = size.fingers + 1;
+        let cuts = cell.shapes_on(LICON).count();
+        assert_eq!(cuts, columns * SPARSE_COLUMN + size.fingers * SPARSE_GATE + SPARSE_TAP);
+        let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap().rect;
+        assert!(pin("TOP").width() > well_width(size) / 2 && pin("BOTTOM").width() > well_width(size) / 2);
+        assert!(loads.shapes_on(LICON).count() > 3 * cuts);
+        assert_eq!(cell.shapes_on(MCON).count(), SPARSE_TAP + 2);
     }
 
     #[test]

@@ -9,7 +9,7 @@ MACRO mos_decap
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 0.875 6.155 37.105 6.445 ; 
+                RECT 3.205 6.155 35.115 6.445 ; 
         END 
     END TOP 
     PIN BOTTOM 
@@ -30,14 +30,14 @@ MACRO mos_decap
             RECT 26.84 1.055 27.01 5.805 ; 
             RECT 32.13 1.055 32.3 5.805 ; 
             RECT 37.42 1.055 37.59 5.805 ; 
-            RECT 0.825 6.125 5.415 6.475 ; 
-            RECT 6.115 6.125 10.705 6.475 ; 
-            RECT 11.405 6.125 15.995 6.475 ; 
-            RECT 16.695 6.125 21.285 6.475 ; 
-            RECT 21.985 6.125 26.575 6.475 ; 
-            RECT 27.275 6.125 31.865 6.475 ; 
-            RECT 32.565 6.125 37.155 6.475 ; 
-            RECT 0.825 6.125 37.155 6.475 ; 
+            RECT 3.205 6.125 3.375 6.475 ; 
+            RECT 8.495 6.125 8.665 6.475 ; 
+            RECT 13.785 6.125 13.955 6.475 ; 
+            RECT 19.075 6.125 19.245 6.475 ; 
+            RECT 24.365 6.125 24.535 6.475 ; 
+            RECT 29.655 6.125 29.825 6.475 ; 
+            RECT 34.945 6.125 35.115 6.475 ; 
+            RECT 3.205 6.125 35.115 6.475 ; 
             RECT 0.33 0.53 37.65 0.7 ; 
             RECT 0.39 0.53 0.56 5.805 ; 
             RECT 5.68 0.53 5.85 5.805 ; 
