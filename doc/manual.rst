@@ -336,10 +336,12 @@ Vsd = Vsg as a plain diode would. The legs are 15 nm wider than the diode becaus
 matrix's units sit about 1 mV further below the VDDA pin than the replica's, behind the feed's
 common drop, and the extracted matrix read 0.17 to 0.31 % under 32 uA without the trim.
 
-``aid_mirror`` (ports GA GN AID AIDB VBIAS VCAS VDDA VSS) is the same row with its units on
-GA and its pair's switch on AIDB, and a leg on GN whose drain reaches VBIAS through an NMOS
-switch (1 / 0.5 um) on AID. Both mirrors are 91.68 um by 13.23 um, with every port a met2
-stripe that ends on the top edge. A unit test holds the strips of the diode, the leg and the
+``aid_mirror`` (ports GA GN AID AIDB AIDD VBIAS VCAS VDDA VSS) is the same row with its units
+on GA and its pair's switch on AIDB, a leg on GN whose drain reaches VBIAS through an NMOS
+switch (1 / 0.5 um) on AID, and XKT (PMOS 0.42 / 0.5 um), which parks the row's tail at VDDA
+once AIDD falls. Without it the tail and the pair's n-well floated 0.4 V above VDDA after the
+window. The mirrors are 91.68 um wide and 13.23 um (diode_mirror) and 13.245 um (aid_mirror)
+tall, with every port a met2 stripe that ends on the top edge. A unit test holds the strips of the diode, the leg and the
 aid leg alike but for the leg's width.
 
 bias_tile
@@ -372,10 +374,12 @@ power-down             XPI (2 / 0.5) IREF to VSS, XPB (1 / 0.5) VBIAS to VDDA on
                        XPC (1 / 0.5) VCAS to VSS, inverter XI0N, XI0P for PDB
 aid window             XTR (1 / 0.5) holds TM at VSS in power-down; XT1, XT2
                        (0.42 / 20 in series, gates at VSS) charge TM into two mos_decap;
-                       inverters to TMB and DONE, AID = NOR(PD, DONE), inverters to AIDB
-                       and AIDD
+                       a 4 um long inverter to TMB, whose crowbar current stays small while
+                       TM ramps, then DONE, AID = NOR(PD, DONE), and inverters to AIDB and
+                       AIDD
 aid gates              XGS joins GA to VBIAS and XNS joins GN to IREF while AID is high;
-                       XGP parks GA at VDDA on AIDD, XNQ parks GN at VSS on AIDB
+                       XGP parks GA at VDDA on AIDD, XNQ parks GN at VSS on AIDB, and each
+                       row's XKT parks its tail at VDDA on AIDD
 decoupling             10 mos_decap on VBIAS to VDDA (4.96 pF), 4 on VCAS to VSS
                        (1.98 pF)
 =====================  =================================================================
@@ -397,6 +401,8 @@ VCAS     0.19 to 0.21 V             0.3 mV                  XPC, XE off
 TM       VDDA                       VSS                     XTR
 AID      VSS after the window       VSS                     NOR
 GA, GN   VDDA, VSS                  VDDA, VSS               XGP, XNQ
+aid      VDDA                       VDDA                    XKT
+tails
 =======  =========================  ======================  ======================
 
 The tile draws 22.5 to 22.9 uA from VDDA when running (the replica's 20 uA and the VCAS

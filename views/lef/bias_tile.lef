@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bias_tile
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 103.07 BY 140.205 ;
+    SIZE 103.79 BY 140.205 ;
     PIN IREF 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 135.805 2 136.205 ; 
+                RECT 0 135.105 2 135.505 ; 
         END 
     END IREF 
     PIN PD 
@@ -25,7 +25,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 129.505 2 129.905 ; 
+                RECT 0 128.105 2 128.505 ; 
         END 
     END VBIAS 
     PIN VCAS 
@@ -33,7 +33,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 130.905 2 131.305 ; 
+                RECT 0 129.505 2 129.905 ; 
         END 
     END VCAS 
     PIN VDDA 
@@ -49,18 +49,18 @@ MACRO bias_tile
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 0 127.205 2 129.205 ; 
+                RECT 0 125.805 2 127.805 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 9.51 0.36 101.96 130.11 ; 
+            RECT 10.95 0.36 102.68 130.81 ; 
         LAYER met1 ;
-            RECT 9.18 0.3 102.03 130.065 ; 
+            RECT 10.62 0.3 102.94 130.765 ; 
         LAYER met2 ;
-            RECT 0.5 0.285 101.925 139.09 ; 
+            RECT 0.5 0.285 102.835 139.09 ; 
         LAYER met3 ;
-            RECT 0 13.53 102.57 139.905 ; 
+            RECT 0 13.53 103.29 139.905 ; 
     END 
 END bias_tile 
 END LIBRARY 
