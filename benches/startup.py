@@ -18,6 +18,8 @@ AID_MIN = 20e-6
 # PD's edge moves the supply current for some tens of ns, so the window's end is looked for after it
 EDGE_GUARD = 0.05e-6
 HANDOVER_SPAN = 0.5e-6
+# the aided state is read over this span before the window ends
+AIDED_SPAN = 0.1e-6
 
 
 def read_waveforms(path):
@@ -114,7 +116,16 @@ def handover_step(time, ifs, final, window):
     return 100 * float(np.max(np.abs(deviation(ifs, final)[inside])))
 
 
-def hand_model(window, handover_pct, capacitance, point):
+def aided_offset(time, ifs, final, window):
+    """Largest deviation from the final current, in %, over the span before the window's end."""
+    end = RELEASE + window
+    inside = (time >= end - AIDED_SPAN) & (time <= end)
+    if not inside.any():
+        raise BenchError("no sample within the span before the window's end")
+    return 100 * float(np.max(np.abs(deviation(ifs, final)[inside])))
+
+
+def hand_model(window, handover_pct, capacitance, point, offset_pct=0.0):
     """Slew, aided settling and the unaided tail of VBIAS, times in s and deviations in %."""
     headroom = point["vdda"] - point["vbias"]
     if headroom <= 0:
@@ -134,6 +145,9 @@ def hand_model(window, handover_pct, capacitance, point):
         step = max(handover_pct, 100 * math.exp(-(window - slew) / aided))
     if step > 100 * BAND:
         settle = window + unaided * math.log(step / (100 * BAND))
+    elif offset_pct > 100 * BAND:
+        # the aided state itself lies outside the band, so the current can't settle before the aid ends
+        settle = max(window, aided_settle)
     else:
         settle = aided_settle
     return {"settle": settle, "unaided": unaided, "aided": aided, "slew": slew, "aided_settle": aided_settle}
@@ -143,12 +157,14 @@ def figures(time, ifs, itile, final, capacitance, point):
     settle = settle_time(time, ifs, final)
     window = aid_window(time, itile)
     handover = handover_step(time, ifs, final, window)
-    model = hand_model(window, handover, capacitance, point)
+    offset = aided_offset(time, ifs, final, window)
+    model = hand_model(window, handover, capacitance, point, offset)
     return {
         "ifs_ma": final * 1e3,
         "settle_us": settle * 1e6,
         "window_us": window * 1e6,
         "handover_pct": handover,
+        "aided_offset_pct": offset,
         "settle_model_us": model["settle"] * 1e6,
         "settle_ratio": settle / model["settle"],
         "tau_us": model["unaided"] * 1e6,

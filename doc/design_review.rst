@@ -33,9 +33,9 @@ First review of the architecture
      - high
      - 4 pF of decap, about 11 pF in all, which settles in 3.3 to 3.9 us, and a start-up aid
        that scales the reference and the replica together.
-     - startup bench on the extracted bias_tile and dac10_sources: the startup row (2.25 to
-       2.82 us) and the startup_check row (settle time over the piecewise hand model, 0.7 to
-       1.3); 4.96 pF of decap on VBIAS, 16.9 to 17.0 pF in all with the wiring and gates
+     - startup bench on the extracted bias_tile and dac10_sources: the startup row (2.04 to
+       3.04 us) and the startup_check row (settle time over the piecewise hand model, 0.7 to
+       1.3); 4.96 pF of decap on VBIAS, about 14.3 pF in all with the wiring and gates
    * - 2
      - VCAS pulled to VDDA in power-down must swing about 3 V after release, and no cell
        conducts until it is within 0.1 V of its final value.
@@ -49,7 +49,7 @@ First review of the architecture
      - high
      - Power-down diverts IREF to VSS through an NMOS switch and pulls the diode gate to VSS.
        The pd_iref row holds IREF at 3.6 V or less.
-     - pd_iref row on the startup bench (24 to 33 mV at the three corners); XPI is a
+     - pd_iref row on the startup bench (26 to 36 mV at the three corners); XPI is a
        2 / 0.5 um NMOS and the diode's gate is its drain
    * - 4
      - The feed_strap fault could not fail spread: its strap sat in an ideally fed,
@@ -205,7 +205,7 @@ Third review of the architecture
        handover_pct and the window from the tile's own supply current.
      - benches/startup.py and tests/test_startup.py: a waveform with a 1 us window and a 2 %
        step, where the piecewise model lands within 30 % and the plain model is 60 % off;
-       ratios just either side of 0.7 and 1.3; the startup_check row (0.75 to 0.90)
+       ratios just either side of 0.7 and 1.3; the startup_check row (0.89 to 1.23)
    * - 3.5
      - The VBIAS corner recomputed from operating-point gm and cgg reads 776 kHz against
        405 kHz from AC, because the device gm of a stacked unit sums to about twice the
@@ -215,7 +215,7 @@ Third review of the architecture
      - gm from two operating points at IREF +-1 %, C from extracted wiring, decaps and 1034
        one-unit AC gate loads. The cell-current check compares cells on one VBIAS.
      - benches/vbias.py and tests/test_vbias.py (a hand case, ratios either side of 0.75 and
-       1.25); the vbias_corner_check row (0.86 to 0.87); reference_check on one VBIAS
+       1.25); the vbias_corner_check row (1.013 to 1.035); reference_check on one VBIAS
 
 Found while building the first cells
 ------------------------------------
@@ -627,16 +627,16 @@ Found while building the bias tile
        settle time grew by about 1.7 us (schematic runs).
      - high
      - The rows' pairs switch off on AIDB, their units' gates (GA) park at VDDA and the legs'
-       gates (GN) at VSS, each joined to VBIAS or IREF only during the window. The step is
-       0.40 to 0.48 % on the extracted cells.
+       gates (GN) at VSS, each joined to VBIAS or IREF only during the window. The step left
+       after the hand-over is 0.09 to 0.19 % on the extracted cells.
      - startup row and handover_pct on the startup bench
    * - 51
      - With the tile's replica extracted like the matrix ("rc"), the matrix's mean cell read
        0.17 to 0.31 % under 32 uA, outside the 0.3 % window at ss_cold, because the matrix's
        units sit about 1 mV further below the VDDA pin, behind the feed's common drop.
      - medium
-     - The legs are 15 nm (0.19 %) wider than the diode. The mean cell then reads 31.958 to
-       32.003 uA.
+     - The legs are 15 nm (0.19 %) wider than the diode. The mean cell then reads 31.938 to
+       31.990 uA in the last run.
      - unary_current row (31.904 to 32.096 uA)
    * - 52
      - The sources deck's reference cell now sits on the tile's VBIAS, which aims at the
@@ -661,7 +661,7 @@ Found while building the bias tile
        2.918 us.
      - low
      - The startup deck uses reltol 1e-4 with gear and 20 ns steps. A run on the extracted
-       cells takes about 6 to 7 minutes, most of it the transient.
+       cells takes about 6 minutes, most of it the transient.
      - startup bench
    * - 55
      - A settle time taken against the last sample can never be undecided, because the last

@@ -348,8 +348,8 @@ bias_tile
 ~~~~~~~~~
 
 The bias tile takes the 20 uA reference, sets VBIAS for 2 uA a unit and VCAS for the
-cascodes, and holds both off in power-down. It measures 102.59 um by 138.06 um
-(14,164 um2), against the architecture's estimate of 0.01 mm2.
+cascodes, and holds both off in power-down. It measures 103.79 um by 140.205 um
+(14,552 um2), against the architecture's estimate of 0.01 mm2.
 
 ======  ===============================================================================
 Port    Use
@@ -395,9 +395,9 @@ draws no current in power-down):
 =======  =========================  ======================  ======================
 Net      PD low                     PD high                 Set by
 =======  =========================  ======================  ======================
-IREF     1.25 to 1.31 V             24 to 33 mV             XPI
+IREF     1.25 to 1.32 V             26 to 36 mV             XPI
 VBIAS    0.95 to 1.03 V             3.30 V (VDDA)           XPB
-VCAS     0.19 to 0.21 V             0.3 mV                  XPC, XE off
+VCAS     0.19 to 0.21 V             0.2 mV                  XPC, XE off
 TM       VDDA                       VSS                     XTR
 AID      VSS after the window       VSS                     NOR
 GA, GN   VDDA, VSS                  VDDA, VSS               XGP, XNQ
@@ -567,24 +567,24 @@ spread_check       unary_spread_pct at tt        0.0091 to       the feed
                                                                  0.6 to 1.6 times
 =================  ============================  ==============  ===================
 
-The figures below come from ``signoff sim signoff/dac10.toml sources`` on the final layout,
-40 samples a corner.
+The figures below come from ``signoff run signoff/dac10.toml`` on this release's layouts, 40
+samples a corner.
 
 =======  ==========  =========  ==========  ==========  ==============  ==============
 Corner   Cell (uA)   Reference  Spread (%)  Matched     INL max (LSB),  DNL max (LSB),
          matched     ratio      matched     INL / DNL   40 samples      40 samples
                                             (LSB)
 =======  ==========  =========  ==========  ==========  ==============  ==============
-tt       31.639      0.99578    0.0060      0.0006 /    0.16 to 0.61    0.11 to 0.27
+tt       31.960      0.99576    0.0060      0.0006 /    0.20 to 0.66    0.10 to 0.28
                                             0.0005
-ss_cold  31.563      0.99532    0.0068      0.0007 /    0.18 to 0.67    0.12 to 0.30
+ss_cold  31.938      0.99530    0.0068      0.0007 /    0.22 to 0.73    0.12 to 0.32
                                             0.0006
-ff_hot   31.714      0.99626    0.0048      0.0005 /    0.14 to 0.53    0.09 to 0.24
+ff_hot   31.990      0.99625    0.0048      0.0005 /    0.18 to 0.58    0.09 to 0.25
                                             0.0004
 =======  ==========  =========  ==========  ==========  ==============  ==============
 
 Every sample at every corner keeps INL and DNL below 1 LSB, so inl_yield and dnl_yield are 1.
-unit_sigma_pct averages 1.217 % over the 40 samples at tt (0.94 to 1.50 %), against 1.236 %
+unit_sigma_pct averages 1.233 % over the 40 samples at tt (1.03 to 1.51 %), against 1.236 %
 from the unit fit's own run and the 1.5 % of the stretch row. The mismatch spread of the unary
 cells is 1.0 to 2.2 %. The matrix cells sit 0.4 to 0.5 % below the cell16 reference on the
 same VBIAS. At tt the units' sources sit 2.4 mV under the pin: about 1 mV is the feed's drop
@@ -660,22 +660,24 @@ voltage on 250 ohm. VBIAS comes from one diode-connected ``unit_source`` fed by 
 a separate probe unit falls 1 % below the line through its currents at 2.0 V and 2.2 V.
 
 The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
-extracted from this release's layouts (parasitics "c").
+extracted from this release's layouts (parasitics "c", the bias tile "rc").
 
 =========  ========  ============  ========  ==========  ===============  =============
 Corner     Tail (V)  Unit Vsd (V)  Knee (V)  Margin (V)  Cascode Vsd (V)  Cell (uA)
 =========  ========  ============  ========  ==========  ===============  =============
-tt         1.552     1.748         1.140     0.608       0.942            31.77
-ss_cold    1.674     1.626         1.039     0.587       1.077            31.71
-ff_hot     1.396     1.904         1.299     0.605       0.769            31.83
+tt         1.546     1.754         1.140     0.614       0.934            31.78
+ss_cold    1.665     1.635         1.039     0.596       1.067            31.72
+ff_hot     1.399     1.901         1.299     0.602       0.772            31.83
 =========  ========  ============  ========  ==========  ===============  =============
 
 The unary switches are 6.72 um wide in this release, against 6 um in the first cells, which
 lowers the tail by about 30 mV. The margin over the knee is at least 0.59 V at every corner, and the project's row
 ``knee_margin`` holds it at 0.3 V or more. The highest knee is at ff_hot, not ss_cold. The
 cell carries 0.6 to 0.9 % less than 16 x 2 uA because the replica runs at Vsd = Vsg (2.2 to
-2.3 V) while the cell's units sit at 1.6 to 1.9 V. The bias tile's replica must account for
-this, or the full-scale row loses that much of its 3 % window.
+2.3 V) while the cell's units sit at 1.6 to 1.9 V. The bias tile's replica therefore runs
+behind a switch pair, at the cell's own tail voltage. Moving the output from 0.51 to 0.41 V
+changes the cell current by -0.005 to -0.008 % (output_step_pct), which the project's row
+``cascode_saturation`` holds within 0.1 %.
 
 Switch cell bench
 -----------------
@@ -683,7 +685,7 @@ Switch cell bench
 The ``switch_cell`` bench runs the switch cell of every weight on its own extracted unit
 sources, each unit a separate instance, with both outputs held at 0.51 V. VBIAS comes from
 cell16's one-unit replica, with a 1 nF capacitor standing in for the array's decoupled VBIAS
-line (about 17 pF behind the bias tile), and VCAS comes from the extracted bias tile, whose
+line (about 14 pF behind the bias tile), and VCAS comes from the extracted bias tile, whose
 own 2 pF of decoupling holds it through the transitions. CLK runs at 50 MHz with 200 ps edges, and D changes at the falling edges, so S rises at
 the rising edge at 45 ns and falls at the one at 65 ns. A second switch pair of every weight,
 on units of its own, has its gates held by sources for the operating points.
@@ -728,40 +730,40 @@ transition_odd_check      transition_odd_error_ps               -1 to 1 ps
 ========================  ====================================  =============
 
 The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
-extracted from this release's layouts (parasitics "c").
+extracted from this release's layouts (parasitics "c", the bias tile "rc").
 
 =======  ======  ============  ==========  ===============  =========  ==========
 Corner   Weight  Crossing (V)  Static (%)  Transition (ps)  Tail (mV)  Delay (ps)
 =======  ======  ============  ==========  ===============  =========  ==========
-tt       16      0.105         100.18      1.45             0          208.6
-tt       8       0.126         100.18      1.63             -0.7       207.0
-tt       4       0.141         100.17      1.96             -19.8      206.1
-tt       2       0.149         100.17      2.27             -55.9      206.1
-tt       1       0.153         100.16      3.29             -83.0      206.2
-ss_cold  16      0.080         100.17      1.66             0          197.2
-ss_cold  8       0.100         100.17      1.85             +4.9       190.8
-ss_cold  4       0.115         100.17      2.30             -7.3       188.1
-ss_cold  2       0.123         100.17      2.54             -30.4      187.4
-ss_cold  1       0.127         100.16      3.50             -40.6      187.2
-ff_hot   16      0.145         100.21      1.43             0          232.8
-ff_hot   8       0.167         100.20      1.57             -12.1      237.8
-ff_hot   4       0.181         100.19      1.87             -39.7      239.3
-ff_hot   2       0.188         100.18      1.92             -87.3      240.4
-ff_hot   1       0.192         100.16      3.11             -131.9     241.1
+tt       16      0.105         100.18      1.88             0          208.2
+tt       8       0.127         100.18      2.06             -0.8       206.9
+tt       4       0.142         100.17      2.38             -19.9      206.0
+tt       2       0.149         100.16      2.55             -55.8      206.0
+tt       1       0.153         100.15      3.42             -83.1      206.2
+ss_cold  16      0.080         100.17      2.15             0          196.5
+ss_cold  8       0.100         100.17      2.30             +4.9       190.6
+ss_cold  4       0.115         100.17      2.70             -7.3       188.0
+ss_cold  2       0.123         100.17      2.86             -30.3      187.3
+ss_cold  1       0.127         100.16      3.75             -40.5      187.2
+ff_hot   16      0.145         100.21      1.39             0          232.8
+ff_hot   8       0.167         100.20      1.49             -12.0      237.8
+ff_hot   4       0.181         100.19      1.96             -39.7      239.3
+ff_hot   2       0.188         100.18      2.01             -87.3      240.4
+ff_hot   1       0.192         100.16      3.24             -131.8     241.1
 =======  ======  ============  ==========  ===============  =========  ==========
 
 ==========  =========  ==============  ==========  ===========  ===========  ============
 Corner      Skew (ps)  Unary hand      Transition  One-unit     One-unit     Odd error
                        estimate (ps)   ratio       odd (ps)     hand (ps)    (ps)
 ==========  =========  ==============  ==========  ===========  ===========  ============
-tt          6.8        1.41            1.00        2.04         2.07         -0.03
-ss_cold     13.3       1.56            1.04        2.04         2.08         -0.04
-ff_hot      14.7       1.40            1.00        1.91         2.07         -0.16
+tt          6.5        2.03            0.92        2.03         2.07         -0.05
+ss_cold     12.5       2.18            0.98        2.02         2.08         -0.06
+ff_hot      14.7       1.22            1.07        2.12         2.07         0.06
 ==========  =========  ==============  ==========  ===========  ===========  ============
 
 Both gates at the crossing keep slightly more than the settled current, because the tail
 then sits lower and the units see more Vsd. The charge of the one-unit cell differs between
-its two edges by about 4 ps (-0.8 and +3.3 ps at tt). That part changes sign with the
+its two edges by about 4 ps (-0.6 and +3.4 ps at tt). That part changes sign with the
 direction of the transition and comes from the remaining difference of about 1.2 aF between
 the coupling of S and of SB to the pair's nets (TAIL, XP, XN, OUTP and OUTN), so it is the
 part that the layout's symmetry holds down. The post script reads that difference from the
@@ -797,8 +799,93 @@ trapezoidal runs at 1 ps steps at all three corners. Trapezoidal runs at 5 ps st
 0.6 ps off at ff_hot, and bypass=1 gave the unary cell 17 ps instead of 2.3 ps, so the deck
 leaves bypass off. The hold deck uses 10 ps steps, within 0.6 ps of 5 ps ones at tt. Every
 simulation runs with KLU, which halved the switch_cell transient against the default solver
-with the same figures. A corner of the switch_cell bench takes about 45 s of one core and
-one of the hold bench about 65 s.
+with the same figures. A corner of the switch_cell bench took 245 to 285 s of one core in
+the last signoff run, against 45 s with a fixed VCAS, because the bias tile's "rc" netlist
+(4260 resistors) enlarges every time step; one of the hold bench took about 75 s.
+
+Bias tile benches
+-----------------
+
+The ``bias`` bench runs the extracted tile alone on an ideal 20 uA reference, with one cell16
+circuit (16 ``unit_source`` and ``switch_pair_16`` at 0.51 V) on its VBIAS and VCAS, and takes
+an operating point with PD low and one with PD high. iq_ua is the tile's own draw from VDDA
+with PD low, the cell's current taken off; the reference's 20 uA come in through IREF and are
+not part of it.
+
+The ``startup`` bench runs the extracted tile ("rc") and the extracted ``dac10_sources``
+("rc") with the matrix's tails held as in the sources bench, until dac10 exists. The tile
+draws VDDA through a source of its own, so that its supply current shows the aid window. An
+operating point with PD low gives the final full-scale current, which the deck writes to
+``final.txt``. A DC sweep of IREF over 19.8 and 20.2 uA and one AC sweep give the replica's
+composite gm and the gate loads, as in the sources bench. Then PD is held high for 1 us and
+released, and a transient (gear, reltol 1e-4, steps of 20 ns at most) runs to 6.5 us. The
+schematic runs at ff_hot gave 2.916 to 2.918 us for reltol 1e-6 to 1e-4 and steps of 5 and
+20 ns.
+
+``benches/startup.py`` reads the waveforms and prints:
+
+=================  ===============================================================================
+Figure             Meaning
+=================  ===============================================================================
+ifs_ma             full-scale current of the operating point with PD low
+settle_us          last exit from the band of 0.1 % around ifs_ma, after the release; a run
+                   whose last sample is outside the band fails
+window_us          end of the aid window: the tile's supply current falls through the midpoint
+                   of its aided and final values
+handover_pct       largest deviation from ifs_ma within 0.5 us after the window's end
+aided_offset_pct   largest deviation from ifs_ma within 0.1 us before the window's end
+settle_model_us    the piecewise hand model: the slew of C (VDDA - VBIAS) at four times the
+                   reference and 6.9 aided time constants C / (4 gm); then, with a
+                   hand-over step over 0.1 %, the window plus C / gm times
+                   ln(handover / 0.1 %); with a smaller step but an aided offset over
+                   0.1 %, the window's end
+settle_ratio       settle_us over settle_model_us, held to 0.7 to 1.3 by startup_check
+tau_us, slew_us    the unaided time constant and the slew of the model
+=================  ===============================================================================
+
+The deck also prints iref_pd_max_v, the highest IREF voltage between 0.1 and 0.99 us, while
+PD is high.
+
+The figures below come from ``signoff run signoff/dac10.toml`` on the netlists that signoff
+extracted from this release's layouts.
+
+=======  =========  =========  =======  ==========  ========  ========  =========  =========  =====
+Corner   VBIAS (V)  VCAS (mV)  Iq (uA)  Unary cell  Full      IREF in   Corner     Corner     Ratio
+                                        (uA)        scale     PD (mV)   AC (kHz)   model
+                                                    (mA)                           (kHz)
+=======  =========  =========  =======  ==========  ========  ========  =========  =========  =====
+tt       0.983      192        22.7     31.960      2.0434    30        291        296        1.017
+ss_cold  0.955      189        22.9     31.938      2.0420    26        324        328        1.013
+ff_hot   1.026      204        22.5     31.990      2.0453    36        252        261        1.035
+=======  =========  =========  =======  ==========  ========  ========  =========  =========  =====
+
+=======  =========  =========  =========  =========  =========  =======  =======  =======
+Corner   Settle     Window     Hand-over  Aided      Model      Ratio    C (pF)   gm (uS)
+         (us)       (us)       (%)        offset     (us)
+                                          (%)
+=======  =========  =========  =========  =========  =========  =======  =======  =======
+tt       3.04       2.12       0.19       0.86       2.47       1.23     14.29    26.6
+ss_cold  2.04       2.01       0.18       1.09       2.30       0.89     14.32    29.6
+ff_hot   2.19       2.20       0.09       0.63       2.20       1.00     14.26    23.4
+=======  =========  =========  =========  =========  =========  =======  =======  =======
+
+The startup figures are from that run's waveforms; the model and the ratio were recomputed
+from them by this release's ``startup.py``, which added the aided-offset branch after the run.
+
+While aided, the full-scale current sits 0.6 to 1.1 % over its final value, although the
+aid multiplies the reference and the replica alike. The offset goes within about 0.1 us of
+the window's end, faster than the unaided time constant, so it is not held on VBIAS itself;
+its cause is not found yet. The hand model therefore lets the current settle no earlier than
+the window's end when the aided state lies outside the band. At tt a second, slower
+excursion of about 0.13 % follows the hand-over and sets the settle time of 3.04 us, over
+the architecture's aim of 3 us with the aid but within the 5 us row.
+
+C is the VBIAS line's capacitance as the corner check counts it: the extracted wiring of the
+VBIAS net in ``dac10_sources`` and ``bias_tile``, ten ``mos_decap`` and 1034 unit gate loads
+from the AC run, less the wiring inside one unit and one capacitor that the flat netlists
+already hold. The settle-time check meets its window, but the window taken from the
+waveform is about two thirds of the model, so a C wrong by a factor of 2 in the model would
+still pass (``codtile:miss:startup_model_capacitance``).
 
 Compiler
 --------

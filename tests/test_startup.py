@@ -129,6 +129,21 @@ class HandModel(unittest.TestCase):
         # 0.1 + 0.553344 ln(1000) = 3.922365 us
         self.assertAlmostEqual(self.model(0.1, 0.5)["settle"] / US, 3.922365, places=6)
 
+    def test_aided_offset_holds_the_settle_to_the_window(self):
+        # a long window, a step under the band, but an aided state 0.6 % off: the current
+        # settles when the aid ends, at 1.5 us, not at t_a = 1.128511 us
+        self.assertAlmostEqual(startup.hand_model(1.5 * US, 0.05, CAPACITANCE, POINT, 0.6)["settle"] / US, 1.5, places=9)
+        self.assertAlmostEqual(startup.hand_model(1.5 * US, 0.05, CAPACITANCE, POINT, 0.09)["settle"] / US, 1.128511, places=6)
+        # a step over the band still decides
+        self.assertAlmostEqual(startup.hand_model(1.5 * US, 0.5, CAPACITANCE, POINT, 0.6)["settle"] / US, 2.390573, places=6)
+
+    def test_aided_offset_picks_the_largest_in_both_orders(self):
+        for first, second in ((0.004, -0.007), (-0.007, 0.004)):
+            knots = [(0, -1), (0.5, 0), (0.92, first), (0.95, 0), (0.97, second), (0.99, 0), (1.2, 0)]
+            time = sampled([after for after, _ in knots])
+            ifs = FULL * (1 + piecewise(time, knots))
+            self.assertAlmostEqual(startup.aided_offset(time, ifs, FULL, 1.0 * US), 0.7, places=9)
+
     def test_no_headroom_fails(self):
         point = dict(POINT, vbias=3.3)
         with self.assertRaises(vbias.BenchError):
@@ -154,7 +169,7 @@ class HandFigures(unittest.TestCase):
             code, out, err = run_cli(startup, startup.main, folder)
         self.assertEqual(code, 0, err)
         values = printed(out)
-        names = ["ifs_ma", "settle_us", "window_us", "handover_pct", "settle_model_us", "settle_ratio", "tau_us", "slew_us"]
+        names = ["ifs_ma", "settle_us", "window_us", "handover_pct", "aided_offset_pct", "settle_model_us", "settle_ratio", "tau_us", "slew_us"]
         self.assertEqual(list(values), names)
         self.assertAlmostEqual(values["settle_us"], 2.15, places=5)
         self.assertAlmostEqual(values["settle_ratio"], 0.808979, places=6)
