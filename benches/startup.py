@@ -2,13 +2,10 @@
 """Settle time of the full-scale current after power-down release, held against the hand model."""
 
 import math
-import sys
-import warnings
-from pathlib import Path
 
 import numpy as np
 
-from vbias import BenchError, cli, line_capacitance, read_operating_point, read_wiring, report, run_folder
+from vbias import BenchError, cli, line_capacitance, load_table, read_operating_point, read_wiring, report, run_folder
 
 RELEASE = 1.0e-6
 BAND = 1e-3
@@ -24,18 +21,7 @@ AIDED_SPAN = 0.1e-6
 
 def read_waveforms(path):
     """Time, full-scale current and the tile's supply current from the deck's startup.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    # an empty file is refused below rather than warned about
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.size == 0:
-        raise BenchError(f"{path} holds no data")
+    data = load_table(path)
     if data.shape[1] != 4:
         raise BenchError(f"{path}: {data.shape[1]} columns, expected time, ifs, time, itile")
     if len(data) < 3:
@@ -54,15 +40,7 @@ def read_waveforms(path):
 
 def read_final(path):
     """The full-scale current of the deck's operating point with PD low, from final.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
+    data = load_table(path)
     if data.shape != (1, 2) or data[0, 0] != 0:
         raise BenchError(f"{path}: expected one line, index 0 and the current")
     final = float(data[0, 1])

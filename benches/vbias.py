@@ -36,8 +36,8 @@ def run_folder():
     return Path(name)
 
 
-def read_operating_point(path):
-    """{row name: value} of the deck's vbias.txt, one value a line against the index."""
+def load_table(path):
+    """The columns of a file that the deck wrote with wrdata, refused when missing or empty."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
@@ -50,6 +50,12 @@ def read_operating_point(path):
         raise BenchError(f"{path}: {error}") from None
     if data.size == 0:
         raise BenchError(f"{path} holds no data")
+    return data
+
+
+def read_operating_point(path):
+    """{row name: value} of the deck's vbias.txt, one value a line against the index."""
+    data = load_table(path)
     if data.shape[1] != 2:
         raise BenchError(f"{path}: {data.shape[1]} columns, expected the index and the value")
     if len(data) != len(ROWS):
