@@ -643,8 +643,8 @@ Found while building the bias tile
        matrix's "rc" units, so it reads 32.11 uA and reference_current_check (the cell16
        bench's 31.77 uA within 1 %) failed for a correct tile.
      - low
-     - The row holds the reference to the bias bench's cell on the tile (32.113 uA at tt)
-       within the same 1 %. A doubled reference still fails it, and unary_current holds the
+     - The row holds the reference to the bias bench's cell on the tile (32.096 uA at tt in
+       the last run) within the same 1 %. A doubled reference still fails it, and unary_current holds the
        matrix's own cells within 0.3 % at every corner.
      - reference_current_check and unary_current rows
    * - 53
@@ -751,7 +751,8 @@ clone, added probes of its own there, and read the layout generator without runn
      - unary_current row
    * - 64
      - reference_current_check now compares two runs of the same tile and cell, and its
-       32.113 uA was copied from a figure that no row holds.
+       centre (32.113 uA, now 32.096 uA after the tile's contacts were thinned) is copied from
+       a figure that no row holds.
      - low
      - None. The check now guards the sources deck's wiring only, and unary_current holds the
        absolute current at every corner.

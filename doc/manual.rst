@@ -551,10 +551,10 @@ dnl_matched        dnl_matched_lsb               at most 1 LSB   matched DNL
 reference_check    reference_ratio               0.99 to 1.01    one cell against a
                                                                  cell16 circuit on
                                                                  the same VBIAS
-reference_current  reference_ua at tt            31.792 to       the deck's reference
-_check                                           32.434 uA       against the bias
+reference_current  reference_ua at tt            31.775 to       the deck's reference
+_check                                           32.417 uA       against the bias
                                                                  bench's cell
-                                                                 (32.113 uA)
+                                                                 (32.096 uA)
 unary_current      unary_ua                      31.904 to       32 uA within 0.3 %
                                                  32.096 uA
 vbias_corner       vbias_corner_ratio            0.75 to 1.25    gm / (2 pi C) against
@@ -869,9 +869,6 @@ ss_cold  2.04       2.01       0.18       1.09       2.30       0.89     14.32  
 ff_hot   2.19       2.20       0.09       0.63       2.20       1.00     14.26    23.4
 =======  =========  =========  =========  =========  =========  =======  =======  =======
 
-The startup figures are from that run's waveforms; the model and the ratio were recomputed
-from them by this release's ``startup.py``, which added the aided-offset branch after the run.
-
 While aided, the full-scale current sits 0.6 to 1.1 % over its final value, although the
 aid multiplies the reference and the replica alike. The offset goes within about 0.1 us of
 the window's end, faster than the unaided time constant, so it is not held on VBIAS itself;
@@ -1073,10 +1070,14 @@ expected failure and listed in ``signoff/pending``.
 
 Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
 ``unit_source`` and ``dummy_ring`` beside it, took 9 s for DRC, 13 s for LVS and 49 s for the
-"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone took 11 min 20 s on
-8 cores (``make test`` 677 s, of which the spec check took 504 s and the faults 138 s),
-against 4 min 8 s before the sources bench. The run used 63 core-minutes, and pinned to
-2 cores it took 35 min 17 s (``make test`` 2113 s).
+"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone of this release, pinned
+to 6 cores, took 27 min 1 s (``make test`` 1615 s, of which the spec check took 1194 s and
+the faults 369 s), against 11 min 20 s on 8 cores before the bias tile. The benches of that
+run used about 108 core-minutes: the 120 mismatch samples of the sources bench 70 (35 s each,
+an operating point of the extracted matrix with the tile ends in gmin stepping), the startup
+bench 19 (about 6 minutes a corner, most of it the transient), the switch_cell bench 11
+(3.6 minutes a corner with the tile's "rc" netlist, against 45 s with a fixed VCAS), the
+matched sources runs with their corner probes 4.4 and the hold bench 3.6. TWOCORES
 
 Rules for parts not built yet
 -----------------------------
