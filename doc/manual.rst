@@ -1071,13 +1071,13 @@ expected failure and listed in ``signoff/pending``.
 Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
 ``unit_source`` and ``dummy_ring`` beside it, took 9 s for DRC, 13 s for LVS and 49 s for the
 "rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone of this release, pinned
-to 6 cores, took 27 min 1 s (``make test`` 1615 s, of which the spec check took 1194 s and
-the faults 369 s), against 11 min 20 s on 8 cores before the bias tile. The benches of that
-run used about 108 core-minutes: the 120 mismatch samples of the sources bench 70 (35 s each,
-an operating point of the extracted matrix with the tile ends in gmin stepping), the startup
-bench 19 (about 6 minutes a corner, most of it the transient), the switch_cell bench 11
-(3.6 minutes a corner with the tile's "rc" netlist, against 45 s with a fixed VCAS), the
-matched sources runs with their corner probes 4.4 and the hold bench 3.6. TWOCORES
+to 6 cores, took 25 min 27 s (``make test`` 1523 s, of which the spec check took 1116 s and
+the faults 349 s), against 11 min 20 s on 8 cores before the bias tile. The benches of that
+run used about 101 core-minutes: the 120 mismatch samples of the sources bench 65 (33 s each,
+because an operating point of the extracted matrix with the tile ends in gmin stepping), the
+startup bench 16 (about 5.5 minutes a corner, most of it the transient), the switch_cell
+bench 11 (3.7 minutes a corner with the tile's "rc" netlist, against 45 s with a fixed VCAS),
+the matched sources runs with their corner probes 4.9 and the hold bench 3.6.
 
 Rules for parts not built yet
 -----------------------------

@@ -82,7 +82,8 @@ pub const AID_MIRROR: &[Part] = &[
 
 /// Devices of bias_tile outside its mirror cells and capacitors.
 pub const TILE: &[Part] = &[
-    // wide-swing VCAS: a fifth of the reference into four long PMOS in series
+    // VCAS: the composite at a fifth of its width sinks from four long PMOS in series; with
+    // VCAS near 0.2 V it runs in triode, at about 2.6 uA
     n("XC1", "NC", "IREF", "VSS", LOWER.0 / 5, LOWER.1),
     fingers(n("XC2", "VCAS", "IREF", "NC", UPPER.0 / 5, UPPER.1), UPPER_FINGERS),
     p("XE", "C0", "PD", "VDDA", 550, 500),
