@@ -325,7 +325,7 @@ XP                ``switch_pair_10``: T, S on VSS, SB on VDDA, both outputs on V
 Each NMOS side is a composite on one 8 um strip: the long device at VSS, then the four
 fingers of the short one, which hold the long one's drain near 0.3 V whatever the drain of
 the pair is. The leg therefore copies the diode although its drain sits at VBIAS (0.95 to
-1.03 V) and the diode's at its gate (1.25 to 1.31 V). A plain 8 / 4 diode and leg lost 6 %
+1.03 V) and the diode's at its gate (1.25 to 1.32 V). A plain 8 / 4 diode and leg lost 6 %
 to that difference in a schematic run, and a composite of one width with an 8 / 0.5 upper
 device still 0.9 to 1.3 %.
 
@@ -409,8 +409,8 @@ The tile draws 22.5 to 22.9 uA from VDDA when running (the replica's 20 uA and t
 branch; the reference's 20 uA come through IREF) and 0.7 to 0.9 uA in power-down, which is
 the window charger working against XTR.
 
-Start-up. When PD falls, VBIAS starts at VDDA and every unit is off. For a window of about
-1.7 us the aid joins the three aid rows to VBIAS and IREF, so that four legs pull four
+Start-up. When PD falls, VBIAS starts at VDDA and every unit is off. For a window of 2.0 to
+2.2 us the aid joins the three aid rows to VBIAS and IREF, so that four legs pull four
 replicas: the reference and the replica are multiplied together, the operating point of
 VBIAS is the same, and the slew and the time constant are four times shorter. At the end of
 the window the rows are parked, and the hand-over step that remains decays with the unaided
@@ -1077,7 +1077,10 @@ run used about 101 core-minutes: the 120 mismatch samples of the sources bench 6
 because an operating point of the extracted matrix with the tile ends in gmin stepping), the
 startup bench 16 (about 5.5 minutes a corner, most of it the transient), the switch_cell
 bench 11 (3.7 minutes a corner with the tile's "rc" netlist, against 45 s with a fixed VCAS),
-the matched sources runs with their corner probes 4.9 and the hold bench 3.6.
+the matched sources runs with their corner probes 4.9 and the hold bench 3.6. A run pinned to 2 cores,
+on an earlier commit of this release with the same cells and benches and beside another run
+on the other cores, took 66 min 10 s (``make test`` 3966 s; spec 3227 s, faults 635 s), over
+the 60 minutes that the architecture allows CI on a 2-core machine.
 
 Rules for parts not built yet
 -----------------------------
