@@ -5,7 +5,7 @@ CODTILE := target/release/codtile
 DESCRIPTIONS := descriptions/dac10.toml
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: update-views all views test rust-test python-test budget rings feed signoff fit clean
+.PHONY: update-views all views test rust-test python-test budget rings feed feed-points signoff fit clean
 
 all: views
 
@@ -47,6 +47,12 @@ feed:
 	$(PYTHON) characterisation/feed_network.py descriptions/dac10.toml --out build/feed_network.txt
 
 test: rust-test python-test budget rings feed signoff
+
+# the drop at four source contacts of the extracted matrix against the feed calculation; a study
+# that takes about three minutes of one core, run on purpose and not by the tests
+feed-points: views
+	$(SIGNOFF) extract signoff/dac10.toml dac10_sources
+	$(PYTHON) characterisation/feed_points.py build/extracted/dac10_sources.spice --work build/feed_points
 
 # the unit fit takes several minutes and is run on purpose, not by the tests
 fit:

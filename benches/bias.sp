@@ -8,22 +8,22 @@ Xdut iref pd vbias vcas vdda 0 bias_tile
 
 * one unary cell at full scale on the tile's VBIAS and VCAS, a second simulation of the
 * sources deck's reference cell
-Xunit1 vdda vbias tail unit_source
-Xunit2 vdda vbias tail unit_source
-Xunit3 vdda vbias tail unit_source
-Xunit4 vdda vbias tail unit_source
-Xunit5 vdda vbias tail unit_source
-Xunit6 vdda vbias tail unit_source
-Xunit7 vdda vbias tail unit_source
-Xunit8 vdda vbias tail unit_source
-Xunit9 vdda vbias tail unit_source
-Xunit10 vdda vbias tail unit_source
-Xunit11 vdda vbias tail unit_source
-Xunit12 vdda vbias tail unit_source
-Xunit13 vdda vbias tail unit_source
-Xunit14 vdda vbias tail unit_source
-Xunit15 vdda vbias tail unit_source
-Xunit16 vdda vbias tail unit_source
+Xunit1 vdda vbias tail vdda unit_source
+Xunit2 vdda vbias tail vdda unit_source
+Xunit3 vdda vbias tail vdda unit_source
+Xunit4 vdda vbias tail vdda unit_source
+Xunit5 vdda vbias tail vdda unit_source
+Xunit6 vdda vbias tail vdda unit_source
+Xunit7 vdda vbias tail vdda unit_source
+Xunit8 vdda vbias tail vdda unit_source
+Xunit9 vdda vbias tail vdda unit_source
+Xunit10 vdda vbias tail vdda unit_source
+Xunit11 vdda vbias tail vdda unit_source
+Xunit12 vdda vbias tail vdda unit_source
+Xunit13 vdda vbias tail vdda unit_source
+Xunit14 vdda vbias tail vdda unit_source
+Xunit15 vdda vbias tail vdda unit_source
+Xunit16 vdda vbias tail vdda unit_source
 Vs s 0 0
 Vsb sb 0 {vdd}
 Xcell tail s sb vcas outp outn switch_pair_16

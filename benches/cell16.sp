@@ -12,26 +12,26 @@ Iref 0 iref 20u
 Xbias iref pd vbiastile vcas vdda 0 bias_tile
 
 * one-unit bias replica at 2 uA
-Xreplica vdda vbias vbias unit_source
+Xreplica vdda vbias vbias vdda unit_source
 Ibias vbias 0 2u
 
 * sixteen units on one tail
-Xunit1 vdda vbias tail unit_source
-Xunit2 vdda vbias tail unit_source
-Xunit3 vdda vbias tail unit_source
-Xunit4 vdda vbias tail unit_source
-Xunit5 vdda vbias tail unit_source
-Xunit6 vdda vbias tail unit_source
-Xunit7 vdda vbias tail unit_source
-Xunit8 vdda vbias tail unit_source
-Xunit9 vdda vbias tail unit_source
-Xunit10 vdda vbias tail unit_source
-Xunit11 vdda vbias tail unit_source
-Xunit12 vdda vbias tail unit_source
-Xunit13 vdda vbias tail unit_source
-Xunit14 vdda vbias tail unit_source
-Xunit15 vdda vbias tail unit_source
-Xunit16 vdda vbias tail unit_source
+Xunit1 vdda vbias tail vdda unit_source
+Xunit2 vdda vbias tail vdda unit_source
+Xunit3 vdda vbias tail vdda unit_source
+Xunit4 vdda vbias tail vdda unit_source
+Xunit5 vdda vbias tail vdda unit_source
+Xunit6 vdda vbias tail vdda unit_source
+Xunit7 vdda vbias tail vdda unit_source
+Xunit8 vdda vbias tail vdda unit_source
+Xunit9 vdda vbias tail vdda unit_source
+Xunit10 vdda vbias tail vdda unit_source
+Xunit11 vdda vbias tail vdda unit_source
+Xunit12 vdda vbias tail vdda unit_source
+Xunit13 vdda vbias tail vdda unit_source
+Xunit14 vdda vbias tail vdda unit_source
+Xunit15 vdda vbias tail vdda unit_source
+Xunit16 vdda vbias tail vdda unit_source
 
 * switch pair, full-scale voltage on both outputs
 Xdut tail s sb vcas outp outn switch_pair_16
@@ -40,7 +40,7 @@ Voutn outn 0 0.51
 
 * knee probe, outside the cell; the source reads as the probe's vsd, and ramps at 1 V/ms
 * in the transient that stands in for a dc sweep
-Xprobe vdda vbias probe unit_source
+Xprobe vdda vbias probe vdda unit_source
 Vprobe vdda probe dc 2.0 pwl(0 0 2.4m 2.4)
 
 .control

@@ -10,22 +10,22 @@ Iref 0 iref dc 20u ac 0
 Xbias iref pd vbias vcas vdda 0 bias_tile
 
 * tail reference: cell16 at full scale, on the same vbias
-Xref1 vdda vbias tailref unit_source
-Xref2 vdda vbias tailref unit_source
-Xref3 vdda vbias tailref unit_source
-Xref4 vdda vbias tailref unit_source
-Xref5 vdda vbias tailref unit_source
-Xref6 vdda vbias tailref unit_source
-Xref7 vdda vbias tailref unit_source
-Xref8 vdda vbias tailref unit_source
-Xref9 vdda vbias tailref unit_source
-Xref10 vdda vbias tailref unit_source
-Xref11 vdda vbias tailref unit_source
-Xref12 vdda vbias tailref unit_source
-Xref13 vdda vbias tailref unit_source
-Xref14 vdda vbias tailref unit_source
-Xref15 vdda vbias tailref unit_source
-Xref16 vdda vbias tailref unit_source
+Xref1 vdda vbias tailref vdda unit_source
+Xref2 vdda vbias tailref vdda unit_source
+Xref3 vdda vbias tailref vdda unit_source
+Xref4 vdda vbias tailref vdda unit_source
+Xref5 vdda vbias tailref vdda unit_source
+Xref6 vdda vbias tailref vdda unit_source
+Xref7 vdda vbias tailref vdda unit_source
+Xref8 vdda vbias tailref vdda unit_source
+Xref9 vdda vbias tailref vdda unit_source
+Xref10 vdda vbias tailref vdda unit_source
+Xref11 vdda vbias tailref vdda unit_source
+Xref12 vdda vbias tailref vdda unit_source
+Xref13 vdda vbias tailref vdda unit_source
+Xref14 vdda vbias tailref vdda unit_source
+Xref15 vdda vbias tailref vdda unit_source
+Xref16 vdda vbias tailref vdda unit_source
 Xpair tailref 0 vdda vcas outp outn switch_pair_16
 Voutp outp 0 0.51
 Voutn outn 0 0.51
@@ -107,7 +107,7 @@ Etb3 tb3 0 tailref 0 1
 * after the operating point
 Vgate gate 0 dc 1 ac 0
 Vgatedrain gatedrain 0 dc 1.5
-Xgate vdda gate gatedrain unit_source
+Xgate vdda gate gatedrain vdda unit_source
 Vcap captop 0 dc 1 ac 0
 Xcap captop vdda mos_decap
 

@@ -11,7 +11,7 @@ Iref 0 iref 20u
 Xbias iref pd vbiastile vcas vdda 0 bias_tile
 
 * one-unit bias replica at 2 uA, as in cell16
-Xreplica vdda vbias vbias unit_source
+Xreplica vdda vbias vbias vdda unit_source
 Ibias vbias 0 2u
 
 * the array's decoupled VBIAS line (about 11 pF behind the bias tile) keeps VBIAS still
@@ -23,110 +23,110 @@ Vclk clk 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Vd d 0 pulse(0 {vdd} 15n 200p 200p 19.8n 40n)
 
 * one unit alone, swept for the hand estimate of the transition charge
-Xprobe vdda vbias probe unit_source
+Xprobe vdda vbias probe vdda unit_source
 Vprobe vdda probe dc 1.7 pwl(0 0.5 2.8m 3.3)
 
 * switch cells on their own units, outputs at the full-scale voltage; units are single
 * instances because an instance multiplier does not reach the devices of an extracted cell
-Xunits16_1 vdda vbias tail16 unit_source
-Xunits16_2 vdda vbias tail16 unit_source
-Xunits16_3 vdda vbias tail16 unit_source
-Xunits16_4 vdda vbias tail16 unit_source
-Xunits16_5 vdda vbias tail16 unit_source
-Xunits16_6 vdda vbias tail16 unit_source
-Xunits16_7 vdda vbias tail16 unit_source
-Xunits16_8 vdda vbias tail16 unit_source
-Xunits16_9 vdda vbias tail16 unit_source
-Xunits16_10 vdda vbias tail16 unit_source
-Xunits16_11 vdda vbias tail16 unit_source
-Xunits16_12 vdda vbias tail16 unit_source
-Xunits16_13 vdda vbias tail16 unit_source
-Xunits16_14 vdda vbias tail16 unit_source
-Xunits16_15 vdda vbias tail16 unit_source
-Xunits16_16 vdda vbias tail16 unit_source
+Xunits16_1 vdda vbias tail16 vdda unit_source
+Xunits16_2 vdda vbias tail16 vdda unit_source
+Xunits16_3 vdda vbias tail16 vdda unit_source
+Xunits16_4 vdda vbias tail16 vdda unit_source
+Xunits16_5 vdda vbias tail16 vdda unit_source
+Xunits16_6 vdda vbias tail16 vdda unit_source
+Xunits16_7 vdda vbias tail16 vdda unit_source
+Xunits16_8 vdda vbias tail16 vdda unit_source
+Xunits16_9 vdda vbias tail16 vdda unit_source
+Xunits16_10 vdda vbias tail16 vdda unit_source
+Xunits16_11 vdda vbias tail16 vdda unit_source
+Xunits16_12 vdda vbias tail16 vdda unit_source
+Xunits16_13 vdda vbias tail16 vdda unit_source
+Xunits16_14 vdda vbias tail16 vdda unit_source
+Xunits16_15 vdda vbias tail16 vdda unit_source
+Xunits16_16 vdda vbias tail16 vdda unit_source
 Xcell16 tail16 d clk vcas out16p out16n vddd 0 switch_cell_16
 Vout16p out16p 0 0.51
 Vout16n out16n 0 0.51
-Xunits8_1 vdda vbias tail8 unit_source
-Xunits8_2 vdda vbias tail8 unit_source
-Xunits8_3 vdda vbias tail8 unit_source
-Xunits8_4 vdda vbias tail8 unit_source
-Xunits8_5 vdda vbias tail8 unit_source
-Xunits8_6 vdda vbias tail8 unit_source
-Xunits8_7 vdda vbias tail8 unit_source
-Xunits8_8 vdda vbias tail8 unit_source
+Xunits8_1 vdda vbias tail8 vdda unit_source
+Xunits8_2 vdda vbias tail8 vdda unit_source
+Xunits8_3 vdda vbias tail8 vdda unit_source
+Xunits8_4 vdda vbias tail8 vdda unit_source
+Xunits8_5 vdda vbias tail8 vdda unit_source
+Xunits8_6 vdda vbias tail8 vdda unit_source
+Xunits8_7 vdda vbias tail8 vdda unit_source
+Xunits8_8 vdda vbias tail8 vdda unit_source
 Xcell8 tail8 d clk vcas out8p out8n vddd 0 switch_cell_8
 Vout8p out8p 0 0.51
 Vout8n out8n 0 0.51
-Xunits4_1 vdda vbias tail4 unit_source
-Xunits4_2 vdda vbias tail4 unit_source
-Xunits4_3 vdda vbias tail4 unit_source
-Xunits4_4 vdda vbias tail4 unit_source
+Xunits4_1 vdda vbias tail4 vdda unit_source
+Xunits4_2 vdda vbias tail4 vdda unit_source
+Xunits4_3 vdda vbias tail4 vdda unit_source
+Xunits4_4 vdda vbias tail4 vdda unit_source
 Xcell4 tail4 d clk vcas out4p out4n vddd 0 switch_cell_4
 Vout4p out4p 0 0.51
 Vout4n out4n 0 0.51
-Xunits2_1 vdda vbias tail2 unit_source
-Xunits2_2 vdda vbias tail2 unit_source
+Xunits2_1 vdda vbias tail2 vdda unit_source
+Xunits2_2 vdda vbias tail2 vdda unit_source
 Xcell2 tail2 d clk vcas out2p out2n vddd 0 switch_cell_2
 Vout2p out2p 0 0.51
 Vout2n out2n 0 0.51
-Xunits1_1 vdda vbias tail1 unit_source
+Xunits1_1 vdda vbias tail1 vdda unit_source
 Xcell1 tail1 d clk vcas out1p out1n vddd 0 switch_cell_1
 Vout1p out1p 0 0.51
 Vout1n out1n 0 0.51
 
 * switch pairs with their gates held, for the static current at the crossing voltage
-Xheld_units16_1 vdda vbias held_tail16 unit_source
-Xheld_units16_2 vdda vbias held_tail16 unit_source
-Xheld_units16_3 vdda vbias held_tail16 unit_source
-Xheld_units16_4 vdda vbias held_tail16 unit_source
-Xheld_units16_5 vdda vbias held_tail16 unit_source
-Xheld_units16_6 vdda vbias held_tail16 unit_source
-Xheld_units16_7 vdda vbias held_tail16 unit_source
-Xheld_units16_8 vdda vbias held_tail16 unit_source
-Xheld_units16_9 vdda vbias held_tail16 unit_source
-Xheld_units16_10 vdda vbias held_tail16 unit_source
-Xheld_units16_11 vdda vbias held_tail16 unit_source
-Xheld_units16_12 vdda vbias held_tail16 unit_source
-Xheld_units16_13 vdda vbias held_tail16 unit_source
-Xheld_units16_14 vdda vbias held_tail16 unit_source
-Xheld_units16_15 vdda vbias held_tail16 unit_source
-Xheld_units16_16 vdda vbias held_tail16 unit_source
+Xheld_units16_1 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_2 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_3 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_4 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_5 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_6 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_7 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_8 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_9 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_10 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_11 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_12 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_13 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_14 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_15 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_16 vdda vbias held_tail16 vdda unit_source
 Xheld16 held_tail16 held_s16 held_sb16 vcas held16p held16n switch_pair_16
 Vheld_s16 held_s16 0 0
 Vheld_sb16 held_sb16 0 {vdd}
 Vheld16p held16p 0 0.51
 Vheld16n held16n 0 0.51
-Xheld_units8_1 vdda vbias held_tail8 unit_source
-Xheld_units8_2 vdda vbias held_tail8 unit_source
-Xheld_units8_3 vdda vbias held_tail8 unit_source
-Xheld_units8_4 vdda vbias held_tail8 unit_source
-Xheld_units8_5 vdda vbias held_tail8 unit_source
-Xheld_units8_6 vdda vbias held_tail8 unit_source
-Xheld_units8_7 vdda vbias held_tail8 unit_source
-Xheld_units8_8 vdda vbias held_tail8 unit_source
+Xheld_units8_1 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_2 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_3 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_4 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_5 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_6 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_7 vdda vbias held_tail8 vdda unit_source
+Xheld_units8_8 vdda vbias held_tail8 vdda unit_source
 Xheld8 held_tail8 held_s8 held_sb8 vcas held8p held8n switch_pair_8
 Vheld_s8 held_s8 0 0
 Vheld_sb8 held_sb8 0 {vdd}
 Vheld8p held8p 0 0.51
 Vheld8n held8n 0 0.51
-Xheld_units4_1 vdda vbias held_tail4 unit_source
-Xheld_units4_2 vdda vbias held_tail4 unit_source
-Xheld_units4_3 vdda vbias held_tail4 unit_source
-Xheld_units4_4 vdda vbias held_tail4 unit_source
+Xheld_units4_1 vdda vbias held_tail4 vdda unit_source
+Xheld_units4_2 vdda vbias held_tail4 vdda unit_source
+Xheld_units4_3 vdda vbias held_tail4 vdda unit_source
+Xheld_units4_4 vdda vbias held_tail4 vdda unit_source
 Xheld4 held_tail4 held_s4 held_sb4 vcas held4p held4n switch_pair_4
 Vheld_s4 held_s4 0 0
 Vheld_sb4 held_sb4 0 {vdd}
 Vheld4p held4p 0 0.51
 Vheld4n held4n 0 0.51
-Xheld_units2_1 vdda vbias held_tail2 unit_source
-Xheld_units2_2 vdda vbias held_tail2 unit_source
+Xheld_units2_1 vdda vbias held_tail2 vdda unit_source
+Xheld_units2_2 vdda vbias held_tail2 vdda unit_source
 Xheld2 held_tail2 held_s2 held_sb2 vcas held2p held2n switch_pair_2
 Vheld_s2 held_s2 0 0
 Vheld_sb2 held_sb2 0 {vdd}
 Vheld2p held2p 0 0.51
 Vheld2n held2n 0 0.51
-Xheld_units1_1 vdda vbias held_tail1 unit_source
+Xheld_units1_1 vdda vbias held_tail1 vdda unit_source
 Xheld1 held_tail1 held_s1 held_sb1 vcas held1p held1n switch_pair_1
 Vheld_s1 held_s1 0 0
 Vheld_sb1 held_sb1 0 {vdd}

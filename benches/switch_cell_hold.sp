@@ -9,7 +9,7 @@ Vddd vddd 0 {vdd}
 Vcas vcas 0 0.2
 
 * bias as in the switch_cell bench
-Xreplica vdda vbias vbias unit_source
+Xreplica vdda vbias vbias vdda unit_source
 Ibias vbias 0 2u
 Cline vbias vdda 1n
 
@@ -19,41 +19,41 @@ Vclk clk 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Vd d 0 pwl(0 0 15n 0 15.2n {vdd} 35n {vdd} 35.2n 0 435n 0 435.2n {vdd} 855n {vdd} 855.2n 0)
 
 * 16-unit cell on its own units, and its held pair for the settled current
-Xunits16_1 vdda vbias tail16 unit_source
-Xunits16_2 vdda vbias tail16 unit_source
-Xunits16_3 vdda vbias tail16 unit_source
-Xunits16_4 vdda vbias tail16 unit_source
-Xunits16_5 vdda vbias tail16 unit_source
-Xunits16_6 vdda vbias tail16 unit_source
-Xunits16_7 vdda vbias tail16 unit_source
-Xunits16_8 vdda vbias tail16 unit_source
-Xunits16_9 vdda vbias tail16 unit_source
-Xunits16_10 vdda vbias tail16 unit_source
-Xunits16_11 vdda vbias tail16 unit_source
-Xunits16_12 vdda vbias tail16 unit_source
-Xunits16_13 vdda vbias tail16 unit_source
-Xunits16_14 vdda vbias tail16 unit_source
-Xunits16_15 vdda vbias tail16 unit_source
-Xunits16_16 vdda vbias tail16 unit_source
+Xunits16_1 vdda vbias tail16 vdda unit_source
+Xunits16_2 vdda vbias tail16 vdda unit_source
+Xunits16_3 vdda vbias tail16 vdda unit_source
+Xunits16_4 vdda vbias tail16 vdda unit_source
+Xunits16_5 vdda vbias tail16 vdda unit_source
+Xunits16_6 vdda vbias tail16 vdda unit_source
+Xunits16_7 vdda vbias tail16 vdda unit_source
+Xunits16_8 vdda vbias tail16 vdda unit_source
+Xunits16_9 vdda vbias tail16 vdda unit_source
+Xunits16_10 vdda vbias tail16 vdda unit_source
+Xunits16_11 vdda vbias tail16 vdda unit_source
+Xunits16_12 vdda vbias tail16 vdda unit_source
+Xunits16_13 vdda vbias tail16 vdda unit_source
+Xunits16_14 vdda vbias tail16 vdda unit_source
+Xunits16_15 vdda vbias tail16 vdda unit_source
+Xunits16_16 vdda vbias tail16 vdda unit_source
 Xcell16 tail16 d clk vcas out16p out16n vddd 0 switch_cell_16
 Vout16p out16p 0 0.51
 Vout16n out16n 0 0.51
-Xheld_units16_1 vdda vbias held_tail16 unit_source
-Xheld_units16_2 vdda vbias held_tail16 unit_source
-Xheld_units16_3 vdda vbias held_tail16 unit_source
-Xheld_units16_4 vdda vbias held_tail16 unit_source
-Xheld_units16_5 vdda vbias held_tail16 unit_source
-Xheld_units16_6 vdda vbias held_tail16 unit_source
-Xheld_units16_7 vdda vbias held_tail16 unit_source
-Xheld_units16_8 vdda vbias held_tail16 unit_source
-Xheld_units16_9 vdda vbias held_tail16 unit_source
-Xheld_units16_10 vdda vbias held_tail16 unit_source
-Xheld_units16_11 vdda vbias held_tail16 unit_source
-Xheld_units16_12 vdda vbias held_tail16 unit_source
-Xheld_units16_13 vdda vbias held_tail16 unit_source
-Xheld_units16_14 vdda vbias held_tail16 unit_source
-Xheld_units16_15 vdda vbias held_tail16 unit_source
-Xheld_units16_16 vdda vbias held_tail16 unit_source
+Xheld_units16_1 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_2 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_3 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_4 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_5 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_6 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_7 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_8 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_9 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_10 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_11 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_12 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_13 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_14 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_15 vdda vbias held_tail16 vdda unit_source
+Xheld_units16_16 vdda vbias held_tail16 vdda unit_source
 Xheld16 held_tail16 held_s16 held_sb16 vcas held16p held16n switch_pair_16
 Vheld_s16 held_s16 0 0
 Vheld_sb16 held_sb16 0 {vdd}
@@ -61,11 +61,11 @@ Vheld16p held16p 0 0.51
 Vheld16n held16n 0 0.51
 
 * 1-unit cell on its own units, and its held pair for the settled current
-Xunits1_1 vdda vbias tail1 unit_source
+Xunits1_1 vdda vbias tail1 vdda unit_source
 Xcell1 tail1 d clk vcas out1p out1n vddd 0 switch_cell_1
 Vout1p out1p 0 0.51
 Vout1n out1n 0 0.51
-Xheld_units1_1 vdda vbias held_tail1 unit_source
+Xheld_units1_1 vdda vbias held_tail1 vdda unit_source
 Xheld1 held_tail1 held_s1 held_sb1 vcas held1p held1n switch_pair_1
 Vheld_s1 held_s1 0 0
 Vheld_sb1 held_sb1 0 {vdd}

@@ -56,10 +56,12 @@ pub const LOWER: (i64, i64) = (8000, 4000);
 pub const UPPER: (i64, i64) = (8000, 1000);
 pub const UPPER_FINGERS: usize = 4;
 
-/// Finger width of the legs. They are 15 nm (0.19 %) wider than the diode, because the
-/// matrix's units sit about 1 mV further below the VDDA pin than the replica's, behind the
-/// feed's common drop, and carry about 0.19 % less at the same VBIAS.
-pub const LEG_WIDTH: i64 = 8015;
+/// Finger width of the legs. They are 25 nm (0.31 %) wider than the diode, because the
+/// extracted matrix's units sit further below the VDDA pin than the replica's, behind the
+/// feed's common drop, with their bodies at the pin, and carry 0.26 to 0.42 % less at the same
+/// VBIAS. 0.9 mV of that drop, about 0.14 % of the current at tt, is the 0.44 ohm that the
+/// extraction puts between the pin and the bus.
+pub const LEG_WIDTH: i64 = 8025;
 
 /// The input diode on IREF and the leg that pulls the replica's current from VBIAS.
 pub const DIODE_MIRROR: &[Part] = &[

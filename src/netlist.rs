@@ -69,7 +69,7 @@ fn instance(name: &str, nets: &str, cell: &str) -> Instance {
     }
 }
 
-/// Series stack from VDDA down to D; the inner nets are N1, N2 and so on.
+/// Series stack from VDDA down to D, bodies on VWELL; the inner nets are N1, N2 and so on.
 pub fn unit_source(size: UnitSize) -> Subckt {
     let node = |i: usize| match i {
         0 => "VDDA".to_string(),
@@ -77,11 +77,11 @@ pub fn unit_source(size: UnitSize) -> Subckt {
         i => format!("N{}", i),
     };
     let devices = (0..size.devices)
-        .map(|i| pfet(&format!("XM{}", i + 1), &node(i + 1), "VBIAS", &node(i), "VDDA", size.width, size.length))
+        .map(|i| pfet(&format!("XM{}", i + 1), &node(i + 1), "VBIAS", &node(i), "VWELL", size.width, size.length))
         .collect();
     Subckt {
         name: "unit_source".to_string(),
-        ports: ports("VDDA VBIAS D"),
+        ports: ports("VDDA VBIAS D VWELL"),
         instances: Vec::new(),
         devices,
     }
@@ -173,21 +173,21 @@ pub fn switch_cell(size: SwitchSize, load: Option<LoadSize>) -> Subckt {
     }
 }
 
-/// Every terminal of each dummy unit on VDDA, one unit around the matrix.
+/// Every terminal of each dummy unit on VWELL, one unit around the matrix.
 pub fn dummy_ring(description: &Description) -> Subckt {
     let (across, down) = description.matrix_units();
     let count = 2 * (across + down) + 4;
     Subckt {
         name: Ring::Dummy.name().to_string(),
-        ports: ports("VDDA"),
-        instances: (0..count).map(|i| instance(&format!("XD{}", i), "VDDA VDDA VDDA", "unit_source")).collect(),
+        ports: ports("VWELL"),
+        instances: (0..count).map(|i| instance(&format!("XD{}", i), "VWELL VWELL VWELL VWELL", "unit_source")).collect(),
         devices: Vec::new(),
     }
 }
 
 /// A tap ring: one net and no device.
 pub fn tap_ring(ring: Ring) -> Subckt {
-    let port = if ring == Ring::Substrate { "VSS" } else { "VDDA" };
+    let port = if ring == Ring::Substrate { "VSS" } else { "VWELL" };
     Subckt {
         name: ring.name().to_string(),
         ports: ports(port),
@@ -197,7 +197,8 @@ pub fn tap_ring(ring: Ring) -> Subckt {
 }
 
 /// The source matrix: each unary cell's units in sequence order, the binary cells, the
-/// spare unit with its drain on VDDA, and the dummy ring. The tap rings carry no device.
+/// spare unit with its drain on VDDA, and the dummy ring. The well ties join VDDA at its pin,
+/// so every VWELL is VDDA here. The tap rings carry no device.
 pub fn sources(description: &Description, sequence: &Sequence) -> Subckt {
     let units = BLOCK_UNITS;
     let binary: Vec<u32> = (0..description.binary_bits()).rev().collect();
@@ -208,15 +209,15 @@ pub fn sources(description: &Description, sequence: &Sequence) -> Subckt {
     let mut instances = Vec::new();
     for (k, _) in sequence.unary.iter().enumerate() {
         for u in 0..units {
-            instances.push(instance(&format!("XT{}_{}", k, u), &format!("VDDA VBIAS TU{}", k), "unit_source"));
+            instances.push(instance(&format!("XT{}_{}", k, u), &format!("VDDA VBIAS TU{} VDDA", k), "unit_source"));
         }
     }
     for bit in binary {
         for u in 0..(1u32 << bit) {
-            instances.push(instance(&format!("XB{}_{}", bit, u), &format!("VDDA VBIAS TB{}", bit), "unit_source"));
+            instances.push(instance(&format!("XB{}_{}", bit, u), &format!("VDDA VBIAS TB{} VDDA", bit), "unit_source"));
         }
     }
-    instances.push(instance("XSPARE", "VDDA VBIAS VDDA", "unit_source"));
+    instances.push(instance("XSPARE", "VDDA VBIAS VDDA VDDA", "unit_source"));
     if description.rings.contains(&Ring::Dummy) {
         instances.push(instance("XRING", "VDDA", Ring::Dummy.name()));
     }
@@ -251,12 +252,13 @@ pub fn mos_decap() -> Subckt {
 }
 
 /// A row of replica units with a dummy at each end, and the replica's switch pair: its
-/// switch on `switch`, the other side off, both outputs on VBIAS.
+/// switch on `switch`, the other side off, both outputs on VBIAS. The row's well ties join
+/// VDDA where the mirror's supply enters.
 fn replica_row(description: &Description, gate: &str, switch: &str) -> Vec<Instance> {
     let units = bias::replica_units(description);
-    let mut row = vec![instance("XU0", "VDDA VDDA VDDA", "unit_source")];
-    row.extend((1..=units).map(|u| instance(&format!("XU{}", u), &format!("VDDA {} T", gate), "unit_source")));
-    row.push(instance(&format!("XU{}", units + 1), "VDDA VDDA VDDA", "unit_source"));
+    let mut row = vec![instance("XU0", "VDDA VDDA VDDA VDDA", "unit_source")];
+    row.extend((1..=units).map(|u| instance(&format!("XU{}", u), &format!("VDDA {} T VDDA", gate), "unit_source")));
+    row.push(instance(&format!("XU{}", units + 1), "VDDA VDDA VDDA VDDA", "unit_source"));
     row.push(instance("XP", &format!("T {} VDDA VCAS VBIAS VBIAS", switch), &bias::replica_pair(description)));
     row
 }
@@ -348,6 +350,8 @@ mod tests {
         let units = sources.instances.iter().filter(|i| i.cell == "unit_source").count();
         assert_eq!(units, 1024);
         assert_eq!(sources.instances.iter().filter(|i| i.cell == "dummy_ring").count(), 1);
+        assert!(sources.instances.iter().filter(|i| i.cell == "unit_source").all(|i| i.nets[3] == "VDDA"));
+        assert!(!sources.ports.iter().any(|p| p == "VWELL"));
     }
 
     #[test]

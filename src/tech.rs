@@ -120,6 +120,7 @@ rules! {
     MET3_3 = "m3.3cd", 400, "spacing of met3 wider than 3 um";
     MET3_4 = "m3.4", 65, "met3 enclosure of via2";
     MET3_6 = "m3.6", 240000, "met3 area";
+    LU_3 = "LU.3", 15000, "p-diffusion to the centre of an n-tap licon, at most";
 }
 
 #[cfg(test)]

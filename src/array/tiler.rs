@@ -2,7 +2,7 @@ use super::floorplan::Floorplan;
 use super::sequence::Sequence;
 use crate::description::{Description, Ring};
 use crate::geometry::{Cell, Rect};
-use crate::primitives::mos::snap;
+use crate::primitives::mos::{snap, VIA_PAD};
 use crate::primitives::{rings, unit_source};
 use crate::tech::*;
 use std::rc::Rc;
@@ -75,6 +75,31 @@ fn pin_rect(cell: &Cell, name: &str) -> Rect {
 
 fn via1(cell: &mut Cell, cx: i64, cy: i64) {
     cell.add(VIA, Rect::centred(cx, cy, VIA_1A.value, VIA_1A.value));
+}
+
+/// A strap of the least met1 width from the top side of the n-well ring, a via1 below the
+/// substrate ring and met2 over it to a via2 at height `to`; nothing without an n-well ring.
+/// The well ties carry only the units' junction leakage, so the least width serves.
+fn well_tie(cell: &mut Cell, rings: &[(Ring, Rc<Cell>, (i64, i64))], x: i64, to: i64) {
+    let placed = |kind: Ring| {
+        rings
+            .iter()
+            .find(|(r, _, _)| *r == kind)
+            .map(|(_, ring, (dx, dy))| ring.shapes_on(MET1).map(|r| r.shift(*dx, *dy)).collect::<Vec<_>>())
+    };
+    let Some(well_metal) = placed(Ring::Nwell) else { return };
+    let top = well_metal.iter().map(|r| r.y1).max().expect("n-well ring without met1");
+    let ceiling = placed(Ring::Substrate)
+        .and_then(|metal| metal.iter().filter(|r| r.y0 > top).map(|r| r.y0).min())
+        .unwrap_or(top + 2 * (MET1_2.value + VIA_PAD.1));
+    let landing = ceiling - MET1_2.value - VIA_PAD.1 / 2;
+    cell.add(MET1, Rect::new(x - MET1_1.value / 2, top - MET1_1.value, x + MET1_1.value / 2, landing));
+    cell.add(MET1, Rect::centred(x, landing, VIA_PAD.0, VIA_PAD.1));
+    via1(cell, x, landing);
+    let pad = (VIA2_1A.value + 2 * VIA2_4.value, VIA2_1A.value + 2 * VIA2_5.value);
+    let half = pad.0.max(VIA_1A.value + 2 * MET2_4.value) / 2;
+    cell.add(MET2, Rect::new(x - half, landing - VIA_1A.value / 2 - MET2_5.value, x + half, to + pad.1 / 2));
+    cell.add(VIA2, Rect::centred(x, to, VIA2_1A.value, VIA2_1A.value));
 }
 
 pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, String> {
@@ -230,6 +255,9 @@ pub fn draw(description: &Description, sequence: &Sequence) -> Result<Cell, Stri
         }
     }
 
+    // the well ties join VDDA under its pin and nowhere else
+    well_tie(&mut cell, &rings, centre, bus.y1 - PIN_SIZE.1 / 2);
+
     // VBIAS spine near the middle, joining every row's gate rail, out to the top edge
     let spine_x = (plan.grid as i64 / 2 - 1) * block_width + pitch.0 + tracks[down as usize];
     let rows = (height / pitch.1) as i64;
@@ -312,6 +340,113 @@ mod tests {
         for ring in Ring::ALL {
             assert_eq!(count(ring.name()), 1);
         }
+    }
+
+    #[test]
+    fn well_tie_lands_under_the_pin_only() {
+        let description = description();
+        let cell = draw(&description, &raster(&description)).unwrap();
+        let pin = cell.pins.iter().find(|p| p.name == "VDDA").unwrap().rect;
+        let inside = |r: &Rect, outer: &Rect| r.x0 >= outer.x0 && r.x1 <= outer.x1 && r.y0 >= outer.y0 && r.y1 <= outer.y1;
+        let cuts: Vec<_> = cell.shapes_on(VIA2).filter(|r| inside(r, &pin)).collect();
+        assert_eq!(cuts.len(), 1);
+        let riser = cell.shapes_on(MET2).find(|r| inside(cuts[0], r)).expect("no met2 under the pin's via2");
+        let spine = cell.pins.iter().find(|p| p.name == "VBIAS").unwrap().rect;
+        assert!(riser.x0 - spine.x1 >= MET2_2.value || spine.x0 - riser.x1 >= MET2_2.value);
+        let strap = cell
+            .shapes_on(MET1)
+            .find(|r| r.width() == MET1_1.value && r.x0 <= riser.x0 + riser.width() / 2 && r.x1 >= riser.x1 - riser.width() / 2)
+            .expect("no met1 strap below the riser");
+        assert!(strap.y1 > riser.y0 && strap.y0 < riser.y0);
+    }
+
+    /// Groups of touching met1 shapes of the flattened cell, as a group number for each shape.
+    fn met1_groups(shapes: &[Rect]) -> Vec<usize> {
+        fn root(parent: &mut Vec<usize>, mut i: usize) -> usize {
+            while parent[i] != i {
+                parent[i] = parent[parent[i]];
+                i = parent[i];
+            }
+            i
+        }
+        let mut order: Vec<usize> = (0..shapes.len()).collect();
+        order.sort_by_key(|&i| shapes[i].x0);
+        let mut parent: Vec<usize> = (0..shapes.len()).collect();
+        for (k, &i) in order.iter().enumerate() {
+            for &j in &order[k + 1..] {
+                if shapes[j].x0 > shapes[i].x1 {
+                    break;
+                }
+                if shapes[j].y0 <= shapes[i].y1 && shapes[i].y0 <= shapes[j].y1 {
+                    let (a, b) = (root(&mut parent, i), root(&mut parent, j));
+                    parent[a] = b;
+                }
+            }
+        }
+        (0..shapes.len()).map(|i| root(&mut parent, i)).collect()
+    }
+
+    /// Fails unless every unit's well-tie rail and no unit's source rail reaches the n-well
+    /// ring's met1, and the only via1 on that met1 is the well tie's.
+    fn well_ties_apart(cell: &Cell) -> Result<(), String> {
+        let flat = cell.flatten();
+        let shapes: Vec<Rect> = flat.shapes_on(MET1).copied().collect();
+        let group = met1_groups(&shapes);
+        let group_of = |rect: &Rect| {
+            shapes.iter().position(|s| s == rect).map(|i| group[i]).ok_or_else(|| format!("no met1 at {:?}", rect))
+        };
+        let ring = cell.references.iter().find(|r| r.cell.name == Ring::Nwell.name()).ok_or("no n-well ring")?;
+        let ring_metal = ring.cell.shapes_on(MET1).next().ok_or("n-well ring without met1")?.shift(ring.dx, ring.dy);
+        let well = group_of(&ring_metal)?;
+        for unit in cell.references.iter().filter(|r| r.cell.name == "unit_source") {
+            let rail = |name: &str| pin_rect(&unit.cell, name).shift(unit.dx, unit.dy);
+            if group_of(&rail("VWELL"))? != well {
+                return Err(format!("the well-tie rail of the unit at ({}, {}) misses the ring", unit.dx, unit.dy));
+            }
+            if group_of(&rail("VDDA"))? == well {
+                return Err(format!("the source rail of the unit at ({}, {}) meets the well ties", unit.dx, unit.dy));
+            }
+        }
+        let landings = flat
+            .shapes_on(VIA)
+            .filter(|v| shapes.iter().zip(&group).any(|(s, g)| *g == well && s.x0 <= v.x0 && v.x1 <= s.x1 && s.y0 <= v.y0 && v.y1 <= s.y1))
+            .count();
+        if landings != 1 {
+            return Err(format!("{} via1 on the well ties' met1, the tie's alone expected", landings));
+        }
+        Ok(())
+    }
+
+    #[test]
+    fn well_ties_meet_the_source_rails_only_through_the_tie() {
+        let description = description();
+        let mut cell = draw(&description, &raster(&description)).unwrap();
+        assert_eq!(well_ties_apart(&cell), Ok(()));
+
+        // one unit whose source rail is bridged to its well-tie rail
+        let unit = cell.references.iter().find(|r| r.cell.name == "unit_source").unwrap();
+        let (vwell, vdda) = (pin_rect(&unit.cell, "VWELL"), pin_rect(&unit.cell, "VDDA"));
+        let bridge = Rect::new(vdda.x0 + 2000, vwell.y0, vdda.x0 + 2000 + MET1_1.value, vdda.y1).shift(unit.dx, unit.dy);
+        cell.add(MET1, bridge);
+        let err = well_ties_apart(&cell).unwrap_err();
+        assert!(err.contains("meets the well ties"), "{}", err);
+    }
+
+    #[test]
+    fn dummies_with_full_source_rails_join_the_rows_to_the_ring() {
+        // the dummy of the feed_strap copy, whose source rail runs to its outline
+        let description = description();
+        let mut cell = draw(&description, &raster(&description)).unwrap();
+        let ring = cell.references.iter().find(|r| r.cell.name == Ring::Dummy.name()).unwrap().clone();
+        let dummy = ring.cell.references[0].clone();
+        let outline = dummy.cell.outline.unwrap();
+        let source = dummy.cell.shapes_on(MET1).filter(|r| r.width() == outline.width() - 2 * MET1_2.value).min_by_key(|r| r.y0).copied().unwrap();
+        let full = Rect::new(outline.x0, source.y0, outline.x1, source.y1);
+        for placed in &ring.cell.references {
+            cell.add(MET1, full.shift(ring.dx + placed.dx, ring.dy + placed.dy));
+        }
+        let err = well_ties_apart(&cell).unwrap_err();
+        assert!(err.contains("meets the well ties"), "{}", err);
     }
 
     #[test]

@@ -224,6 +224,7 @@ impl Plan {
 
 /// Via heights on the replica row's rails.
 struct Rails {
+    vwell: i64,
     vdda: i64,
     gate: i64,
     drain: i64,
@@ -245,10 +246,20 @@ fn replica_row(cell: &mut Cell, parts: &Parts, plan: &Plan) -> Rails {
         Rect::new(pitch + drain.x0, plan.row_y + drain.y0, count * pitch + drain.x1, plan.row_y + drain.y1),
     );
     Rails {
+        vwell: plan.row_y + pin(&parts.unit, "VWELL").centre().1,
         vdda: plan.row_y + pin(&parts.unit, "VDDA").centre().1,
         gate: plan.row_y + pin(&parts.unit, "VBIAS").centre().1,
         drain: plan.row_y + drain.centre().1,
     }
+}
+
+/// The row's well-tie rail joined to its source rail at `x`, where the mirror's VDDA enters,
+/// which must lie over a replica unit: the dummies' source rails are on the well tie.
+fn tie_well(cell: &mut Cell, parts: &Parts, x: i64, rails: &Rails) {
+    let pitch = parts.unit.outline.unwrap().width();
+    let reach = VIA_PAD.0 / 2 + MET1_2.value;
+    assert!(x - reach >= pitch && x + reach <= (parts.units as i64 + 1) * pitch, "VDDA enters over a dummy");
+    cell.add(MET1, Rect::new(x - VIA_PAD.0 / 2, rails.vwell, x + VIA_PAD.0 / 2, rails.vdda));
 }
 
 /// Via centres on the switch pair's nets.
@@ -350,6 +361,7 @@ pub fn draw_diode(parts: &Parts) -> Cell {
     riser(&mut cell, pair.sb.0, pair.sb.1, rails.vdda);
     landing(&mut cell, pair.sb.0, rails.vdda);
     landing(&mut cell, plan.vdda_x, rails.vdda);
+    tie_well(&mut cell, parts, plan.vdda_x, &rails);
     port(&mut cell, "VDDA", plan.vdda_x, rails.vdda, plan.top);
 
     // VSS: taps and the pair's S
@@ -427,6 +439,7 @@ pub fn draw_aid(parts: &Parts) -> Cell {
     riser(&mut cell, pair.sb.0, pair.sb.1, rails.vdda);
     landing(&mut cell, pair.sb.0, rails.vdda);
     landing(&mut cell, plan.vdda_x, rails.vdda);
+    tie_well(&mut cell, parts, plan.vdda_x, &rails);
     port(&mut cell, "VDDA", plan.vdda_x, rails.vdda, plan.top);
     port(&mut cell, "VSS", plan.vss_x, -TAP_DROP + DIFFTAP_14.value / 2, plan.top);
 

@@ -54,21 +54,22 @@ fn tap_frame(cell: &mut Cell, implant: Layer, tap_inner: Rect, metal_inner: Rect
     metal_outer
 }
 
-/// A unit source with every terminal on VDDA: the gate rail is tied to the supply rail
-/// and stops short of the outline, so that it never touches a neighbour's VBIAS rail.
+/// A unit source with every terminal on its well-tie rail. The source and gate rails stop
+/// short of the outline, so that a dummy beside a row of units never touches the row's
+/// VDDA or VBIAS rail, and only the well-tie rail reaches its neighbours.
 pub fn dummy_unit(unit: &Cell) -> Cell {
     let pin = |name: &str| unit.pins.iter().find(|p| p.name == name).expect("unit pin").rect;
-    let (vdda, vbias, drain) = (pin("VDDA"), pin("VBIAS"), pin("D"));
+    let (vwell, vdda, vbias, drain) = (pin("VWELL"), pin("VDDA"), pin("VBIAS"), pin("D"));
     let mut cell = Cell::new("dummy_unit");
     cell.outline = unit.outline;
     for shape in &unit.shapes {
-        if shape.layer == MET1 && shape.rect == vbias {
-            cell.add(MET1, vbias.grow(-MET1_2.value, 0));
+        if shape.layer == MET1 && (shape.rect == vbias || shape.rect == vdda) {
+            cell.add(MET1, shape.rect.grow(-MET1_2.value, 0));
         } else {
             cell.add(shape.layer, shape.rect);
         }
     }
-    cell.add(MET1, Rect::new(drain.x0, vdda.y0, drain.x1, vbias.y1));
+    cell.add(MET1, Rect::new(drain.x0, vwell.y0, drain.x1, vbias.y1));
     cell
 }
 
@@ -95,17 +96,19 @@ pub fn dummy_ring(matrix: Rect, dummy: &Rc<Cell>) -> Cell {
     cell.add(BOUNDARY, ring);
     cell.outline = Some(ring);
 
-    // one label for the standalone cell, on the bottom left dummy's rails
+    // one label for the standalone cell, on the bottom left dummy's well-tie rail; the
+    // others join it through the n-well
     let rail = dummy
         .shapes_on(MET1)
         .filter(|r| r.width() == width)
         .min_by_key(|r| r.y0)
         .expect("dummy without a full-width rail");
-    cell.pin("VDDA", MET1, rail.shift(ring.x0, ring.y0));
+    cell.pin("VWELL", MET1, rail.shift(ring.x0, ring.y0));
     cell
 }
 
-/// n+ tap loop in n-well on VDDA around `inner`; its n-well joins the matrix's.
+/// n+ tap loop in n-well on VWELL around `inner`; its n-well joins the matrix's, and its
+/// met1 meets the dummies' well-tie rails at the ends of every row.
 pub fn nwell_ring(inner: Rect) -> Cell {
     let mut cell = Cell::new("nwell_ring");
     let tap_inner = inner.grow(NWELL_RING_GAP, NWELL_RING_GAP);
@@ -117,7 +120,7 @@ pub fn nwell_ring(inner: Rect) -> Cell {
     cell.add(BOUNDARY, outline);
     cell.outline = Some(outline);
     let side = Rect::new(metal.x0, inner.y0, inner.x0, inner.y0 + 2 * MET1_1.value);
-    cell.pin("VDDA", MET1, side);
+    cell.pin("VWELL", MET1, side);
     cell
 }
 
@@ -151,16 +154,22 @@ mod tests {
     }
 
     #[test]
-    fn dummy_ties_every_rail_together() {
+    fn dummy_ties_every_rail_to_the_well() {
         let unit = unit();
         let dummy = dummy_unit(&unit);
         assert!(dummy.pins.is_empty());
         let outline = dummy.outline.unwrap();
+        let pin = |name: &str| unit.pins.iter().find(|p| p.name == name).unwrap().rect;
         let metal: Vec<_> = dummy.shapes_on(MET1).collect();
-        let gate_rail = metal.iter().find(|r| r.width() == outline.width() - 2 * MET1_2.value).unwrap();
-        assert_eq!(gate_rail.x0, outline.x0 + MET1_2.value);
+        let short: Vec<_> = metal.iter().filter(|r| r.width() == outline.width() - 2 * MET1_2.value).collect();
+        assert_eq!(short.len(), 2);
+        assert!(short.iter().all(|r| r.x0 == outline.x0 + MET1_2.value));
+        let full: Vec<_> = metal.iter().filter(|r| r.width() == outline.width()).collect();
+        assert_eq!(full.len(), 1);
+        assert_eq!(**full[0], pin("VWELL"));
         let jumper = metal.iter().max_by_key(|r| r.height()).unwrap();
-        assert!(jumper.y1 == gate_rail.y1 && jumper.x0 >= gate_rail.x0 && jumper.x1 <= gate_rail.x1);
+        assert_eq!((jumper.y0, jumper.y1), (pin("VWELL").y0, pin("VBIAS").y1));
+        assert!(short.iter().all(|r| jumper.x0 >= r.x0 && jumper.x1 <= r.x1));
     }
 
     #[test]

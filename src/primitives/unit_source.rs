@@ -4,11 +4,17 @@ use crate::description::UnitSize;
 use crate::geometry::{Cell, Rect};
 use crate::tech::*;
 
-/// Spacing from the diffusion to the n-tap below it; leaves the implants apart.
-const TAP_GAP: i64 = 400;
+/// Spacing from the diffusion to the n-tap below it. It holds the well-tie rail, the source
+/// rail and the drain pad apart by met1.2, and leaves the implants apart.
+const TAP_GAP: i64 = 445;
 
-/// Half height of the supply and bias rails.
+/// Half height of the gate rail.
 const RAIL_HALF: i64 = 145;
+
+/// Half heights of the well-tie rail, which only covers the tap's mcons, and of the source
+/// rail, which takes the matrix's via1 with via.4a above and below.
+const WELL_HALF: i64 = MCON_1.value / 2 + MET1_4.value;
+const SOURCE_HALF: i64 = VIA_1A.value / 2 + VIA_4A.value;
 
 /// Draws the unit source. Its outline is the pitch at which the matrix repeats it: the
 /// n-well and the rails run to the outline, so that neighbours merge them on abutment.
@@ -57,18 +63,25 @@ pub fn draw(size: UnitSize) -> Cell {
     cell.add(MET1, vbias);
     cell.pin("VBIAS", MET1, vbias);
 
-    // well tie and source on VDDA
-    let (tap_li, tap_cuts) = ntap_strip_sparse(&mut cell, row.diff.x0, tap_y0, row.diff.x1, 3);
-    let source = &row.contacts[0];
-    cell.add(LI, Rect::new(source.li.x0, tap_li.y0, source.li.x1, source.li.y1));
+    // well tie on a rail of its own, so that the n-well joins no source rail
+    let (_, tap_cuts) = ntap_strip_sparse(&mut cell, row.diff.x0, tap_y0, row.diff.x1, 3);
     for cut in &tap_cuts {
         let (cx, cy) = cut.centre();
         mcon_at(&mut cell, cx, cy);
     }
     let tap_y = tap_y0 + DIFFTAP_14.value / 2;
-    let vdda = Rect::new(outline.x0, tap_y - RAIL_HALF, outline.x1, tap_y + RAIL_HALF);
+    let vwell = Rect::new(outline.x0, tap_y - WELL_HALF, outline.x1, tap_y + WELL_HALF);
+    cell.add(MET1, vwell);
+    cell.pin("VWELL", MET1, vwell);
+
+    // source rail above it, reached by the source contact's li
+    let source_y = vwell.y1 + MET1_2.value + SOURCE_HALF;
+    let vdda = Rect::new(outline.x0, source_y - SOURCE_HALF, outline.x1, source_y + SOURCE_HALF);
     cell.add(MET1, vdda);
     cell.pin("VDDA", MET1, vdda);
+    let source = &row.contacts[0];
+    let cut = mcon_at(&mut cell, source.li.centre().0, source_y);
+    cell.add(LI, Rect::new(source.li.x0, cut.y0, source.li.x1, source.li.y1));
 
     // drain
     let drain = row.contacts.last().unwrap();
@@ -96,18 +109,36 @@ mod tests {
         let cell = draw(size());
         let mut names: Vec<_> = cell.pins.iter().map(|p| p.name.as_str()).collect();
         names.sort();
-        assert_eq!(names, vec!["D", "VBIAS", "VDDA"]);
+        assert_eq!(names, vec!["D", "VBIAS", "VDDA", "VWELL"]);
         assert!(cell.pins.iter().all(|p| p.layer == MET1));
     }
 
     #[test]
-    fn drain_pad_clears_both_rails() {
+    fn drain_pad_and_rails_keep_apart() {
         let cell = draw(size());
         let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap().rect;
-        let (drain, vdda, vbias) = (pin("D"), pin("VDDA"), pin("VBIAS"));
+        let (drain, vdda, vbias, vwell) = (pin("D"), pin("VDDA"), pin("VBIAS"), pin("VWELL"));
+        assert!(vdda.y0 - vwell.y1 >= MET1_2.value);
         assert!(drain.y0 - vdda.y1 >= MET1_2.value);
         assert!(vbias.y0 - drain.y1 >= MET1_2.value);
         assert!(drain.area() >= MET1_6.value);
+    }
+
+    #[test]
+    fn diffusion_stays_within_latch_up_reach_of_the_well_tie() {
+        let cell = draw(size());
+        let tap = cell.shapes_on(TAP).next().unwrap();
+        let inside = |c: &&Rect| c.x0 >= tap.x0 && c.x1 <= tap.x1 && c.y0 >= tap.y0 && c.y1 <= tap.y1;
+        let centres: Vec<(i64, i64)> = cell.shapes_on(LICON).filter(inside).map(|c| c.centre()).collect();
+        assert_eq!(centres.len(), 3);
+        let diff = cell.shapes_on(DIFF).next().unwrap();
+        for (x, y) in [(diff.x0, diff.y0), (diff.x1, diff.y0), (diff.x0, diff.y1), (diff.x1, diff.y1)] {
+            let nearest = centres
+                .iter()
+                .map(|&(cx, cy)| (((x - cx).pow(2) + (y - cy).pow(2)) as f64).sqrt())
+                .fold(f64::MAX, f64::min);
+            assert!(nearest <= LU_3.value as f64, "{} nm from a tap licon", nearest);
+        }
     }
 
     #[test]

@@ -76,9 +76,9 @@ mod tests {
         let text = text(&unit_source(UnitSize { width: 500, length: 2250, devices: 3 }), "probe.toml");
         let lines = device_lines(&text);
         assert_eq!(lines.len(), 3);
-        assert!(lines[0].starts_with("XM1 N1 VBIAS VDDA VDDA"));
-        assert!(lines[1].starts_with("XM2 N2 VBIAS N1 VDDA"));
-        assert!(lines[2].starts_with("XM3 D VBIAS N2 VDDA"));
+        assert!(lines[0].starts_with("XM1 N1 VBIAS VDDA VWELL"));
+        assert!(lines[1].starts_with("XM2 N2 VBIAS N1 VWELL"));
+        assert!(lines[2].starts_with("XM3 D VBIAS N2 VWELL"));
         assert!(lines[0].contains("W=0.5 L=2.25 "));
     }
 }

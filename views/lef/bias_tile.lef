@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO bias_tile
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 103.79 BY 140.205 ;
+    SIZE 103.79 BY 140.415 ;
     PIN IREF 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 135.105 2 135.505 ; 
+                RECT 0 135.315 2 135.715 ; 
         END 
     END IREF 
     PIN PD 
@@ -17,7 +17,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 136.505 2 136.905 ; 
+                RECT 0 136.715 2 137.115 ; 
         END 
     END PD 
     PIN VBIAS 
@@ -25,7 +25,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 128.105 2 128.505 ; 
+                RECT 0 128.315 2 128.715 ; 
         END 
     END VBIAS 
     PIN VCAS 
@@ -33,7 +33,7 @@ MACRO bias_tile
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 0 129.505 2 129.905 ; 
+                RECT 0 129.715 2 130.115 ; 
         END 
     END VCAS 
     PIN VDDA 
@@ -41,7 +41,7 @@ MACRO bias_tile
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 0 137.905 2 139.905 ; 
+                RECT 0 138.115 2 140.115 ; 
         END 
     END VDDA 
     PIN VSS 
@@ -49,18 +49,18 @@ MACRO bias_tile
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 0 125.805 2 127.805 ; 
+                RECT 0 126.015 2 128.015 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 10.95 0.36 102.68 130.81 ; 
+            RECT 10.95 0.36 102.68 131.02 ; 
         LAYER met1 ;
-            RECT 10.62 0.3 102.94 130.765 ; 
+            RECT 10.62 0.3 102.94 130.975 ; 
         LAYER met2 ;
-            RECT 0.5 0.285 102.835 139.09 ; 
+            RECT 0.5 0.285 102.835 139.3 ; 
         LAYER met3 ;
-            RECT 0 13.53 103.29 139.905 ; 
+            RECT 0 13.575 103.29 140.115 ; 
     END 
 END bias_tile 
 END LIBRARY 

@@ -3,20 +3,20 @@ VERSION 5.8 ;
 MACRO dummy_ring
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 137.52 BY 140.58 ;
-    PIN VDDA 
+    SIZE 137.52 BY 143.55 ;
+    PIN VWELL 
         DIRECTION INOUT ; 
-        USE POWER ; 
+        USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 0 0.33 7.64 0.62 ; 
+                RECT 0 0.36 7.64 0.59 ; 
         END 
-    END VDDA 
+    END VWELL 
     OBS 
         LAYER li1 ;
-            RECT 0.39 0.39 137.13 140.435 ; 
+            RECT 0.39 0.39 137.13 143.405 ; 
         LAYER met1 ;
-            RECT 0 0.33 137.52 140.405 ; 
+            RECT 0 0.36 137.52 143.375 ; 
     END 
 END dummy_ring 
 END LIBRARY 
