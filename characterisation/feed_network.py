@@ -22,26 +22,37 @@ UNIT_MACRO = "unit_source"
 # planned floorplan of dac10_sources, um
 BLOCK_UNITS = (2, 8)
 BINARY_SPARE = (1, 4)
-RAIL_H_UM = 0.29
-RAIL_Y_UM = 0.475
 VIA_X_UM = 1.2
 VIA1_CUTS = 1
 VIA2_CUTS = 1
 DUMMY_UNITS = 1
-RING_GAP_UM = 0.0
 RING_W_UM = 1.3
-BUS_GAP_UM = 5.885
+RINGS_UM = 3.255
+BUS_GAP_UM = 0.5
+PIN_H_UM = 1.0
 
-# feed_strap copy
-FAULT_STRAP_W_UM = 0.14
-FAULT_VIA1_CUTS = 1
-FAULT_VIA2_CUTS = 1
+# source contact of a unit
+SOURCE_MCONS = 1
+SOURCE_LICONS = 1
+
+# well tie under the pin
+TIE_VIA2_CUTS = 1
+TIE_RISER_W_UM = 0.28
+TIE_VIA1_CUTS = 1
+TIE_STRAP_W_UM = 0.14
+TIE_STRAP_UM = 0.66
 
 # magic extract entries
-METAL1 = "(allm1)/metal1"
-METAL3 = "(allm3)/metal3"
-VIA1 = "m2c"
-VIA2 = "m3c"
+ENTRIES = (
+    ("metal1", "resist", "(allm1)/metal1", "mohm per square"),
+    ("metal2", "resist", "(allm2)/metal2", "mohm per square"),
+    ("metal3", "resist", "(allm3)/metal3", "mohm per square"),
+    ("li", "resist", "(allli)/locali", "mohm per square"),
+    ("via1", "contact", "m2c", "mohm per cut"),
+    ("via2", "contact", "m3c", "mohm per cut"),
+    ("mcon", "contact", "mcon", "mohm per cut"),
+    ("licon", "contact", "mvpdc", "mohm per cut"),
+)
 
 GM_OVER_I = 1.65
 CLEAN_LIMIT_PCT = 0.05
@@ -59,16 +70,155 @@ class FeedError(Exception):
     pass
 
 
+# unit
+
+@dataclass(frozen=True)
+class Unit:
+    pitch: tuple
+    rail: tuple
+    well_rail: tuple
+    strap: tuple
+    contact_y: float
+
+    @property
+    def rail_h(self):
+        return self.rail[1] - self.rail[0]
+
+    @property
+    def rail_y(self):
+        return (self.rail[0] + self.rail[1]) / 2
+
+    @property
+    def well_h(self):
+        return self.well_rail[1] - self.well_rail[0]
+
+    @property
+    def well_y(self):
+        return (self.well_rail[0] + self.well_rail[1]) / 2
+
+    @property
+    def source_x(self):
+        return (self.strap[0] + self.strap[2]) / 2
+
+    @property
+    def li_w(self):
+        return self.strap[2] - self.strap[0]
+
+    @property
+    def li_length(self):
+        return self.contact_y - self.rail_y
+
+
+LEF_STATEMENT = re.compile(r"\b(?:LAYER\s+(\S+)\s*;|RECT\s+([^;]*);)")
+
+
+def lef_rects(text, path, where):
+    """(layer, (x0, y0, x1, y1)) of every RECT in a PORT or OBS body."""
+    rects = []
+    layer = None
+    for match in LEF_STATEMENT.finditer(text):
+        if match.group(1):
+            layer = match.group(1)
+            continue
+        words = match.group(2).split()
+        unreadable = f"{path}: unreadable RECT {' '.join(words)!r} in {where}"
+        try:
+            values = tuple(float(word) for word in words)
+        except ValueError:
+            raise FeedError(unreadable) from None
+        if layer is None or len(values) != 4 or not all(math.isfinite(v) for v in values):
+            raise FeedError(unreadable)
+        x0, y0, x1, y1 = values
+        rects.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+    return rects
+
+
+def lef_macro(path, macro):
+    path = Path(path)
+    if not path.is_file():
+        raise FeedError(f"LEF not found: {path}")
+    text = path.read_text(errors="replace")
+    body = re.search(rf"^\s*MACRO\s+{macro}\s*$(.*?)^\s*END\s+{macro}\s*$", text, re.M | re.S)
+    if body is None:
+        raise FeedError(f"{path}: no MACRO {macro}")
+    return body.group(1)
+
+
+def lef_size(body, path, macro):
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+    if size is None:
+        raise FeedError(f"{path}: MACRO {macro} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise FeedError(f"{path}: unreadable SIZE {size.group(1)} BY {size.group(2)}") from None
+    if not (math.isfinite(width) and math.isfinite(height)) or width <= 0 or height <= 0:
+        raise FeedError(f"{path}: SIZE {width} BY {height}")
+    return width, height
+
+
+def lef_pin(body, name, layer, path):
+    """The one rectangle of a pin on a layer."""
+    pin = re.search(rf"^\s*PIN\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", body, re.M | re.S)
+    if pin is None:
+        raise FeedError(f"{path}: no PIN {name}")
+    rects = [rect for on, rect in lef_rects(pin.group(1), path, f"PIN {name}") if on == layer]
+    if len(rects) != 1:
+        raise FeedError(f"{path}: PIN {name} has {len(rects)} {layer} rectangles, expected one")
+    return rects[0]
+
+
+def lef_obstructions(body, layer, path):
+    found = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.M | re.S)
+    if found is None:
+        return []
+    return [rect for on, rect in lef_rects(found.group(1), path, "OBS") if on == layer]
+
+
+def read_unit(path, macro=UNIT_MACRO):
+    """Pitch, rails and source contact of the unit from its LEF."""
+    path = Path(path)
+    body = lef_macro(path, macro)
+    pitch = lef_size(body, path, macro)
+
+    rails = {}
+    for name in ("VDDA", "VWELL"):
+        x0, y0, x1, y1 = lef_pin(body, name, "met1", path)
+        if x0 > 0 or x1 < pitch[0]:
+            raise FeedError(f"{path}: PIN {name} does not run across the unit ({x0} to {x1} um)")
+        rails[name] = (y0, y1)
+
+    # the li from the source rail up to the source contact, and the contact's own li
+    rail_y = sum(rails["VDDA"]) / 2
+    li = lef_obstructions(body, "li1", path)
+    straps = [r for r in li if r[1] < rail_y < r[3]]
+    if len(straps) != 1:
+        raise FeedError(f"{path}: {len(straps)} li1 obstructions cross the VDDA pin, expected one")
+    strap = straps[0]
+    contacts = [r for r in li if r != strap and (r[0], r[2]) == (strap[0], strap[2])
+                and r[1] >= rails["VDDA"][1] and r[3] <= strap[3]]
+    if len(contacts) != 1:
+        raise FeedError(f"{path}: {len(contacts)} source contacts on the li1 from the VDDA pin, "
+                        "expected one")
+
+    return Unit(pitch=pitch, rail=rails["VDDA"], well_rail=rails["VWELL"], strap=strap,
+                contact_y=(contacts[0][1] + contacts[0][3]) / 2)
+
+
 # description
 
 @dataclass
 class Geometry:
-    pitch: tuple
+    unit: Unit
     grid: int
     lsb_slot: tuple
     unit_current_a: float
     strap_w: float
     bus_w: float
+
+    @property
+    def pitch(self):
+        return self.unit.pitch
 
     @property
     def columns(self):
@@ -92,24 +242,48 @@ class Geometry:
 
     @property
     def ring_x(self):
-        return DUMMY_UNITS * self.pitch[0] + RING_GAP_UM + RING_W_UM / 2
+        return DUMMY_UNITS * self.pitch[0] + RING_W_UM / 2
 
     @property
     def ring_y(self):
-        return DUMMY_UNITS * self.pitch[1] + RING_GAP_UM + RING_W_UM / 2
+        return DUMMY_UNITS * self.pitch[1] + RING_W_UM / 2
+
+    @property
+    def rings_x(self):
+        return DUMMY_UNITS * self.pitch[0] + RINGS_UM
+
+    @property
+    def rings_y(self):
+        return DUMMY_UNITS * self.pitch[1] + RINGS_UM
 
     @property
     def bus_x(self):
-        reach = DUMMY_UNITS * self.pitch[0] + RING_GAP_UM + RING_W_UM
-        return -reach, self.width + reach
+        return -self.rings_x, self.width + self.rings_x
 
     @property
     def bus_y(self):
-        bottom = self.height + BUS_GAP_UM
+        bottom = self.height + self.rings_y + BUS_GAP_UM
         return bottom, bottom + self.bus_w
 
+    @property
+    def pin(self):
+        return self.width / 2, self.bus_y[1] - PIN_H_UM / 2
+
+    @property
+    def riser_um(self):
+        """met2 of the well tie, from its via1 up to its via2 under the pin."""
+        via1 = self.height + DUMMY_UNITS * self.pitch[1] + RING_W_UM + TIE_STRAP_UM
+        return self.pin[1] - via1
+
     def rail_y(self, row):
-        return row * self.pitch[1] + RAIL_Y_UM
+        return row * self.pitch[1] + self.unit.rail_y
+
+    def well_y(self, row):
+        return row * self.pitch[1] + self.unit.well_y
+
+    def contact(self, column, row):
+        return (column * self.pitch[0] + self.unit.source_x,
+                row * self.pitch[1] + self.unit.contact_y)
 
     def strap_x(self, column):
         centre = (column + 0.5) * self.block_w
@@ -171,28 +345,9 @@ def read_description(path):
     }
 
 
-def read_unit_size(path, macro=UNIT_MACRO):
-    path = Path(path)
-    if not path.is_file():
-        raise FeedError(f"unit LEF not found: {path}")
-    text = path.read_text()
-    body = re.search(rf"^\s*MACRO\s+{macro}\s*$(.*?)^\s*END\s+{macro}\s*$", text, re.M | re.S)
-    if body is None:
-        raise FeedError(f"{path}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body.group(1), re.M)
-    if size is None:
-        raise FeedError(f"{path}: MACRO {macro} has no SIZE")
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise FeedError(f"{path}: unreadable SIZE {size.group(1)} BY {size.group(2)}") from None
-    if not (math.isfinite(width) and math.isfinite(height)) or width <= 0 or height <= 0:
-        raise FeedError(f"{path}: SIZE {width} BY {height}")
-    return width, height
-
-
-def geometry_from(description, pitch):
-    geometry = Geometry(pitch=pitch, **description)
+def geometry_from(description, unit):
+    geometry = Geometry(unit=unit, **description)
+    pitch = unit.pitch
     if geometry.strap_w >= geometry.block_w:
         raise FeedError(f"straps of {geometry.strap_w} um overlap on block columns of "
                         f"{geometry.block_w:.3f} um")
@@ -201,6 +356,14 @@ def geometry_from(description, pitch):
         if not left < offset < right:
             raise FeedError(f"the via stack at {offset:.3f} um in the block column is outside "
                             f"the strap ({left:.3f} to {right:.3f} um)")
+    if not 0 < unit.source_x < pitch[0] or abs(unit.source_x - VIA_X_UM) < EDGE_UM:
+        raise FeedError(f"the source mcon at {unit.source_x:.3f} um does not fit beside the via "
+                        f"stack at {VIA_X_UM:.3f} um in a unit of {pitch[0]:.3f} um")
+    if unit.li_length <= 0 or unit.well_y == unit.rail_y:
+        raise FeedError("the source contact must lie above the VDDA rail, and the VWELL rail apart "
+                        "from it")
+    if geometry.riser_um <= 0:
+        raise FeedError(f"the well tie's via1 lies above its via2 ({geometry.riser_um:.3f} um)")
     return geometry
 
 
@@ -311,8 +474,7 @@ def entry(values, kind, key, style, path):
 
 
 def same_values(values, sheets):
-    for kind, key, name in (("resist", METAL1, "metal1"), ("resist", METAL3, "metal3"),
-                            ("contact", VIA1, "via1"), ("contact", VIA2, "via2")):
+    for name, kind, key, _ in ENTRIES:
         found = values.get((kind, key), [])
         if len(found) != 1 or found[0][0] / 1000.0 != sheets[name]:
             return False
@@ -322,13 +484,9 @@ def same_values(values, sheets):
 def read_sheets(path):
     styles, order = read_extract_styles(path)
     style, values = nominal_style(styles, order)
-    sheets = {
-        "style": style,
-        "metal1": entry(values, "resist", METAL1, style, path),
-        "metal3": entry(values, "resist", METAL3, style, path),
-        "via1": entry(values, "contact", VIA1, style, path),
-        "via2": entry(values, "contact", VIA2, style, path),
-    }
+    sheets = {"style": style}
+    for name, kind, key, _ in ENTRIES:
+        sheets[name] = entry(values, kind, key, style, path)
     others = [(f"{name}({variant})", styles[name][variant]) for name in order
               for variant in styles[name] if f"{name}({variant})" != style]
     sheets["alike"] = [name for name, other in others if same_values(other, sheets)]
@@ -451,17 +609,42 @@ class Model:
     straps: np.ndarray = None
 
 
-def fault_strap_length(geometry):
-    # from the bus down to the n-well ring's outer edge; the strap hops over the substrate
-    # ring, whose met1 it must not touch, and its short met2 piece is counted as met1
-    ring_outer = DUMMY_UNITS * geometry.pitch[1] + RING_GAP_UM + RING_W_UM
-    return BUS_GAP_UM - ring_outer
+def tie_ohms(geometry, sheets):
+    """Pin to the n-well ring's met1 through the well tie, in series."""
+    return {
+        "via2": sheets["via2"] / TIE_VIA2_CUTS,
+        "met2": sheets["metal2"] * geometry.riser_um / TIE_RISER_W_UM,
+        "via1": sheets["via1"] / TIE_VIA1_CUTS,
+        "met1": sheets["metal1"] * TIE_STRAP_UM / TIE_STRAP_W_UM,
+    }
+
+
+def ring_loop(network, geometry, sheet, heights):
+    """The n-well ring's met1 along its centre line, with a node on each side at every height,
+    and the node at the middle of its top side."""
+    left = {y: network.node(f"ring left y {y:.3f}") for y in heights}
+    right = {y: network.node(f"ring right y {y:.3f}") for y in heights}
+    corners = {name: network.node(f"ring {name}")
+               for name in ("bottom left", "bottom right", "top left", "top right")}
+    bottom, top = -geometry.ring_y, geometry.height + geometry.ring_y
+    for side, name in ((left, "left"), (right, "right")):
+        points = ([(bottom, corners[f"bottom {name}"])]
+                  + [(y, side[y]) for y in sorted(side)]
+                  + [(top, corners[f"top {name}"])])
+        chain(network, points, sheet, RING_W_UM)
+    across = geometry.width + 2 * geometry.ring_x
+    network.resistor(corners["bottom left"], corners["bottom right"], sheet * across / RING_W_UM)
+    middle = network.node("ring top middle")
+    for name in ("left", "right"):
+        network.resistor(corners[f"top {name}"], middle, sheet * (across / 2) / RING_W_UM)
+    return left, right, middle
 
 
 def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
     network = Network()
     columns, rows = geometry.columns, geometry.rows
     px, py = geometry.pitch
+    unit = geometry.unit
     m1, m3 = sheets["metal1"], sheets["metal3"]
 
     # unit loads
@@ -470,36 +653,27 @@ def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
     spare_row = geometry.lsb_slot[1] * BLOCK_UNITS[1] + BINARY_SPARE[1]
     current[spare_column, spare_row] = 0.0
 
-    # n-well ring loop
-    ring_left = [network.node(f"ring left row {r}") for r in range(rows)]
-    ring_right = [network.node(f"ring right row {r}") for r in range(rows)]
-    corners = {name: network.node(f"ring {name}")
-               for name in ("bottom left", "bottom right", "top left", "top right")}
-    bottom, top = -geometry.ring_y, geometry.height + geometry.ring_y
-    for side, name in ((ring_left, "left"), (ring_right, "right")):
-        points = ([(bottom, corners[f"bottom {name}"])]
-                  + [(geometry.rail_y(r), side[r]) for r in range(rows)]
-                  + [(top, corners[f"top {name}"])])
-        chain(network, points, m1, RING_W_UM)
-    across = geometry.width + 2 * geometry.ring_x
-    network.resistor(corners["bottom left"], corners["bottom right"], m1 * across / RING_W_UM)
-    ring_top = network.node("ring top middle")
-    for name in ("left", "right"):
-        network.resistor(corners[f"top {name}"], ring_top, m1 * (across / 2) / RING_W_UM)
-
-    # unit rails
+    # unit rails, a node under each source mcon and, with the straps, each via stack
     source = np.zeros((columns, rows), dtype=int)
     via = np.zeros((columns, rows), dtype=int)
-    feed_x = geometry.width / 2
+    rails = []
     for r in range(rows):
-        points = [(-geometry.ring_x, ring_left[r])]
+        points = []
         for c in range(columns):
-            via[c, r] = network.node(f"rail row {r} via {c}")
             source[c, r] = network.node(f"rail row {r} unit {c}")
-            points += [(c * px + VIA_X_UM, via[c, r]), ((c + 0.5) * px, source[c, r])]
             network.load(source[c, r], current[c, r])
-        points.append((geometry.width + geometry.ring_x, ring_right[r]))
-        chain(network, points, m1, RAIL_H_UM)
+            points.append((c * px + unit.source_x, source[c, r]))
+            if not fault:
+                via[c, r] = network.node(f"rail row {r} via {c}")
+                points.append((c * px + VIA_X_UM, via[c, r]))
+        rails.append(points)
+
+    if fault:
+        build_fault_feed(network, geometry, sheets, rails)
+        return Model(network, geometry, source, current)
+
+    for points in rails:
+        chain(network, sorted(points), m1, unit.rail_h)
 
     # met3 bus
     edges = bus_edges(geometry, lanes)
@@ -520,52 +694,71 @@ def build(geometry, sheets, fault=False, lanes=STRAP_LANES, bus_rows=BUS_ROWS):
 
     # the pin is a point, so the drop next to it depends on the bus cell that it lands in;
     # that part is common to every cell and moves the largest drop, not the spread
+    feed_x = geometry.pin[0]
     touching = [i for i in range(len(centres_x))
                 if edges[i] - EDGE_UM <= feed_x <= edges[i + 1] + EDGE_UM]
     for i in touching:
         network.resistor(0, bus[i, -1], m3 * (cell_h / 2) / widths_x[i])
 
-    straps = None
-    if fault:
-        under = [i for i in range(len(centres_x)) if edges[i] - EDGE_UM <= feed_x <= edges[i + 1]]
-        stack = network.node("fault strap top")
-        network.resistor(bus[under[0], 0], stack,
-                         sheets["via2"] / FAULT_VIA2_CUTS + sheets["via1"] / FAULT_VIA1_CUTS)
-        network.resistor(stack, ring_top, m1 * fault_strap_length(geometry) / FAULT_STRAP_W_UM)
-    else:
-        straps = np.zeros((geometry.grid, lanes, rows), dtype=int)
-        lane_w = geometry.strap_w / lanes
-        stack = sheets["via1"] / VIA1_CUTS + sheets["via2"] / VIA2_CUTS
-        rise = bus_bottom - geometry.rail_y(rows - 1) + cell_h / 2
-        for column in range(geometry.grid):
-            x0, _ = geometry.strap_x(column)
-            for lane in range(lanes):
-                for r in range(rows):
-                    straps[column, lane, r] = network.node(f"strap {column} lane {lane} row {r}")
-                points = [(geometry.rail_y(r), straps[column, lane, r]) for r in range(rows)]
-                chain(network, points, m3, lane_w)
-                left = x0 + lane * lane_w
-                meeting = [i for i in range(len(centres_x))
-                           if edges[i] >= left - EDGE_UM and edges[i + 1] <= left + lane_w + EDGE_UM]
-                if abs(sum(widths_x[i] for i in meeting) - lane_w) > EDGE_UM:
-                    raise FeedError(f"strap {column} lane {lane} does not meet whole bus cells")
-                for i in meeting:
-                    network.resistor(straps[column, lane, rows - 1], bus[i, 0],
-                                     m3 * rise / widths_x[i])
-            for lane in range(lanes - 1):
-                for r in range(rows):
-                    network.resistor(straps[column, lane, r], straps[column, lane + 1, r],
-                                     m3 * lane_w / py)
-
-        # via stacks, rail to strap
-        for c in range(columns):
-            column = c // BLOCK_UNITS[0]
-            x0, _ = geometry.strap_x(column)
-            lane = int((c * px + VIA_X_UM - x0) // lane_w)
+    # straps
+    straps = np.zeros((geometry.grid, lanes, rows), dtype=int)
+    lane_w = geometry.strap_w / lanes
+    rise = bus_bottom - geometry.rail_y(rows - 1) + cell_h / 2
+    for column in range(geometry.grid):
+        x0, _ = geometry.strap_x(column)
+        for lane in range(lanes):
             for r in range(rows):
-                network.resistor(via[c, r], straps[column, lane, r], stack)
+                straps[column, lane, r] = network.node(f"strap {column} lane {lane} row {r}")
+            points = [(geometry.rail_y(r), straps[column, lane, r]) for r in range(rows)]
+            chain(network, points, m3, lane_w)
+            left = x0 + lane * lane_w
+            meeting = [i for i in range(len(centres_x))
+                       if edges[i] >= left - EDGE_UM and edges[i + 1] <= left + lane_w + EDGE_UM]
+            if abs(sum(widths_x[i] for i in meeting) - lane_w) > EDGE_UM:
+                raise FeedError(f"strap {column} lane {lane} does not meet whole bus cells")
+            for i in meeting:
+                network.resistor(straps[column, lane, rows - 1], bus[i, 0],
+                                 m3 * rise / widths_x[i])
+        for lane in range(lanes - 1):
+            for r in range(rows):
+                network.resistor(straps[column, lane, r], straps[column, lane + 1, r],
+                                 m3 * lane_w / py)
+
+    # via stacks, rail to strap
+    stack = sheets["via1"] / VIA1_CUTS + sheets["via2"] / VIA2_CUTS
+    for c in range(columns):
+        column = c // BLOCK_UNITS[0]
+        x0, _ = geometry.strap_x(column)
+        lane = int((c * px + VIA_X_UM - x0) // lane_w)
+        for r in range(rows):
+            network.resistor(via[c, r], straps[column, lane, r], stack)
 
     return Model(network, geometry, source, current, straps)
+
+
+def build_fault_feed(network, geometry, sheets, rails):
+    """feed_strap copy: each row's source rail runs through the dummies at its ends onto the
+    n-well ring's met1, which the well tie feeds from the pin. The dummies' well-tie rails stop
+    short of the ring there, so the well ties carry nothing."""
+    px, _ = geometry.pitch
+    unit = geometry.unit
+    m1 = sheets["metal1"]
+
+    heights = [geometry.rail_y(r) for r in range(len(rails))]
+    left, right, middle = ring_loop(network, geometry, m1, heights)
+
+    # rows through the side dummies' source rails
+    reach = DUMMY_UNITS * px
+    for r, points in enumerate(rails):
+        rail_y = geometry.rail_y(r)
+        ends = [(-reach, left[rail_y]), (geometry.width + reach, right[rail_y])]
+        chain(network, sorted(points + ends), m1, unit.rail_h)
+
+    # well tie, pin to ring
+    ohms = tie_ohms(geometry, sheets)
+    nodes = [0] + [network.node(f"tie below {name}") for name in list(ohms)[:-1]] + [middle]
+    for (a, b), value in zip(zip(nodes, nodes[1:]), ohms.values()):
+        network.resistor(a, b, value)
 
 
 # figures
@@ -624,6 +817,71 @@ def strap_closed_form(model, sheets, column):
     return amps * ohms / 2
 
 
+def unit_path_ohms(geometry, sheets):
+    """A unit's own path from its source rail to its source diffusion."""
+    unit = geometry.unit
+    return {
+        "mcon": sheets["mcon"] / SOURCE_MCONS,
+        "li": sheets["li"] * unit.li_length / unit.li_w,
+        "licon": sheets["licon"] / SOURCE_LICONS,
+    }
+
+
+def squared_distances(geometry):
+    """Square of each unit's distance from its source contact to the pin's centre, in whole
+    nanometres, so that equal distances compare equal."""
+    pin_x, pin_y = geometry.pin
+    squared = {}
+    for column in range(geometry.columns):
+        for row in range(geometry.rows):
+            x, y = geometry.contact(column, row)
+            dx, dy = round((x - pin_x) * 1000), round((y - pin_y) * 1000)
+            squared[(column, row)] = dx * dx + dy * dy
+    return squared
+
+
+def four_units(squared, across=BLOCK_UNITS[0]):
+    """The nearest and the farthest unit of the block column that holds the nearest unit, then
+    of the one that holds the farthest; equal distances go to the lower column, then row."""
+    if not squared:
+        raise FeedError("no units to choose from")
+
+    def nearest(unit):
+        return squared[unit], unit
+
+    def farthest(unit):
+        return -squared[unit], unit
+
+    columns = (min(squared, key=nearest)[0] // across, min(squared, key=farthest)[0] // across)
+    if columns[0] == columns[1]:
+        raise FeedError(f"the nearest and the farthest unit share block column {columns[0]}")
+    picked = []
+    for side, column in zip(("nearest", "farthest"), columns):
+        members = [unit for unit in squared if unit[0] // across == column]
+        picked.append((f"{side} column, nearest unit", min(members, key=nearest)))
+        picked.append((f"{side} column, farthest unit", min(members, key=farthest)))
+    return picked
+
+
+def contact_drops(model, drops, sheets):
+    """Drop below the pin at the source contact of the four units, rail and own path."""
+    geometry = model.geometry
+    own = sum(unit_path_ohms(geometry, sheets).values())
+    squared = squared_distances(geometry)
+    points = []
+    for place, unit in four_units(squared):
+        rail = float(drops[model.source[unit]])
+        points.append({
+            "place": place,
+            "unit": unit,
+            "at": geometry.contact(*unit),
+            "distance_um": math.sqrt(squared[unit]) / 1000,
+            "rail_v": rail,
+            "contact_v": rail + own * float(model.current[unit]),
+        })
+    return points
+
+
 def analyse(geometry, sheets, case, **mesh):
     model = build(geometry, sheets, fault=(case == "feed_strap"), **mesh)
     drops = model.network.solve()
@@ -643,6 +901,7 @@ def analyse(geometry, sheets, case, **mesh):
         "max_drop_v": float(drawing[where]),
         "max_drop_unit": (int(where[0]), int(where[1])),
         "passes": judge(case, pct),
+        "points": contact_drops(model, drops, sheets) if case == "clean" else None,
     }
 
 
@@ -671,10 +930,40 @@ def cell_map(result):
     return lines
 
 
+def point_lines(geometry, sheets, points):
+    pin_x, pin_y = geometry.pin
+    path = unit_path_ohms(geometry, sheets)
+    unit = geometry.unit
+    amps = geometry.unit_current_a
+    columns = (points[0]["unit"][0] // BLOCK_UNITS[0], points[2]["unit"][0] // BLOCK_UNITS[0])
+    lines = [
+        "",
+        "four source contacts, clean: drop below the pin at the source rail under the unit's mcon "
+        f"and at its source contact, {amps * 1e6:.3f} uA a unit",
+        f"  by distance from the source contact to the VDDA pin's centre at ({pin_x:.3f}, "
+        f"{pin_y:.3f}) um from the matrix's bottom left corner; equal distances go to the lower "
+        "unit column, then the lower row",
+        f"  nearest block column {columns[0]}, farthest block column {columns[1]}",
+        f"  unit path: mcon {path['mcon']:.3f} ohm, li {path['li']:.3f} ohm ({unit.li_length:.3f} "
+        f"um of {unit.li_w:.3f} um), licon {path['licon']:.3f} ohm, "
+        f"{sum(path.values()) * amps * 1e3:.4f} mV",
+        f"  {'place':<32}{'unit':<24}{'x (um)':>9}{'y (um)':>10}{'distance (um)':>15}"
+        f"{'rail (mV)':>11}{'contact (mV)':>14}",
+    ]
+    for point in points:
+        x, y = point["at"]
+        lines.append(f"  {point['place']:<32}{unit_place(point['unit']):<24}{x:9.3f}{y:10.3f}"
+                     f"{point['distance_um']:15.3f}{point['rail_v'] * 1e3:11.4f}"
+                     f"{point['contact_v'] * 1e3:14.4f}")
+    return lines
+
+
 def report_lines(description_path, lef_path, tech_path, geometry, sheets, results):
     clean, fault = results
     limits = {"clean": ("below", CLEAN_LIMIT_PCT), "feed_strap": ("above", FAULT_LIMIT_PCT)}
     px, py = geometry.pitch
+    unit = geometry.unit
+    tie = tie_ohms(geometry, sheets)
     lines = [
         f"# written by characterisation/feed_network.py from {shown(description_path)}, "
         "not to be edited",
@@ -686,26 +975,42 @@ def report_lines(description_path, lef_path, tech_path, geometry, sheets, result
         f"[{geometry.lsb_slot[0]}, {geometry.lsb_slot[1]}]",
         f"unit current {geometry.unit_current_a * 1e6:.3f} uA, the binary block's spare draws none",
         f"met3 straps {geometry.strap_w:.2f} um wide, met3 bus {geometry.bus_w:.2f} um tall "
-        f"with its bottom edge {BUS_GAP_UM:.2f} um above the matrix",
-        f"met1 unit rails {RAIL_H_UM:.2f} um, met1 n-well ring {RING_W_UM:.2f} um, "
-        f"via stacks of {VIA1_CUTS} via1 and {VIA2_CUTS} via2 cuts",
-        f"feed_strap copy: one met1 strap {FAULT_STRAP_W_UM:.2f} um wide and "
-        f"{fault_strap_length(geometry):.2f} um long from the bus's middle onto the n-well ring, "
-        f"{FAULT_VIA2_CUTS} via2 and {FAULT_VIA1_CUTS} via1",
+        f"with its bottom edge {geometry.bus_y[0] - geometry.height:.2f} um above the matrix, "
+        f"VDDA pin {PIN_H_UM:.2f} um tall at the middle of its top edge",
+        f"met1 unit source rails {unit.rail_h:.2f} um at {unit.rail[0]:.3f} to {unit.rail[1]:.3f} "
+        f"um and well-tie rails {unit.well_h:.2f} um at {unit.well_rail[0]:.3f} to "
+        f"{unit.well_rail[1]:.3f} um in the unit, from its VDDA and VWELL pins",
+        f"source contact {SOURCE_MCONS} mcon on the rail at x {unit.source_x:.3f} um, li "
+        f"{unit.li_w:.3f} um wide up to {SOURCE_LICONS} licon at y {unit.contact_y:.3f} um",
+        f"met1 n-well ring {RING_W_UM:.2f} um, via stacks of {VIA1_CUTS} via1 and {VIA2_CUTS} "
+        f"via2 cuts at x {VIA_X_UM:.3f} um in the unit",
+        "clean copy: the rows' source rails end at the matrix's edge; the well tie, the n-well "
+        "ring and the well-tie rails meet VDDA only under the pin and carry no current, and are "
+        "left out",
+        "feed_strap copy: no straps and no via2 in the units; the rows' source rails run through "
+        "the side dummies onto the n-well ring's met1, which the well tie feeds from "
+        f"the pin through {TIE_VIA2_CUTS} via2, met2 {TIE_RISER_W_UM:.2f} um wide and "
+        f"{geometry.riser_um:.3f} um long, {TIE_VIA1_CUTS} via1 and met1 {TIE_STRAP_W_UM:.2f} um "
+        f"wide and {TIE_STRAP_UM:.2f} um long ({sum(tie.values()):.3f} ohm)",
         "",
         f"magic extract style {sheets['style']} of {tech_path.name}, the nominal one "
         "(default variant of the first style)",
         f"  {listed(sheets['alike'])} hold the same values, and {listed(sheets['unlike'])} "
         "hold others, which are not used",
-        f"  metal1 {METAL1}: {sheets['metal1'] * 1000:.0f} mohm per square",
-        f"  metal3 {METAL3}: {sheets['metal3'] * 1000:.0f} mohm per square",
-        f"  via1 contact {VIA1}: {sheets['via1'] * 1000:.0f} mohm per cut",
-        f"  via2 contact {VIA2}: {sheets['via2'] * 1000:.0f} mohm per cut",
+    ]
+    for name, kind, key, unit_name in ENTRIES:
+        label = f"{name} {key}" if kind == "resist" else f"{name} contact {key}"
+        lines.append(f"  {label}: {sheets[name] * 1000:.0f} {unit_name}")
+    lines += [
         f"gm/I {GM_OVER_I:.2f} /V",
         "",
-        "The model leaves out the li and mcon path inside each unit, which is the same for "
-        "every unit, the met2 landings of the via stacks, the n-well, the rails of the dummy "
-        "rows, and the change of each unit's current acting back on the drop.",
+        "Each unit draws its current from the source rail under its mcon, and the spread and the "
+        "largest drop are taken there; the unit's own path, alike in every unit, comes in only at "
+        "the four source contacts. The model leaves out the n-well, the met2 pads of the via "
+        "stacks, the rails of the dummy rows, which join the ring's two sides where the feed_strap "
+        "copy feeds them alike, the met1 pad of the tie's via1, the spreading of current where a "
+        "rail or the tie meets the ring's met1, and the change of each unit's current acting back "
+        "on the drop.",
     ]
     for result in (clean, fault):
         direction, limit = limits[result["case"]]
@@ -726,6 +1031,7 @@ def report_lines(description_path, lef_path, tech_path, geometry, sheets, result
             f"{geometry.grid - 1}",
         ]
         lines += cell_map(result)
+    lines += point_lines(geometry, sheets, clean["points"])
     return lines
 
 
@@ -759,10 +1065,10 @@ def main(argv=None):
     try:
         started = time.monotonic()
         description = read_description(arguments.description)
-        pitch = read_unit_size(arguments.lef)
+        unit = read_unit(arguments.lef)
         tech = arguments.tech or kit_tech()
         sheets = read_sheets(tech)
-        geometry = geometry_from(description, pitch)
+        geometry = geometry_from(description, unit)
 
         results = [analyse(geometry, sheets, case) for case in ("clean", "feed_strap")]
         lines = report_lines(arguments.description, arguments.lef, tech, geometry, sheets,

@@ -1,4 +1,4 @@
-import math
+import dataclasses
 import re
 import subprocess
 import sys
@@ -25,10 +25,18 @@ def agrees(value, reference):
     return abs(value / reference - 1.0) <= AGREEMENT
 
 
+def product_unit():
+    return feed_network.read_unit(feed_network.LEF)
+
+
 def product_model():
-    geometry = feed_network.geometry_from(feed_network.read_description(PRODUCT),
-                                          feed_network.read_unit_size(feed_network.LEF))
+    geometry = feed_network.geometry_from(feed_network.read_description(PRODUCT), product_unit())
     return geometry, feed_network.read_sheets(feed_network.kit_tech())
+
+
+def hand_sheets():
+    return {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "li": 12.8, "via1": 4.5,
+            "via2": 3.41, "mcon": 9.3, "licon": 585.0}
 
 
 def run_script(*arguments):
@@ -134,9 +142,8 @@ class SpreadTest(unittest.TestCase):
 
     def test_drop_lowers_the_cell_current(self):
         geometry = feed_network.geometry_from(feed_network.read_description(CASES / "good.toml"),
-                                              (7.64, 2.13))
-        sheets = {"metal1": 0.125, "metal3": 0.047, "via1": 4.5, "via2": 3.41}
-        model = feed_network.build(geometry, sheets)
+                                              product_unit())
+        model = feed_network.build(geometry, hand_sheets())
         drops = np.zeros(model.network.size)
         drops[model.source[0, 0]] = 1e-3
         drops[model.source[2, 8]] = 2e-3
@@ -168,36 +175,95 @@ class DescriptionTest(unittest.TestCase):
     def test_strap_that_misses_the_vias_fails(self):
         description = feed_network.read_description(CASES / "strap_past_vias.toml")
         with self.assertRaises(FeedError):
-            feed_network.geometry_from(description, (7.64, 2.13))
+            feed_network.geometry_from(description, product_unit())
 
-    def test_unit_size(self):
-        self.assertEqual(feed_network.read_unit_size(feed_network.LEF), (7.64, 2.13))
+    def test_source_mcon_on_the_via_stack_fails(self):
+        description = feed_network.read_description(CASES / "good.toml")
+        unit = product_unit()
+        x = feed_network.VIA_X_UM
+        for strap, fails in (((x - 0.085, 0.775, x + 0.085, 1.44), True),
+                             ((x - 0.095, 0.775, x + 0.075, 1.44), False)):
+            moved = dataclasses.replace(unit, strap=strap)
+            with self.subTest(strap=strap):
+                if fails:
+                    with self.assertRaises(FeedError):
+                        feed_network.geometry_from(description, moved)
+                else:
+                    feed_network.geometry_from(description, moved)
+
+    def test_unit(self):
+        unit = product_unit()
+        self.assertEqual(unit.pitch, (7.64, 2.175))
+        self.assertEqual(unit.rail, (0.73, 0.99))
+        self.assertEqual(unit.well_rail, (0.36, 0.59))
+        self.assertAlmostEqual(unit.source_x, 0.475, places=9)
+        self.assertAlmostEqual(unit.contact_y, 1.275, places=9)
+        self.assertAlmostEqual(unit.li_length, 0.415, places=9)
+        self.assertAlmostEqual(unit.li_w, 0.17, places=9)
 
     def test_bad_lef_fails(self):
-        for name in ("missing.lef", "no_size.lef"):
+        for name in ("missing.lef", "no_size.lef", "short_rail.lef", "no_strap.lef",
+                     "garbled_rect.lef", "no_well.lef"):
             with self.subTest(name=name), self.assertRaises(FeedError):
-                feed_network.read_unit_size(CASES / name)
+                feed_network.read_unit(CASES / name)
+
+
+class FloorplanTest(unittest.TestCase):
+    """The planned floorplan against the built views of the matrix and its n-well ring."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.geometry, _ = product_model()
+        cls.lef = ROOT / "views" / "lef"
+
+    def test_cell_outline(self):
+        path = self.lef / "dac10_sources.lef"
+        body = feed_network.lef_macro(path, "dac10_sources")
+        width, height = feed_network.lef_size(body, path, "dac10_sources")
+        self.assertAlmostEqual(width, self.geometry.width + 2 * self.geometry.rings_x, places=6)
+        self.assertAlmostEqual(height, self.geometry.bus_y[1] + self.geometry.rings_y, places=6)
+
+    def test_pin_centre(self):
+        path = self.lef / "dac10_sources.lef"
+        body = feed_network.lef_macro(path, "dac10_sources")
+        x0, y0, x1, y1 = feed_network.lef_pin(body, "VDDA", "met3", path)
+        pin_x, pin_y = self.geometry.pin
+        self.assertAlmostEqual((x0 + x1) / 2 - self.geometry.rings_x, pin_x, places=6)
+        self.assertAlmostEqual((y0 + y1) / 2 - self.geometry.rings_y, pin_y, places=6)
+        self.assertAlmostEqual(y1 - y0, feed_network.PIN_H_UM, places=6)
+
+    def test_nwell_ring_metal(self):
+        path = self.lef / "nwell_ring.lef"
+        body = feed_network.lef_macro(path, "nwell_ring")
+        metal = feed_network.lef_obstructions(body, "met1", path)
+        self.assertEqual(len(metal), 4)
+        widths = {round(min(x1 - x0, y1 - y0), 6) for x0, y0, x1, y1 in metal}
+        self.assertEqual(widths, {feed_network.RING_W_UM})
 
 
 class TechTest(unittest.TestCase):
     def test_nominal_variant_is_picked(self):
         sheets = feed_network.read_sheets(CASES / "good.tech")
         self.assertEqual(sheets["style"], "ngspice()")
-        self.assertEqual((sheets["metal1"], sheets["metal3"], sheets["via1"], sheets["via2"]),
-                         (0.1, 0.04, 4.0, 3.0))
+        self.assertEqual((sheets["metal1"], sheets["metal2"], sheets["metal3"], sheets["li"]),
+                         (0.1, 0.1, 0.04, 12.8))
+        self.assertEqual((sheets["via1"], sheets["via2"], sheets["mcon"], sheets["licon"]),
+                         (4.0, 3.0, 9.3, 585.0))
         self.assertEqual(sheets["unlike"], ["ngspice(hrhc)", "ngspice(lrlc)"])
 
     def test_bad_tech_files_fail(self):
         for name in ("missing.tech", "no_metal3.tech", "garbled_value.tech", "no_extract.tech",
-                     "twice.tech"):
+                     "twice.tech", "no_licon.tech"):
             with self.subTest(name=name), self.assertRaises(FeedError):
                 feed_network.read_sheets(CASES / name)
 
     def test_kit_values(self):
         sheets = feed_network.read_sheets(feed_network.kit_tech())
         self.assertEqual(sheets["style"], "ngspice()")
-        self.assertEqual((sheets["metal1"], sheets["metal3"], sheets["via1"], sheets["via2"]),
-                         (0.125, 0.047, 4.5, 3.41))
+        self.assertEqual((sheets["metal1"], sheets["metal2"], sheets["metal3"], sheets["li"]),
+                         (0.125, 0.125, 0.047, 12.8))
+        self.assertEqual((sheets["via1"], sheets["via2"], sheets["mcon"], sheets["licon"]),
+                         (4.5, 3.41, 9.3, 585.0))
 
 
 class ScriptTest(unittest.TestCase):
@@ -214,6 +280,16 @@ class ScriptTest(unittest.TestCase):
 
     def test_fault_over_limit(self):
         self.assertGreater(figure(self.text, "feed_strap"), 0.2)
+
+    def test_four_contacts_in_the_report(self):
+        table = self.text.split("four source contacts, clean")[1].splitlines()
+        rows = [line for line in table if re.match(r"  (nearest|farthest) column", line)]
+        self.assertEqual([row.split("  ")[1].strip() for row in rows],
+                         ["nearest column, nearest unit", "nearest column, farthest unit",
+                          "farthest column, nearest unit", "farthest column, farthest unit"])
+        for row in rows:
+            rail, contact = map(float, row.split()[-2:])
+            self.assertAlmostEqual(contact - rail, 1.2511, delta=1e-4)
 
     def test_report_header(self):
         self.assertEqual(self.text.splitlines()[0],
@@ -256,9 +332,9 @@ class StrapCrossCheckTest(unittest.TestCase):
                           for c in columns])
         return modelled / closed
 
-    # listed miss: the unit rails tie neighbouring straps through about 0.16 ohm, so the
-    # straps next to the pin carry about 410 uA and the outer ones about 160 uA instead of
-    # their columns' 256 uA, and single straps read 0.66 to 1.47 times I R / 2
+    # listed miss: the unit rails tie neighbouring straps together, so the straps next to the
+    # pin carry about 380 uA and the outer ones about 180 uA instead of their columns' 256 uA,
+    # and single straps read 0.73 to 1.41 times I R / 2
     @unittest.expectedFailure
     def test_each_strap_against_closed_form(self):
         ratios = [feed_network.strap_drop(self.model, self.drops, c)
@@ -275,6 +351,39 @@ class StrapCrossCheckTest(unittest.TestCase):
         model = feed_network.build(self.geometry, doubled)
         ratio = self.comb_ratio(model, model.network.solve())
         self.assertFalse(agrees(ratio, 1.0), ratio)
+
+
+class CopyTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.geometry, cls.sheets = product_model()
+
+    def test_clean_rails_end_at_the_matrix(self):
+        model = feed_network.build(self.geometry, self.sheets)
+        self.assertFalse([name for name in model.network.names
+                          if name.startswith(("ring", "tie", "dummy"))])
+
+    def test_tie_carries_every_unit(self):
+        # every unit's current passes the tie in series, so the ring's top middle sits its
+        # current times the tie's 3.41 + 0.125 x 11.295 / 0.28 + 4.5 + 0.125 x 0.66 / 0.14 ohm
+        model = feed_network.build(self.geometry, self.sheets, fault=True)
+        drops = model.network.solve()
+        ohms = 3.41 + 0.125 * 11.295 / 0.28 + 4.5 + 0.125 * 0.66 / 0.14
+        self.assertAlmostEqual(sum(feed_network.tie_ohms(self.geometry, self.sheets).values()),
+                               ohms, places=9)
+        middle = model.network.names.index("ring top middle")
+        self.assertAlmostEqual(drops[middle], model.current.sum() * ohms, delta=1e-12)
+
+    def test_rows_reach_the_ring_at_both_ends_and_well_ties_do_not(self):
+        model = feed_network.build(self.geometry, self.sheets, fault=True)
+        names = model.network.names
+        for r in (0, self.geometry.rows - 1):
+            y = self.geometry.rail_y(r)
+            self.assertIn(f"ring left y {y:.3f}", names)
+            self.assertIn(f"ring right y {y:.3f}", names)
+        well = f"ring left y {self.geometry.well_y(0):.3f}"
+        self.assertNotIn(well, names)
+        self.assertFalse([name for name in names if "well" in name or "dummy" in name])
 
 
 class MeshTest(unittest.TestCase):

@@ -31,6 +31,7 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 | `codtile check-rings descriptions/dac10.toml` | holds every ring of `build/gds/dac10_sources.gds` present, closed and around the matrix |
 | `codtile check-order descriptions/dac10.toml` | traces every tail pin of `build/gds/dac10_sources.gds` to the block that the sequence gives it |
 | `python3 characterisation/feed_network.py` | solves the VDDA feed's resistor network and rewrites its report |
+| `make feed-points` | extracts the matrix and compares the VDDA drop at four source contacts with the feed calculation |
 | `make fit` | reruns the unit-source Monte Carlo fit and rewrites `characterisation/unit_fit.toml` |
 | `make update-views` | copies the built LEF into `views/lef`, where signoff holds them to the build |
 
