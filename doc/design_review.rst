@@ -9,8 +9,9 @@ cases and the work on the switch cells seven. The switch cells, which change the
 architecture's latch, load, bench and integration settings, were then given to one reviewer
 who had no part in them, with the requirements and the architecture, and nine more cases
 came back. The work on the source matrix found four more cases and its independent review
-seven; the sources bench found two and its independent review four, and the bias tile
-found seven and its independent review twelve. Each row gives the
+seven; the sources bench found two and its independent review four, the bias tile
+found seven and its independent review twelve, and the repair of the well tie found seven
+and its independent review six. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -60,11 +61,10 @@ First review of the architecture
        edge. A resistor-network calculation before layout must show the clean figure under
        0.05 % and the fault copy over 0.2 %.
      - The network calculation of the drawn feed (characterisation/feed_network.py, run by
-       ``make test``): 0.0151 % as drawn and 1.05 % for the feed_strap copy. The sources bench
-       applies VDDA at the one pin of the "rc" netlist, but that extraction joins every n-tap
-       through one n-well node (row 36): the feed_strap copy reads 0.124 % and is not caught
-       by spread, listed in signoff/pending; it is caught by reference_check (the
-       feed_strap_mean fault)
+       ``make test``): 0.0146 % as drawn and 1.09 % for the feed_strap copy. The sources bench
+       applies VDDA at the one pin of the "rc" netlist. Since the well ties were taken off the
+       source rails (row 68) the feed_strap copy fails spread, which catches it, and
+       reference_check catches it too (the feed_strap_mean fault)
    * - 5
      - With the switch and cascode wells on VDDA, body effect lifts the cascode source to
        1.55 to 1.68 V, leaves the unit 1.49 V of Vsd at ss_cold against a knee near 1.2 V,
@@ -479,11 +479,9 @@ own runs.
        feed_strap copy 0.0120 %, where the calculation gives 1.05 %. With those resistors
        removed the runs read 0.0073 % and 1.21 %.
      - high
-     - None in the layout. The manual says that the extraction does not carry the drop, and
-       the feed calculation stands in. The sources bench must judge spread on a netlist that
-       does, for example the project's own extraction through signoff's ``extracted`` key,
-       or the feed_strap fault will not be caught.
-     - the feed calculation in ``make test``; ``tool:`` row in signoff/pending
+     - The n-taps now sit on a well-tie rail of their own, VWELL, which joins VDDA only under
+       the pin (row 68), so the extraction's one n-well node carries no feed current.
+     - the feed_strap fault on spec:spread; spread_check (row 71)
    * - 37
      - The feed_strap copy as first modelled, a met1 strap from the bus down to the top row's
        rail, would cross the substrate ring's VSS met1 and cannot be drawn.
@@ -635,8 +633,8 @@ Found while building the bias tile
        0.17 to 0.31 % under 32 uA, outside the 0.3 % window at ss_cold, because the matrix's
        units sit about 1 mV further below the VDDA pin, behind the feed's common drop.
      - medium
-     - The legs are 15 nm (0.19 %) wider than the diode. The mean cell then reads 31.938 to
-       31.990 uA in the last run.
+     - The legs were 15 nm (0.19 %) wider than the diode, and are 25 nm (0.31 %) since the well
+       tie was taken off the source rails (row 76). The mean cell reads 31.960 to 32.015 uA.
      - unary_current row (31.904 to 32.096 uA)
    * - 52
      - The sources deck's reference cell now sits on the tile's VBIAS, which aims at the
@@ -747,7 +745,8 @@ clone, added probes of its own there, and read the layout generator without runn
      - The 0.19 % leg trim gives unary_current its margin and assumes that the replica's
        VDDA is the node that the matrix's pin sees, which dac10 has not settled.
      - low
-     - The manual gives the trim and its reason; it must be derived again with dac10.
+     - The manual gives the trim and its reason. It was derived again against the matrix with
+       the well tie apart (25 nm); dac10's feed will set it once more (row 76).
      - unary_current row
    * - 64
      - reference_current_check now compares two runs of the same tile and cell, and its
@@ -776,3 +775,153 @@ clone, added probes of its own there, and read the layout generator without runn
      - None. The kit's DRC and LVS in every signoff run judge the drawn tile.
      - drc and lvs of bias_tile
 
+Found while repairing the well tie
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 68
+     - Every unit_source had its n-tap on its VDDA source rail, and Magic extracts an n-well as
+       one node, so the "rc" netlist of dac10_sources joined all source rails through the well
+       with a few ohms in parallel. The sources bench read 0.0048 to 0.0068 % of spread against
+       the calculation's 0.0151 %, and the feed_strap copy 0.109 to 0.137 %, under the 0.2 %
+       limit, where the calculation gave 1.05 %.
+     - high
+     - The n-tap sits on a well-tie rail of its own, VWELL, in every unit; the dummies, the
+       n-well ring and the rows' well ties form one net that joins VDDA only under the pin,
+       through a 0.14 um met1 strap, a via1, a met2 riser and a via2. The unit grew from 2.13
+       to 2.175 um.
+     - feed_strap fault on spec:spread (0.454 to 0.567 %); a build with the tie left out, whose
+       LVS found the well ties as a net of their own; the tiler test that bridges one unit's
+       rails
+   * - 69
+     - The architecture's cell table puts the dummies' sources, gates and drains on VDDA. Drawn
+       that way the top and bottom rows of dummies have no VDDA at all, the side dummies'
+       source rails would either end the rows on the n-well ring's met1 (VWELL) or need a spine
+       across the well-tie rails, and the standalone dummy_ring would fall apart into 130 VDDA
+       pieces.
+     - medium
+     - Every terminal of a dummy sits on its VWELL rail and its VDDA and VBIAS rails stop 0.14
+       um short of its outline; dummy_ring has the one port VWELL. The dummies carry no current
+       either way.
+     - LVS of dummy_ring (328 devices, port VWELL) and dac10_sources; the manual's dummy_ring
+       section
+   * - 70
+     - The first fault copy ran the dummies' source rails to their outlines but kept their
+       jumpers to the well-tie rails, so every row's well tie met its source rail at both ends
+       and the extracted n-well joined the rows again: the copy read 0.170 to 0.213 % and was
+       caught at ss_cold only.
+     - medium
+     - The copy's dummies keep their jumpers on the source rail and stop their well-tie rails
+       short of the ring, so the well ties meet no source rail in metal.
+     - feed_strap fault (0.454 to 0.567 % at the three corners)
+   * - 71
+     - With the well ties apart the extracted matrix still reads 0.0077 % of spread at tt
+       against the calculation's 0.0146 %, and the top row's cells differ by about 6 ppm across
+       the columns against about 80 ppm in the calculation. Magic reduces the 144 x 10 um met3
+       bus to one node, 0.441 ohm from the pin and 0.05 to 0.06 ohm from each strap. A row of
+       via2 landings along the bus changed nothing in the extraction.
+     - medium
+     - None in the layout; the bus is drawn as the feed needs it. spread_check stays in
+       signoff/pending with a tool: reason, and the calculation, whose own limit runs in make
+       test, stands in.
+     - spread_check row; characterisation/feed_network.txt
+   * - 72
+     - The second look at the drop (make feed-points) reads 1.47 to 1.53 times the calculation
+       at the four source contacts, outside its 30 %, because the 0.441 ohm at the pin adds
+       0.90 mV to every unit.
+     - low
+     - None; the miss is listed, and the manual gives the run's figures and what the extraction
+       reads without that resistor (0.90 to 0.93).
+     - characterisation/feed_points.py and its tests; codtile:miss:four_point_drop
+   * - 73
+     - The taller unit moved the gates' normalised places, and the sequence search, from the
+       same seed and trials, found another order: worst 0.088 LSB (y squared) against 0.087
+       LSB.
+     - low
+     - None; the new order is committed, and the search's 0.25 LSB requirement holds.
+     - codtile sequence in make; signoff's rebuilt check of descriptions/dac10.sequence
+   * - 74
+     - The order check's test of a drain tied to its supply rail expected the spare of another
+       row on the same tail, because every row's rails used to meet in the rings.
+     - low
+     - The test now expects only the tied cell; the rows' source rails meet only in the met3
+       straps, which the check does not trace.
+     - src/checks/order.rs tests
+
+Review of the well-tie repair
+-----------------------------
+
+The repair, its fault copy, the leg trim and the docs were given to one reviewer who had no part
+in them, with the requirements and the architecture. The reviewer built a copy, ran DRC, LVS and
+extraction there, solved the extracted VDDA networks linearly, ran the sources deck's first
+operating point at tt three times and a one-unit body-effect deck at three corners, and read the
+rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 75
+     - extresist lumps the bus: with its one bus node replaced by a ladder of 47 mohm per
+       square the linear spread of the extracted network rose from 0.0094 to 0.0153 %
+       (calculation 0.0146 %) and the sources deck at tt from 0.0077 to 0.0141 %, with the mean
+       cell at 32.028 instead of 31.984 uA.
+     - high
+     - Not in the layout; the cause is the extraction (row 71). signoff/pending gives it as
+       spread_check's tool: reason, and the manual says which figures it moves.
+     - spread_check row; codtile:miss:trim_on_bus_artefact
+   * - 76
+     - The 25 nm trim is sized against a deficit of which 0.14 % at tt is the extraction's 0.90
+       mV at the pin, and the first comment in src/bias.rs blamed the units' own source
+       contacts, which the replica shares.
+     - medium
+     - The comment says what sets the deficit. The trim stays as the issue asks, derived
+       against the matrix as it extracts, and the miss is listed until dac10's feed sets it.
+     - unary_current row; codtile:miss:trim_on_bus_artefact
+   * - 77
+     - The body effect of the sources' drop is not in the calculation: on one unit a 1 mV
+       source drop with the body held costs 0.180, 0.200 and 0.158 % (tt, ss_cold, ff_hot),
+       while the calculation takes 1.65 /V at every corner.
+     - low
+     - None. The calculation's figure is 9 % low at tt and 18 % low at ss_cold, and the spread
+       is still 14 times under its limit.
+     - spread_check window
+   * - 78
+     - The patch's first comment said the extracted n-well carries none of the feed current;
+       but the ring's own n-taps sit on the met1 that the copy turns into the feed, and links
+       of 190 to 540 ohm in the extracted well carry about 40 % of the current from the top of
+       the matrix to the bottom.
+     - high
+     - The comment says what the copy does, and the shunt is listed; the copy still fails
+       spread at every corner.
+     - feed_strap fault; codtile:miss:fault_well_shunt
+   * - 79
+     - spread_check, the architecture's guard against the well short, read 0.0060 % before the
+       repair and 0.0077 % after, both under its floor, so it could not tell a well tie that
+       rejoined the source rails.
+     - medium
+     - A tiler test follows the drawn met1 and fails when any unit's source rail meets the
+       n-well ring's met1, or a via1 other than the tie's lands on it; a bridge in one unit and
+       the fault copy's dummies both fail it.
+     - src/array/tiler.rs tests
+   * - 80
+     - The manual gave the legs as 8.015 um and the matrix 1.5 um taller, row 51 gave 15 nm,
+       spread_check still used 0.0151 %, and the dummy ring's departure from the architecture
+       was only in the manual.
+     - low
+     - Corrected: 8.025 um, 2.88 um, spread_check centred on 0.0146 % (0.0088 to 0.0234 %), and
+       row 69.
+     - doc/manual.rst; signoff/dac10.toml

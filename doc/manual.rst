@@ -33,15 +33,17 @@ unit_source
 ~~~~~~~~~~~
 
 One 2 uA source: two ``pfet_g5v0d10v5`` in series with a common gate on VBIAS, from VDDA to D.
-The n-well is tied to VDDA by an n-tap strip inside the cell.
+The n-well is tied by an n-tap strip inside the cell to a rail of its own, VWELL, which the
+source matrix joins to VDDA only at its VDDA pin.
 
-======  =========================================
+======  ================================================
 Port    Use
-======  =========================================
-VDDA    supply, source of the upper device, n-well
+======  ================================================
+VDDA    supply, source of the upper device
 VBIAS   common gate
 D       drain of the lower device
-======  =========================================
+VWELL   n-well tie, body of both devices
+======  ================================================
 
 ==========================  ======================
 Device                      W / L (um)
@@ -51,17 +53,32 @@ XM1 (VDDA side), XM2 (D)    0.42 / 3.05 each
 
 The layout is one diffusion strip: source contact, gate, an uncontacted joint of 0.30 um,
 gate, drain contact. Each gate has one licon above the strip, and the two are joined on li
-under a met1 VBIAS rail. An n-tap strip with three contacts runs below the diffusion under a
-met1 VDDA rail, and D is a met1 pad over the drain contact. The cell is 7.64 um by 2.13 um
-(16.3 um2). The matrix repeats the cell 1188 times, and every cut becomes a node of the
+under a met1 VBIAS rail. An n-tap strip with three contacts runs along the bottom under the
+met1 VWELL rail (0.23 um). The met1 VDDA rail (0.26 um, which holds the matrix's via1 within
+via.4a) runs between it and the diffusion, and the source contact reaches it on li through
+one mcon. D is a met1 pad over the drain contact. The cell is 7.64 um by 2.175 um
+(16.6 um2). The rails and the drain pad stand at the least met1 spacing, so the separate well
+tie made the cell 0.045 um taller than the 2.13 um of the first cells, and the matrix 2.88 um
+taller. The three tap licons keep every point of the diffusion within 2 um of one, well inside
+the 15 um of LU.3. The matrix repeats the cell 1188 times, and every cut becomes a node of the
 extracted VDDA or VBIAS net: with a licon every 0.34 um along the gates and the tap, the
 "rc" netlist of the matrix held 200,000 resistors and one operating point took 39 s; with
-the present cuts it holds 85,000 and takes 22 s.
+the sparse cuts it held 85,000 and took 22 s, and with the well tie apart it holds 51,722.
+
+The first cells had the n-tap on the source rail. Magic extracts an n-well as one node, so in
+the matrix every unit's tap joined the source rails of all the others through a path of a few
+ohms in parallel. The extracted matrix then read 0.006 % of spread where the feed calculation
+gives 0.015 %, and a copy fed through one thin strap passed the spread row. In silicon the
+well, at about a kilohm a square, carries almost none of the feed current, so with the tie on
+a rail of its own the extraction and the silicon both carry the feed current on the source
+rails alone. The bodies then sit at the pin's voltage while the sources sit up to 0.36 mV
+below it along the feed in the calculation, whose body effect it leaves out (about 9 % more
+spread at tt).
 
 The cell is the tile that the source matrix repeats. The n-well, the ``hvi`` marker and
-both rails run to the outline, so that abutted neighbours merge them, and every other shape
-keeps at least half its spacing rule from the outline. ``dac10_sources`` abuts 1024 of them
-without mirroring, and its DRC runs in every signoff run.
+the three rails run to the outline, so that abutted neighbours merge them, and every other
+shape keeps at least half its spacing rule from the outline. ``dac10_sources`` abuts 1024 of
+them without mirroring, and its DRC runs in every signoff run.
 
 switch_pair_16, switch_pair_8, switch_pair_4, switch_pair_2, switch_pair_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -209,29 +226,36 @@ dummy_ring
 ~~~~~~~~~~
 
 One unit of dummies around the matrix, 164 for dac10. Each dummy is a ``unit_source`` whose
-gate rail, drain and source are all tied to VDDA by a met1 jumper. The gate rail stops
-0.14 um short of the dummy's outline on both sides, so that it never touches the VBIAS rail of
-the matrix row beside it, while the supply rail runs through and joins the rows' supply rails
-to the n-well ring. The dummies give the edge units of the matrix the same neighbours as the
-inner ones. The cell is LVS-clean on its own (328 devices, port VDDA).
+gate rail, drain and source are tied to its own VWELL rail by a met1 jumper, so the whole
+ring is one net, VWELL. The gate and source rails stop 0.14 um short of the dummy's outline
+on both sides, so that they never touch the VBIAS and VDDA rails of the matrix row beside
+them, while the VWELL rail runs through and joins the rows' well ties to the n-well ring. The
+dummies give the edge units of the matrix the same neighbours as the inner ones. The cell is
+LVS-clean on its own (328 devices, port VWELL).
+
+The architecture's cell table puts the dummies' sources, gates and drains on VDDA with only
+the n-taps on VWELL. Drawn that way, the dummies at the ends of the rows would join the rows'
+source rails to nothing but each other, the top and bottom rows of dummies would have no VDDA
+at all unless straps were brought to them, and the ring's met1 could not run through. The
+dummies carry no current either way, so the whole ring sits on VWELL.
 
 nwell_ring, substrate_ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The n-well ring is a 0.5 um n+ tap loop in n-well, 0.6 um outside the dummy ring, with li,
 licons, mcons and a met1 loop that reaches in to the dummy ring's outline, so that every row's
-supply rail ends on it. Its n-well joins the matrix's. The substrate ring is a 0.5 um p+ tap
-loop on VSS, 1 um outside that n-well, with the same li and met1. Neither holds a device, and
-signoff's LVS refuses a schematic without one, so the two rings are signed off inside
-``dac10_sources`` only and each has a ``tool:`` row in ``signoff/pending``. They were run
-through DRC on their own once, clean, while the matrix was drawn.
+VWELL rail ends on it. Its n-well joins the matrix's and its port is VWELL. The substrate ring
+is a 0.5 um p+ tap loop on VSS, 1 um outside that n-well, with the same li and met1. Neither
+holds a device, and signoff's LVS refuses a schematic without one, so the two rings are
+signed off inside ``dac10_sources`` only and each has a ``tool:`` row in ``signoff/pending``.
+They were run through DRC on their own once, clean, while the matrix was drawn.
 
 dac10_sources
 ~~~~~~~~~~~~~
 
 The source matrix of the 10-bit array: 1024 ``unit_source`` in 8 x 8 blocks of 16, the dummy
 ring, the n-well ring, the substrate ring, the VDDA feed and the VBIAS distribution. 2376
-devices in all. The cell measures 144.03 um by 157.59 um, 22,698 um2 (signoff's area figure),
+devices in all. The cell measures 144.03 um by 160.56 um, 23,125 um2 (signoff's area figure),
 against the architecture's estimate of 0.045 mm2 with rings.
 
 ============  =====================================================================
@@ -244,10 +268,10 @@ TU0 to TU62   joined drains of the unary cells, in switching order, met2 at the 
 TB0 to TB3    joined drains of the binary cells of 1, 2, 4 and 8 units, met2 at the bottom
 ============  =====================================================================
 
-A unit is 7.64 um by 2.13 um, so a block of 4 x 4 units would make the matrix 244 um by
-68 um. The compiler draws blocks of 2 units across and 8 down, 15.28 um by 17.04 um, which
-makes it 122.24 um by 136.32 um. Each block is four 2 x 2 quads stacked up. Units abut with no
-gap and each row keeps one orientation, so every VBIAS rail has the supply rail of the row
+A unit is 7.64 um by 2.175 um, so a block of 4 x 4 units would make the matrix 244 um by
+70 um. The compiler draws blocks of 2 units across and 8 down, 15.28 um by 17.4 um, which
+makes it 122.24 um by 139.2 um. Each block is four 2 x 2 quads stacked up. Units abut with no
+gap and each row keeps one orientation, so every VBIAS rail has the well-tie rail of the row
 above on one side. On the other side, 0.29 um away, runs the row's met1 drain bar, which
 carries a tail (see below).
 
@@ -269,9 +293,18 @@ spacings need). The dynamic bench on the extracted dac10 will show what this cos
 One met2 spine near the middle joins every row's VBIAS rail through a via and runs up to the
 VBIAS pin. Above the top edge of the rings, VDDA comes in on a met3 bus 10 um tall across the
 whole cell, with its one pin at the middle. One met3 strap 14.8 um wide runs from the bus down
-over each block column, and every unit has a stack of one via1 and one via2 from its supply
-rail up to the strap. The straps meet only at the bus, through the rows' supply rails
-and through the n-well ring.
+over each block column, and every unit has a stack of one via1 and one via2 from its VDDA
+rail up to the strap. The straps meet only at the bus and through the rows' VDDA rails, which
+end at the matrix's edge.
+
+The well ties form a net of their own inside the cell: every row's VWELL rail, the dummies and
+the n-well ring. It joins VDDA at one place, the well tie under the VDDA pin: a met1 strap of
+the least width (0.14 um) from the top side of the n-well ring to a via1 below the substrate
+ring, a met2 riser over the substrate ring and under the bus, and one via2 under the pin. It
+carries only the junction leakage of the units, so its resistance does not matter, and the
+cell keeps one VDDA pin and has no VWELL pin. On a build with the tie left out, LVS found the
+well ties as a net of their own that held the devices' bodies and the dummies' terminals and
+nothing else, so no other path joins them to the source rails.
 
 The slots hold these cells (T number in switching order, B for the binary block), top row
 first, from ``descriptions/dac10.sequence``:
@@ -279,14 +312,14 @@ first, from ``descriptions/dac10.sequence``:
 =====  ===  ===  ===  ===  ===  ===  ===  ===
 Row     0    1    2    3    4    5    6    7
 =====  ===  ===  ===  ===  ===  ===  ===  ===
-7       53   39   12   60    1   30    7   48
-6       35   22   44   23   18   42   34    3
-5       10   62   13   29   54   58   17   25
-4       19   57   47    B   52   14   43   31
-3       40    4   24    9   50   28   38    6
-2        0   15   32    2   46   36   49   55
-1       27   59    8   37   20   41   11   61
-0       45   51   33   26    5   56   16   21
+7       22    4   34   15   42   49   38   54
+6       26   12   60   18   50    7   44   62
+5       10    3   55   30   27   32   23    0
+4       43   16    2    B   21   59   56   28
+3       47   19   48   39   35   14    9   41
+2       51   36   53    5   24   45   13    6
+1       37   61   20   58   40   29   52   33
+0       31   57    8   46    1   25   11   17
 =====  ===  ===  ===  ===  ===  ===  ===  ===
 
 switch_pair_10, mos_decap, diode_mirror, aid_mirror
@@ -308,7 +341,7 @@ Port    Use
 IREF    reference input, drain and gate of the diode
 VBIAS   gate of the replica's units, drain of the leg
 VCAS    cascode gates of the replica's switch pair
-VDDA    supply, units' sources and n-wells, the pair's off side
+VDDA    supply, units' sources and well ties, the pair's off side
 VSS     NMOS sources and p-tap, the replica's switch gate
 ======  ==============================================================
 
@@ -316,9 +349,9 @@ VSS     NMOS sources and p-tap, the replica's switch gate
 Device            Nets (D G S)                         W / L (um)
 ================  ===================================  ===============================
 XD1, XD2          ND IREF VSS, IREF IREF ND            8 / 4, and 4 fingers of 8 / 1
-XL1, XL2          NL IREF VSS, VBIAS IREF NL           8.015 / 4, 4 fingers of 8.015 / 1
+XL1, XL2          NL IREF VSS, VBIAS IREF NL           8.025 / 4, 4 fingers of 8.025 / 1
 XU1 to XU10       ``unit_source`` on VBIAS, drains T   0.42 / 3.05, two in series
-XU0, XU11         dummy ``unit_source``, all on VDDA
+XU0, XU11         dummy ``unit_source``, all on the well tie
 XP                ``switch_pair_10``: T, S on VSS, SB on VDDA, both outputs on VBIAS
 ================  ===================================  ===============================
 
@@ -332,15 +365,26 @@ device still 0.9 to 1.3 %.
 The replica is the array's own cell: ten ``unit_source`` between two dummies, joined at T,
 behind a switch pair whose switch is on (gate at 0 V) and whose cascode takes VCAS. Its units
 therefore run at the tail voltage of a unary cell at full scale, 1.40 to 1.67 V, and not at
-Vsd = Vsg as a plain diode would. The legs are 15 nm wider than the diode because the
-matrix's units sit about 1 mV further below the VDDA pin than the replica's, behind the feed's
-common drop, and the extracted matrix read 0.17 to 0.31 % under 32 uA without the trim.
+Vsd = Vsg as a plain diode would. The units' well ties join the row's VDDA rail beside the
+point where the mirror's VDDA stripe lands on it, so the replica's bodies sit at the tile's
+own supply, as the matrix's sit at its pin.
+
+The legs are 25 nm (0.31 %) wider than the diode, because the matrix's units sit further below
+the VDDA pin than the replica's and carry less at the same VBIAS. The trim was derived from
+the sources bench on the extracted matrix with the well tie apart. With the 15 nm of the first
+tile the mean matched unary cell read 31.947, 31.924 and 31.978 uA (tt, ss_cold, ff_hot), so
+without a trim it would read 0.35, 0.42 and 0.26 % under 32 uA. The trim takes the middle of
+the extremes, 0.34 %, on the 5 nm grid of the 8 um fingers, and the cell then reads 31.984,
+31.960 and 32.015 uA, within 0.12 % of 32 uA against the 0.3 % of unary_current. About
+0.14 % of the deficit at tt is the 0.441 ohm that the extraction puts between the pin and the
+bus (see VDDA feed), so with the bus drawn into the extraction as a ladder the cell read
+32.028 uA at tt; ``signoff/pending`` lists this, and dac10's feed will set the final trim.
 
 ``aid_mirror`` (ports GA GN AID AIDB AIDD VBIAS VCAS VDDA VSS) is the same row with its units
 on GA and its pair's switch on AIDB, a leg on GN whose drain reaches VBIAS through an NMOS
 switch (1 / 0.5 um) on AID, and XKT (PMOS 0.42 / 0.5 um), which parks the row's tail at VDDA
 once AIDD falls. Without it the tail and the pair's n-well floated 0.4 V above VDDA after the
-window. The mirrors are 91.68 um wide and 13.23 um (diode_mirror) and 13.245 um (aid_mirror)
+window. The mirrors are 91.68 um wide and 13.275 um (diode_mirror) and 13.29 um (aid_mirror)
 tall, with every port a met2 stripe that ends on the top edge. A unit test holds the strips of the diode, the leg and the
 aid leg alike but for the leg's width.
 
@@ -348,8 +392,8 @@ bias_tile
 ~~~~~~~~~
 
 The bias tile takes the 20 uA reference, sets VBIAS for 2 uA a unit and VCAS for the
-cascodes, and holds both off in power-down. It measures 103.79 um by 140.205 um
-(14,552 um2), against the architecture's estimate of 0.01 mm2.
+cascodes, and holds both off in power-down. It measures 103.79 um by 140.385 um
+(14,571 um2), against the architecture's estimate of 0.01 mm2.
 
 ======  ===============================================================================
 Port    Use
@@ -472,39 +516,68 @@ VDDA feed
 
 0.2 % of spread at gm/I of 1.65 /V is 1.2 mV between the best and the worst fed cell, and the
 feed is sized for under 0.05 %. ``characterisation/feed_network.py`` solves the resistor
-network of the bus, the straps, the via stacks, the rows' supply rails and the n-well ring's
-met1 as drawn, with the sheet and via resistances of the kit's Magic tech file (style
-ngspice(), the nominal one: metal1 125, metal3 47 mohm per square, via1 4.5 and via2 3.41 ohm
-per cut), 2 uA in every unit and the pin as an ideal source. Its report,
-``characterisation/feed_network.txt``, is generated and committed, and signoff's rebuilt check
-holds it to the copy that ``make test`` writes.
+network of the bus, the straps, the via stacks and the rows' source rails as drawn, with the
+unit's rails read from its LEF and the sheet and via resistances of the kit's Magic tech file
+(style ngspice(), the nominal one: metal1 and metal2 125, metal3 47 mohm per square, via1 4.5
+and via2 3.41 ohm per cut), 2 uA in every unit and the pin as an ideal source. The rows'
+source rails end at the matrix's edge, and the well ties carry no current, so they are left
+out. Its report, ``characterisation/feed_network.txt``, is generated and committed, and
+signoff's rebuilt check holds it to the copy that ``make test`` writes.
 
 ==============  ============  ====================  ==================  =============
 Feed            Nodes         Largest drop (mV)     Spread (%)          Limit (%)
 ==============  ============  ====================  ==================  =============
-as drawn        3,656         0.366                 0.0151              under 0.05
-feed_strap      2,633         35.1                  1.05                over 0.2
+as drawn        3,543         0.361                 0.0146              under 0.05
+feed_strap      1,161         42.0                  1.09                over 0.2
 ==============  ============  ====================  ==================  =============
 
-The feed_strap copy is the one that can be drawn: the straps are gone, and the bus reaches the
-n-well ring's top side at its middle through one via2, a short met2 hop over the substrate
-ring, one via1 and a met1 strap 0.14 um wide. A strap down to the top row's rail, as first
-modelled (1.72 %), would cross the substrate ring's VSS met1. The model leaves out the li and
-mcon path in each unit, which is the same for every unit, the met2 landings of the via stacks,
-the n-well and the dummy rows' rails.
+In the feed_strap copy the straps and the units' via2 cuts are gone, the dummies' source rails
+run to their outlines and their well-tie rails stop short, so the n-well ring's met1 carries
+VDDA to both ends of every row, and the bus reaches the ring only through the well tie: one
+via2, the met2 riser, one via1 and the 0.14 um met1 strap, 13.5 ohm in all. The model leaves
+out the n-well, the met2 pads of the via stacks, the dummy rows' rails and the spreading of
+current where a rail or the tie meets the ring.
 
-Signoff's "rc" extraction of the drawn cell splits VDDA into resistor pieces from the one
-pin, but it does not carry the feed's drop faithfully. Magic takes the n-well as one node and
-joins every n-tap to it through the tap contacts, so the extracted netlist links taps more
-than 100 um apart through a few ohms in parallel, where the real well of about 950 ohm per
-square carries nothing worth counting. The independent review of the matrix, on the layout
-with a licon every 0.34 um, found 7,288 such resistors of 185 ohm, 0.023 ohm in parallel, and
-read 0.0041 % of spread as drawn and 0.0120 % for a drawn feed_strap copy; with the long tap
-resistors removed its runs read 0.0073 % and 1.21 %. The sources bench on the present layout
-reads 0.0048 to 0.0068 % as drawn and 0.124 % for the feed_strap copy at tt (see Matching).
-The spread row passes on a netlist that does not carry the whole drop, so the calculation
-stands in, the bench's spread_check row against it fails, and ``signoff/pending`` lists both
-under a ``tool:`` reason.
+Signoff's "rc" extraction carries the feed's drop on the source rails alone since the well
+ties were taken off them: the sources bench reads 0.0077, 0.0087 and 0.0063 % of spread
+(tt, ss_cold, ff_hot) as drawn, and 0.51, 0.57 and 0.45 % for the feed_strap copy, which the
+spread row catches at every corner. Before, with the taps on the source rails, the same runs
+read 0.0060, 0.0068 and 0.0048 % and 0.124 % at tt for the copy. The extraction still reads
+about half of the calculation, for two reasons found by the review of the well tie. Magic
+reduces the 10 um met3 bus to one node, 0.441 ohm from the pin and 0.05 to 0.06 ohm from each
+strap, so the straps' tops sit within a few microvolts of each other; with that node replaced
+by a ladder of the bus's sheet the deck read 0.0141 % at tt. In the feed_strap copy the
+ring's own n-taps join the extracted n-well to the feed, and the well carries about 40 % of
+the current from the top of the matrix to the bottom. spread_check therefore fails at tt
+(0.53 times the calculation) and stays in ``signoff/pending`` with a ``tool:`` reason, and the
+calculation stands in for the clean figure.
+
+A second look at the drop compares the extracted VDDA voltage at four source contacts with
+the calculation (``make feed-points``, about four minutes of one core). The four units are
+the nearest and the farthest from the pin's centre in the nearest block column (4) and the
+farthest (0). ``characterisation/feed_points.py`` finds each unit's upper device in the
+extracted netlist by the place in its inner node's name, runs one operating point at tt with
+VDDA 3.3 V at the pin, VBIAS 0.983 V and every tail at 1.58 V, and scales the calculation by
+the simulated unit current. The calculation adds the unit's own path (mcon 9.3, li 31.2 and
+licon 585 ohm, 1.25 mV at 2 uA) to the rail's drop.
+
+=========================  =========================  ==========  =========  =====
+Unit                       Place                      Calculated  Extracted  Ratio
+                                                      (mV)        (mV)
+=========================  =========================  ==========  =========  =====
+unit 14 of block [4, 7]    nearest column, nearest    1.510       2.309      1.529
+unit 1 of block [4, 0]     nearest column, farthest   1.584       2.369      1.496
+unit 15 of block [0, 7]    farthest column, nearest   1.563       2.312      1.480
+unit 0 of block [0, 0]     farthest column, farthest  1.610       2.373      1.474
+=========================  =========================  ==========  =========  =====
+
+The run (``make feed-points`` on this release, 194 s for the script) read a mean unit current
+of 1.9965 uA, so the calculation is scaled by 0.9982. The extracted drop is 1.47 to 1.53 times
+the calculated one, outside the 30 % that the check allows, and ``signoff/pending`` lists the
+miss. The 0.441 ohm between the pin and the bus gives every unit 0.90 mV that the calculation
+puts at about 0.10 mV. A linear solve of the extracted VDDA network with 2 uA in every unit
+reproduced the drops, and without that resistor it put them at 0.90 to 0.93 of the
+calculation; the unit's own path reads 1.39 mV there against 1.25 mV.
 
 Matching
 --------
@@ -561,46 +634,44 @@ vbias_corner       vbias_corner_ratio            0.75 to 1.25    gm / (2 pi C) a
 _check                                                           the AC corner
 unit_sigma_check   unit_sigma_pct, 40 samples    0.992 to 1.488  the unit fit's 1.24 %
                    at tt                         %               within 20 %
-spread_check       unary_spread_pct at tt        0.0091 to       the feed
-                                                 0.0242 %        calculation's
-                                                                 0.0151 % within
+spread_check       unary_spread_pct at tt        0.0088 to       the feed
+                                                 0.0234 %        calculation's
+                                                                 0.0146 % within
                                                                  0.6 to 1.6 times
 =================  ============================  ==============  ===================
 
-The figures below come from ``signoff run signoff/dac10.toml`` on this release's layouts, 40
-samples a corner.
+The figures below come from ``signoff run signoff/dac10.toml`` on this release's layouts (the
+well tie apart, legs trimmed 25 nm), 40 samples a corner.
 
 =======  ==========  =========  ==========  ==========  ==============  ==============
 Corner   Cell (uA)   Reference  Spread (%)  Matched     INL max (LSB),  DNL max (LSB),
          matched     ratio      matched     INL / DNL   40 samples      40 samples
                                             (LSB)
 =======  ==========  =========  ==========  ==========  ==============  ==============
-tt       31.960      0.99576    0.0060      0.0006 /    0.20 to 0.66    0.10 to 0.28
+tt       31.984      0.99541    0.0077      0.0008 /    0.18 to 0.69    0.10 to 0.23
+                                            0.0007
+ss_cold  31.960      0.99492    0.0087      0.0009 /    0.20 to 0.77    0.11 to 0.25
+                                            0.0007
+ff_hot   32.015      0.99594    0.0063      0.0007 /    0.15 to 0.61    0.08 to 0.20
                                             0.0005
-ss_cold  31.938      0.99530    0.0068      0.0007 /    0.22 to 0.73    0.12 to 0.32
-                                            0.0006
-ff_hot   31.990      0.99625    0.0048      0.0005 /    0.18 to 0.58    0.09 to 0.25
-                                            0.0004
 =======  ==========  =========  ==========  ==========  ==============  ==============
 
 Every sample at every corner keeps INL and DNL below 1 LSB, so inl_yield and dnl_yield are 1.
-unit_sigma_pct averages 1.233 % over the 40 samples at tt (1.03 to 1.51 %), against 1.236 %
-from the unit fit's own run and the 1.5 % of the stretch row. The mismatch spread of the unary
-cells is 1.0 to 2.2 %. The matrix cells sit 0.4 to 0.5 % below the cell16 reference on the
-same VBIAS. At tt the units' sources sit 2.4 mV under the pin: about 1 mV is the feed's drop
-common to every cell, most of it across the first resistors from the pin, and 1.4 mV is each
-unit's own source contact (one licon of 585 ohm) and li, which only the "rc" extraction of the
-matrix includes. The reference cell sits 0.5 to 0.9 % below 32 uA and the matrix cells 0.9 to
-1.4 %, because the one-unit replica runs at Vsd = Vsg; the bias tile must correct it.
+unit_sigma_pct averages 1.232 % over the 40 samples at tt (0.99 to 1.45 %), against 1.236 %
+from the unit fit's own run and the 1.5 % of the stretch row. The matrix cells sit 0.41 to
+0.51 % below the cell16 reference on the same VBIAS, because the reference's units take their
+supply straight from the ideal source while the matrix's sit behind the feed and the
+extraction's 0.441 ohm at the pin. Each unit's own source contact (one licon of 585 ohm) and li
+drop about 1.4 mV more, but the replica in the tile and the reference cell use the same cell.
 
-The feed_strap copy reads 0.124, 0.137 and 0.109 % of spread (tt, ss_cold, ff_hot) on its
-extracted netlist, under the 0.2 % limit, and its mean unary cell 3.4 to 4.2 % under the
-reference, which reference_check catches. The calculation gives 1.05 % for that copy; see the
-VDDA feed section for why the extraction reads less.
+The feed_strap copy reads 0.512, 0.567 and 0.454 % of spread (tt, ss_cold, ff_hot) on its
+extracted netlist, over the 0.2 % limit, and its mean unary cell 30.37 to 30.73 uA, 4.4 to
+5.5 % under the reference, which reference_check catches too. The calculation gives 1.09 % for
+that copy; see the VDDA feed section for why the extraction reads less.
 
-One run loads about 85,000 resistors and takes about 22 s on one core, most of it reading
-the netlist. The bench costs 123 runs (3 matched, 120 with mismatch): 7 min 21 s on 8 cores
-with the extraction, 46 core-minutes in all.
+The extracted matrix holds 51,722 resistors (84,965 while every tap joined the source rails).
+The bench costs 123 runs (3 matched, 120 with mismatch). In the sign-off run of this release on
+8 cores a run took 43 s on average under the full load, 88 core-minutes in all.
 
 Unit source sizing
 ------------------
@@ -1025,7 +1096,15 @@ check-order                               track, a missing or doubled label, a b
                                           which must fail; a via one grid off its bar
 feed_network.py    spread of the feed     a ladder solved in closed form; the strap drop
                                           against I R / 2 of a uniformly loaded strip,
-                                          within 10 % on the mean of the straps
+                                          within 10 % on the mean of the straps; the well
+                                          tie's resistance against its drawn pieces
+feed_points.py     drop at four source    the feed calculation within 30 % (fails, 1.47 to
+                   contacts               1.53); tests: the four units in both orders of
+                                          distance, drops either side of 30 %, broken
+                                          netlists and outputs
+tiler tests        well ties apart        a unit whose source rail is bridged to its well
+                                          tie, and dummies whose source rails run to their
+                                          outlines, which must both fail
 vbias.py           VBIAS corner           gm / (2 pi C) within 25 % of the AC corner
                                           (vbias_corner_check row); tests: a hand case
                                           (25 uS, 13.83 pF, 287.6 kHz), ratios either side
@@ -1056,12 +1135,13 @@ tail_swap        tests/faults/tail_swap.patch: the tails of    codtile check-ord
                                                                16 units``
 unary_short_dnl  the patch of unary_short_lvs                  spec:dnl_matched (4.012
                                                                LSB)
-feed_strap       tests/faults/feed_strap.patch: the straps     spec:spread; not caught
-                 and the units' via2 left out, the bus on      (0.109 to 0.137 %), listed
-                 the n-well ring through one 0.14 um met1      in signoff/pending
-                 strap
-feed_strap_mean  the patch of feed_strap                       spec:reference_check (0.958
-                                                               to 0.966)
+feed_strap       tests/faults/feed_strap.patch: the straps     spec:spread (0.454 to
+                 and the units' via2 left out, the dummies'    0.567 %)
+                 source rails joining the rows to the n-well
+                 ring's met1, fed through the well tie's one
+                 0.14 um met1 strap
+feed_strap_mean  the patch of feed_strap                       spec:reference_check (0.945
+                                                               to 0.956)
 ===============  ============================================  ==========================
 
 The 20 % window of the unit-fit cross-check catches a factor of 2, but not a fitted sigma low
