@@ -1150,17 +1150,17 @@ expected failure and listed in ``signoff/pending``.
 
 Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
 ``unit_source`` and ``dummy_ring`` beside it, took 9 s for DRC, 13 s for LVS and 49 s for the
-"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone of this release, pinned
-to 6 cores, took 25 min 27 s (``make test`` 1523 s, of which the spec check took 1116 s and
-the faults 349 s), against 11 min 20 s on 8 cores before the bias tile. The benches of that
-run used about 101 core-minutes: the 120 mismatch samples of the sources bench 65 (33 s each,
-because an operating point of the extracted matrix with the tile ends in gmin stepping), the
-startup bench 16 (about 5.5 minutes a corner, most of it the transient), the switch_cell
-bench 11 (3.7 minutes a corner with the tile's "rc" netlist, against 45 s with a fixed VCAS),
-the matched sources runs with their corner probes 4.9 and the hold bench 3.6. A run pinned to 2 cores,
-on an earlier commit of this release with the same cells and benches and beside another run
-on the other cores, took 66 min 10 s (``make test`` 3966 s; spec 3227 s, faults 635 s), over
-the 60 minutes that the architecture allows CI on a 2-core machine.
+"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone of this release
+(commit fa0fe28, empty HOME, all 8 cores) took 29 min 38 s: ``make test`` 1773 s, of which
+the spec check took 1279 s and the faults 424 s. The repair of the well tie added no run. In
+the sign-off run of the same code on 8 cores the benches used about 129 core-minutes under
+the full load: the sources bench 88 (123 runs, 43 s each on average, because an operating
+point of the extracted matrix with the tile still ends in gmin stepping), the switch_cell bench
+19, the startup bench 15, the hold bench 6.6, cell16 and bias under 0.5. The last release
+measured 101 core-minutes on 6 cores, where each run met less contention. A run pinned to 2
+cores, on an earlier commit of the last release, took 66 min 10 s (``make test`` 3966 s; spec
+3227 s, faults 635 s), over the 60 minutes that the architecture allows CI on a 2-core
+machine; it was not repeated for this release.
 
 Rules for parts not built yet
 -----------------------------
