@@ -5,7 +5,7 @@ CODTILE := target/release/codtile
 DESCRIPTIONS := descriptions/dac10.toml
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: update-views all views test rust-test python-test budget rings feed feed-points signoff fit clean
+.PHONY: update-views all views test rust-test python-test budget rings feed feed-points op-states signoff fit clean
 
 all: views
 
@@ -29,10 +29,12 @@ python-test:
 budget: $(CODTILE)
 	@for description in $(DESCRIPTIONS); do $(CODTILE) budget $$description || exit 1; done
 
-# signoff's verdict decides the exit status; the pending list is printed either way
+# signoff's verdict decides the exit status, and a run that needed gmin or source stepping
+# fails the cost table; the pending list and the table are printed either way
 signoff: views
 	@$(SIGNOFF) run signoff/dac10.toml; status=$$?; \
 	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
+	echo; $(PYTHON) characterisation/bench_cost.py build/signoff/dac10 || status=1; \
 	exit $$status
 
 rings: views
@@ -53,6 +55,12 @@ test: rust-test python-test budget rings feed signoff
 feed-points: views
 	$(SIGNOFF) extract signoff/dac10.toml dac10_sources
 	$(PYTHON) characterisation/feed_points.py build/extracted/dac10_sources.spice --work build/feed_points
+
+# the sources bench's operating point by plain Newton against gmin stepping and a tight
+# tolerance, at each corner and in one sample that needs the deck's nodeset, from the runs of
+# the last sign-off; about four minutes of three cores
+op-states:
+	$(PYTHON) characterisation/op_states.py $(addprefix build/signoff/dac10/spec/sources/,tt ss_cold ff_hot tt_sample_2)
 
 # the unit fit takes several minutes and is run on purpose, not by the tests
 fit:

@@ -33,6 +33,7 @@ Voutn outn 0 0.51
 .control
 * running
 op
+rusage time totiter
 let cell_ua = i(voutp)*1e6
 let iq_ua = -i(vdda)*1e6 - cell_ua
 let vbias_v = v(vbias)
@@ -49,6 +50,8 @@ let vbias_pd_v = v(vbias)
 let vcas_pd_v = v(vcas)
 let iref_pd_v = v(iref)
 print iq_pd_ua vbias_pd_v vcas_pd_v iref_pd_v
+* run cost for characterisation/bench_cost.py
+rusage netloadtime netpreptime netparsetime time totiter trantime tranpoints
 .endc
 
 .end

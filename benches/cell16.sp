@@ -44,14 +44,26 @@ Xprobe vdda vbias probe vdda unit_source
 Vprobe vdda probe dc 2.0 pwl(0 0 2.4m 2.4)
 
 .control
-* probe sweep as a slow ramp: every point of a dc sweep needs gmin stepping once the bias
-* tile is in the circuit, while a transient steps from point to point; the probe's own
-* capacitance draws about 10 pA at this rate
+* cell operating point
+op
+rusage time totiter
+let tail_v = v(tail)
+let unit_vsd_v = v(vdda) - v(tail)
+let cascode_vsd_v = v(xdut.xp) - v(outp)
+let cell_ua = i(voutp)*1e6
+print tail_v unit_vsd_v cascode_vsd_v cell_ua
+set unit_vsd = "$&unit_vsd_v"
+let full = i(voutp)
+set full = "$&full"
+
+* probe sweep as a slow ramp: a dc sweep converges, but the switch pair's parked side and
+* the tile's parked aid rows hold each point to about 56 Newton iterations (481 points took
+* 116 s at tt against 6 s for the ramp); the probe's own capacitance draws about 10 pA
+tran 5u 2.4m 0 5u
+linearize
 let step = 5m
 let near = 2.0
 let far = 2.2
-tran 5u 2.4m 0 5u
-linearize
 let vsd = v(vdda) - v(probe)
 let unit = -i(vprobe)
 let unit_near = unit[floor(near/step + 0.5)]
@@ -63,25 +75,17 @@ let ratio = unit/line
 let near_time = near*1e-3
 meas tran knee_time when ratio=0.99 cross=last to=$&near_time
 let knee_v = knee_time*1e3
-print knee_v
-set knee = "$&knee_v"
-
-* cell operating point
-op
-let tail_v = v(tail)
-let unit_vsd_v = v(vdda) - v(tail)
-let unit_margin_v = unit_vsd_v - $knee
-let cascode_vsd_v = v(xdut.xp) - v(outp)
-let cell_ua = i(voutp)*1e6
-print tail_v unit_vsd_v unit_margin_v cascode_vsd_v cell_ua
+let unit_margin_v = $unit_vsd - knee_v
+print knee_v unit_margin_v
 
 * cascode saturation: the cell current barely moves when the output falls 100 mV below full scale
-let full = i(voutp)
-set full = "$&full"
 alter voutp dc=0.41
 op
 let output_step_pct = (1 - i(voutp)/$full)*100
 print output_step_pct
+
+* run cost for characterisation/bench_cost.py
+rusage netloadtime netpreptime netparsetime time totiter trantime tranpoints
 .endc
 
 .end

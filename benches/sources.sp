@@ -114,11 +114,13 @@ Xcap captop vdda mos_decap
 * 1 in mismatch samples, whose runs leave the corner figures out
 Vsample sample 0 {MC_MM_SWITCH}
 
+* Newton from 0 V puts every unit's gate fully on and, in 22 of the 120 mismatch samples,
+* cycles without converging; starting the tile's outputs near their bias point avoids that
+.nodeset v(vbias)=0.98 v(vcas)=0.19 v(iref)=1.29
+
 .control
-* every operating point of the extracted matrix ends in gmin stepping, so the plain Newton
-* attempt first is skipped
-option noopiter
 op
+rusage time totiter
 
 * cell currents in sequence order, unary then binary, for the post script
 let cells = vector(67)
@@ -213,12 +215,7 @@ set tail_v = "$&tail_v"
 * the VBIAS corner is judged on the matched runs only, so the samples stop here
 let sample = v(sample)
 if sample < 0.5
-  * composite transconductance of the replica from IREF +-1 %
-  dc iref 19.8u 20.2u 0.4u
-  let gm = 0.4e-6/(v(vbias)[0] - v(vbias)[1])
-  set gm = "$&gm"
-
-  * gate loads at 100 kHz and the VBIAS corner, in one sweep
+  * gate loads at 100 kHz, the replica's gm and the VBIAS corner, in one sweep
   alter vgate dc = $vbias_v
   alter vgatedrain dc = $tail_v
   alter vcap dc = $vbias_v
@@ -232,6 +229,10 @@ if sample < 0.5
   let c_decap = abs(imag(i(vcap)[at]))/(2*pi*real(frequency[at]))
   set c_decap = "$&c_decap"
   let response = abs(v(vbias))
+  * composite transconductance of the replica, from the response to IREF at 1 kHz; a
+  * dc sweep of IREF +-1 % read the same 26.559 uS at tt
+  let gm = 1/response[0]
+  set gm = "$&gm"
   let half = response[0]/sqrt(2)
   meas ac corner_hz when response=half fall=1
   set corner_hz = "$&corner_hz"
@@ -251,6 +252,8 @@ if sample < 0.5
   let vbias_corner_khz = $corner_hz/1e3
   print vbias_corner_khz
 end
+* run cost for characterisation/bench_cost.py
+rusage netloadtime netpreptime netparsetime time totiter trantime tranpoints
 .endc
 
 .end

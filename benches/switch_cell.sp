@@ -133,16 +133,27 @@ Vheld_sb1 held_sb1 0 {vdd}
 Vheld1p held1p 0 0.51
 Vheld1n held1n 0 0.51
 
+* every latch starts where D = 0 leaves it after a clock edge, master QM low and slave S
+* high, so that the operating point converges directly and the first clock edge, with
+* D still low, changes nothing
+.nodeset v(xcell16.x1.qm)=0 v(xcell16.x1.qmb)={vdd} v(xcell16.s)={vdd} v(xcell16.sb)=0
+.nodeset v(xcell8.x1.qm)=0 v(xcell8.x1.qmb)={vdd} v(xcell8.s)={vdd} v(xcell8.sb)=0
+.nodeset v(xcell4.x1.qm)=0 v(xcell4.x1.qmb)={vdd} v(xcell4.s)={vdd} v(xcell4.sb)=0
+.nodeset v(xcell2.x1.qm)=0 v(xcell2.x1.qmb)={vdd} v(xcell2.s)={vdd} v(xcell2.sb)=0
+.nodeset v(xcell1.x1.qm)=0 v(xcell1.x1.qmb)={vdd} v(xcell1.s)={vdd} v(xcell1.sb)=0
+
 * the charge of a transition is a few ps of cell current against excursions of hundreds,
 * so the tolerance is tight and bypass stays off: with bypass=1 the unary cell read 17 ps
 * instead of 2.3 ps; gear at 5 ps steps read within 0.14 ps of trapezoidal 1 ps runs at all
-* three corners, where trapezoidal 5 ps steps were 0.6 ps off at ff_hot
+* three corners in an earlier study, where trapezoidal 5 ps steps were 0.6 ps off at ff_hot,
+* but within 0.42 ps of gear at 2 ps in the last one
 .options reltol=1e-4 method=gear
 
 .control
 * settled state from the held pairs, all steering to OUTP; with "c" parasitics a switch
-* cell carries the same DC current, and its own latches may rest anywhere before the first clock
+* cell carries the same DC current
 op
+rusage time totiter
 let settled_ua16 = (i(vheld16p) + i(vheld16n))*1e6
 let tail_v16 = v(held_tail16)
 let settled_ua8 = (i(vheld8p) + i(vheld8n))*1e6
@@ -303,6 +314,8 @@ let static_fall_pct2 = (i(vheld2p) + i(vheld2n))*1e6/$settled_ua2*100
 let static_fall_pct1 = (i(vheld1p) + i(vheld1n))*1e6/$settled_ua1*100
 print static_fall_pct16 static_fall_pct8 static_fall_pct4 static_fall_pct2 static_fall_pct1
 
+* run cost for characterisation/bench_cost.py
+rusage netloadtime netpreptime netparsetime time totiter trantime tranpoints
 .endc
 
 .end

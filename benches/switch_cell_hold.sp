@@ -72,12 +72,19 @@ Vheld_sb1 held_sb1 0 {vdd}
 Vheld1p held1p 0 0.51
 Vheld1n held1n 0 0.51
 
-* as in the switch_cell bench; 10 ps steps read within 0.6 ps of 5 ps ones at tt, and 20 ps
-* steps up to 2.4 ps low
+* every latch starts where D = 0 leaves it after a clock edge, master QM low and slave S
+* high, so that the operating point converges directly and the first clock edge, with
+* D still low, changes nothing
+.nodeset v(xcell16.x1.qm)=0 v(xcell16.x1.qmb)={vdd} v(xcell16.s)={vdd} v(xcell16.sb)=0
+.nodeset v(xcell1.x1.qm)=0 v(xcell1.x1.qmb)={vdd} v(xcell1.s)={vdd} v(xcell1.sb)=0
+
+* as in the switch_cell bench; 10 ps steps read up to 1.0 ps off 4 ps ones, and 20 ps steps
+* up to 2.5 ps off, so the figures carry about 1 ps of step error
 .options reltol=1e-4 method=gear
 
 .control
 op
+rusage time totiter
 let settled_ua16 = (i(vheld16p) + i(vheld16n))*1e6
 set settled_ua16 = "$&settled_ua16"
 let settled_ua1 = (i(vheld1p) + i(vheld1n))*1e6
@@ -103,6 +110,8 @@ let held_transition_ps = (held_on_p1/($settled_ua1*1e-6) - 20n)*1e12
 print held_transition_ps
 let held_transition_ps = (held_on_n1/($settled_ua1*1e-6) - 20n)*1e12
 print held_transition_ps
+* run cost for characterisation/bench_cost.py
+rusage netloadtime netpreptime netparsetime time totiter trantime tranpoints
 .endc
 
 .end

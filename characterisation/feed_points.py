@@ -223,8 +223,7 @@ def deck_text(netlist, models, ports, points):
     lines += [f"V{tail} {tail} 0 {TAIL_V}" for tail in tails]
     lines += ["", "Xsources " + " ".join(nodes) + f" {CELL}", "", ".control"]
 
-    # plain Newton fails on the extracted matrix before gmin stepping takes over, so it is skipped
-    lines += ["option noopiter", "op"]
+    lines.append("op")
 
     # the sign of a device's id follows its model, so the deck writes its magnitude
     count = 2 * len(points) + 1

@@ -10,8 +10,8 @@ architecture's latch, load, bench and integration settings, were then given to o
 who had no part in them, with the requirements and the architecture, and nine more cases
 came back. The work on the source matrix found four more cases and its independent review
 seven; the sources bench found two and its independent review four, the bias tile
-found seven and its independent review twelve, and the repair of the well tie found seven
-and its independent review six. Each row gives the
+found seven and its independent review twelve, the repair of the well tie found seven
+and its independent review six, and the measurement of the benches' cost found seven. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -925,3 +925,85 @@ rest.
      - Corrected: 8.025 um, 2.88 um, spread_check centred on 0.0146 % (0.0088 to 0.0234 %), and
        row 69.
      - doc/manual.rst; signoff/dac10.toml
+
+Found while measuring the benches' cost
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 81
+     - The sources and startup decks skipped plain Newton (``option noopiter``) on the premise
+       that every operating point with the tile ends in gmin stepping, and so forced gmin
+       stepping on all 126 runs (132 notes in the sources runs, 15 in startup's). Without the
+       option, plain Newton converges on every matched run of every bench, but in 22 of the
+       120 mismatch samples of the sources bench (13 at tt, 4 at ss_cold, 5 at ff_hot) it
+       cycles from its 0 V start, where every unit's gate is fully on, and still failed after
+       500 iterations in tt_sample_2.
+     - high
+     - ``noopiter`` is gone from the decks and from feed_points.py. The sources and startup
+       decks set .nodeset v(vbias)=0.98, v(vcas)=0.19 and v(iref)=1.29; all 22 samples then
+       converge in 36 to 64 iterations, and a nodeset on VBIAS and IREF alone was enough in
+       tt_sample_2 (on the tail or the reference pair's parked node it was not).
+       ``characterisation/bench_cost.py`` runs after the sign-off in ``make signoff``, prints
+       the cost table and fails when any run's log holds a note of gmin stepping, source
+       stepping or a transient operating point.
+     - make signoff (bench_cost.py); tests/test_bench_cost.py; make op-states
+   * - 82
+     - At ff_hot the gmin-stepped operating point stopped with the matrix's and the tile's
+       VDDA nodes 2.51 mV above the 3.3 V supply, because its last Newton pass ends on the
+       1e-3 relative tolerance. The Newton point lies 2.51 mV from it, outside the 1 mV that
+       the repair asked for.
+     - low
+     - None in the decks. At reltol 1e-6 gmin stepping and Newton agree within 0.6 uV at
+       ff_hot, and the Newton point lies within 7 uV of the tight one at every corner, so the
+       gmin point was the one in error.
+     - make op-states
+   * - 83
+     - The switch cells' latches were left undecided: the operating point put the one-unit
+       cell's slave at S low, so the clock edge at 5 ns flipped it while the other cells held.
+     - low
+     - .nodeset lines in the switch_cell and switch_cell_hold decks start every latch where
+       D low leaves it after an edge (QM low, S high), so the first edge changes nothing.
+     - switch_cell and switch_cell_hold benches
+   * - 84
+     - The startup transient took its initial point with PD high, because ngspice uses a PWL
+       source's value at time 0 there and its DC value only for op and ac. With every unit
+       off the held tails float, and at ss_cold that point needed gmin stepping.
+     - medium
+     - PD now rises during the first ns of the transient, which starts from the running point
+       and holds the tile down for 1 us before the release.
+     - startup bench; bench_cost.py
+   * - 85
+     - A DC sweep now converges without stepping, but the parked side of each switch pair
+       and the tile's parked aid rows hold every point to about 56 Newton iterations: the
+       cell16 probe's 481 points took 26,992 iterations and 116 s at tt against 6 s for the
+       ramp.
+     - low
+     - The probe sweeps of cell16 and switch_cell stay slow ramps, for their cost; the decks
+       say why.
+     - cell16 and switch_cell benches
+   * - 86
+     - The transition charges depend on the step more than the switch_cell deck's note
+       claimed. 25 ps against 5 ps moved a unary charge by up to 3.2 ps and 10 ps against
+       2 ps by up to 1.1 ps; the deck's own 5 ps read up to 0.42 ps off 2 ps at ff_hot. In the
+       hold bench 50 ps and 20 ps failed against 10 ps and 4 ps, and the deck's 10 ps read up
+       to 1.02 ps off 4 ps.
+     - medium
+     - The switch_cell deck keeps 5 ps and the hold deck 10 ps. Every row these benches judge
+       passes or fails the same way at both steps; a finer pair (2 ps against 0.4 ps) was not
+       run.
+     - codtile:miss:switch_steps; the step studies in the manual
+   * - 87
+     - The cost measure took each run's start from its .cmd file, which signoff writes before
+       it waits for a core, so a fault's inner runs, two to a core, counted each other's time.
+     - medium
+     - bench_cost.py takes a run's start from its log's birth time, which signoff makes once
+       the run holds its core. The earlier baseline of the faults kept the old measure.
+     - tests/test_bench_cost.py (the birth time of a new file and of none)

@@ -606,15 +606,17 @@ vbias_corner_khz    frequency at which VBIAS's response to the reference falls b
                     from an AC sweep of five points a decade (matched runs)
 ==================  ===================================================================
 
-The matched runs also give the VBIAS corner cross-check. The deck takes the replica's
-composite transconductance from a DC sweep of IREF over 19.8 and 20.2 uA, and the gate
-capacitance of one unit and of one ``mos_decap`` from the same AC sweep at 100 kHz, each
-driven by its own source at the bias point. ``benches/vbias.py`` adds the extracted wiring
+The matched runs also give the VBIAS corner cross-check. One AC sweep gives the replica's
+composite transconductance, as the inverse of VBIAS's response to IREF at 1 kHz, and the gate
+capacitance of one unit and of one ``mos_decap`` at 100 kHz, each driven by its own source at
+the bias point. The DC sweep of IREF over 19.8 and 20.2 uA that the deck used before read the
+same 26.559 uS at tt. ``benches/vbias.py`` adds the extracted wiring
 capacitance of the VBIAS net in ``dac10_sources`` and ``bias_tile`` (every capacitor with one
 end on a VBIAS piece), ten ``mos_decap`` and 1034 gate loads (the matrix's 1024 units and the
-replica's ten), and prints gm / (2 pi C) and its ratio to the AC corner. An operating point
-of the extracted matrix takes about 20 s of Newton iterations, so the mismatch samples stop
-after the cell currents, and the script prints nothing for them.
+replica's ten), and prints gm / (2 pi C) and its ratio to the AC corner. A run loads the
+extracted matrix in about 26 s and finds its operating point in about 6 s, and the AC sweep
+adds about 10 s, so the mismatch samples stop after the cell currents, and the script prints
+nothing for them.
 
 =================  ============================  ==============  ===================
 Project row        Figure                        Limit           Meaning
@@ -853,7 +855,7 @@ The ``switch_cell_hold`` bench runs the unary and the one-unit cell with D held 
 before each side turns on, once for OUTP and once for OUTN, and prints each charge as
 ``held_transition_ps``. While a side is off, its cascode keeps conducting until its source
 has sunk to about VCAS plus a threshold, and the next turn-on must charge it back from the
-tail. The cells read -6.7 to -18.4 ps, worst in the one-unit cell at ff_hot, so they meet the
+tail. The cells read -6.8 to -18.5 ps, worst in the one-unit cell at ff_hot, so they meet the
 5 ps row only when every period toggles. The row stands in ``signoff/pending`` until the
 switch pair gets a keep-alive current or a clamp on the cascode source.
 
@@ -861,18 +863,36 @@ switch pair gets a keep-alive current or a clamp on the cascode source.
 Corner   16 units, OUTP  16 units, OUTN  1 unit, OUTP    1 unit, OUTN
 =======  ==============  ==============  ==============  ==============
 tt       -10.8 ps        -11.1 ps        -10.4 ps        -14.6 ps
-ss_cold  -7.5 ps         -7.2 ps         -6.7 ps         -10.6 ps
-ff_hot   -16.4 ps        -16.9 ps        -13.9 ps        -18.4 ps
+ss_cold  -7.6 ps         -7.3 ps         -6.8 ps         -10.7 ps
+ff_hot   -16.3 ps        -16.9 ps        -14.0 ps        -18.5 ps
 =======  ==============  ==============  ==============  ==============
 
-The switch_cell deck integrates with gear at 5 ps steps, which read within 0.14 ps of
-trapezoidal runs at 1 ps steps at all three corners. Trapezoidal runs at 5 ps steps were
-0.6 ps off at ff_hot, and bypass=1 gave the unary cell 17 ps instead of 2.3 ps, so the deck
-leaves bypass off. The hold deck uses 10 ps steps, within 0.6 ps of 5 ps ones at tt. Every
-simulation runs with KLU, which halved the switch_cell transient against the default solver
-with the same figures. A corner of the switch_cell bench took 245 to 285 s of one core in
-the last signoff run, against 45 s with a fixed VCAS, because the bias tile's "rc" netlist
-(4260 resistors) enlarges every time step; one of the hold bench took about 75 s.
+The switch_cell deck integrates with gear at 5 ps steps. An earlier study read them within
+0.14 ps of trapezoidal runs at 1 ps steps at all three corners; trapezoidal runs at 5 ps
+steps were 0.6 ps off at ff_hot, and bypass=1 gave the unary cell 17 ps instead of 2.3 ps, so
+the deck leaves bypass off. The hold deck uses 10 ps steps. Every simulation runs with KLU,
+which halved the switch_cell transient against the default solver with the same figures.
+
+Neither step could be coarsened. Against five times finer runs, at every corner, some
+charge moved by more than 0.2 ps, and at tt and ss_cold the delays moved by more than
+0.5 ps:
+
+============  ==========  ==========  ================================================
+Bench         Candidate   Reference   Largest move
+============  ==========  ==========  ================================================
+switch_cell   25 ps       5 ps        unary charge +3.2 ps, delay -4.1 ps (ff_hot, tt)
+switch_cell   10 ps       2 ps        unary charge +1.1 ps, delay -1.5 ps (ss_cold)
+hold          50 ps       10 ps       +3.9 ps (16 units, OUTP, ff_hot)
+hold          20 ps       4 ps        +2.5 ps (16 units, OUTP, tt)
+============  ==========  ==========  ================================================
+
+The steps in use are not settled either. The switch_cell deck's 5 ps read within 0.42 ps
+of 2 ps runs on every charge, and its transition_ratio moved by 0.086 at ff_hot; the hold
+deck's 10 ps read up to 1.02 ps off 4 ps runs. Every row that these benches judge passes or
+fails the same way at both steps, and the miss is listed as ``codtile:miss:switch_steps``.
+With an ideal VCAS at the tile's 0.1917 V the switch_cell transient at tt took 84 s instead of
+424 s, because the bias tile's "rc" netlist enlarges every time step, and the unary charge
+moved by up to 0.19 ps; the bench keeps the tile.
 
 Bias tile benches
 -----------------
@@ -887,11 +907,29 @@ The ``startup`` bench runs the extracted tile ("rc") and the extracted ``dac10_s
 ("rc") with the matrix's tails held as in the sources bench, until dac10 exists. The tile
 draws VDDA through a source of its own, so that its supply current shows the aid window. An
 operating point with PD low gives the final full-scale current, which the deck writes to
-``final.txt``. A DC sweep of IREF over 19.8 and 20.2 uA and one AC sweep give the replica's
-composite gm and the gate loads, as in the sources bench. Then PD is held high for 1 us and
-released, and a transient (gear, reltol 1e-4, steps of 20 ns at most) runs to 6.5 us. The
-schematic runs at ff_hot gave 2.916 to 2.918 us for reltol 1e-6 to 1e-4 and steps of 5 and
-20 ns.
+``final.txt``. One AC sweep gives the replica's composite gm and the gate loads, as in the
+sources bench. The transient (gear, reltol 1e-4, steps of 100 ns at most) starts from that
+operating point, raises PD during its first nanosecond, holds it high until 1 us, releases it
+and runs to 6.5 us. It cannot start from a power-down operating point, because with every
+unit off the held tails float and Newton finds no point at ss_cold. The schematic runs at
+ff_hot gave 2.916 to 2.918 us for reltol 1e-6 to 1e-4 and steps of 5 and 20 ns. The 100 ns
+step was taken against runs at 20 ns on the extracted cells:
+
+=======  ==================  ==================  ==========  ===================
+Corner   settle_us, 20 ns    settle_us, 100 ns   Difference  Time points, 20 /
+                                                             100 ns
+=======  ==================  ==================  ==========  ===================
+tt       3.0540              3.0662              +0.0122 us  664 / 479
+ss_cold  2.0399              2.0400              +0.0001 us  695 / 500
+ff_hot   2.1934              2.1931              -0.0002 us  628 / 437
+=======  ==================  ==================  ==========  ===================
+
+The study's bound is 0.05 us on settle_us and 0.01 % on ifs_ma. ifs_ma comes from the
+operating point and cannot move with the step, so the full-scale current at 6.5 us was
+compared as well, and moved by 0.0003 % at most. handover_pct moved by 0.003 points,
+window_us by 0.2 ns and iref_pd_max_v by 7 uV at most. Against the runs that started from
+the power-down point, iref_pd_max_v rose by 0.3 mV at every corner (30.11 to 30.39 mV at
+tt) and settle_us at 20 ns moved by +0.0065 us at tt and by 0.0001 us or less elsewhere.
 
 ``benches/startup.py`` reads the waveforms and prints:
 
@@ -1115,6 +1153,17 @@ startup.py         settle time            the piecewise hand model within 30 %
                                           that the plain slew-and-time-constant model
                                           misses by 60 %, both orders of two excursions and
                                           of two steps, an undecided run, broken inputs
+bench_cost.py      run cost, stepping     a hand case (load, operating point, transient and
+                                          core-minutes of a known log and times); one gmin
+                                          note, a missing or garbled load time, a missing
+                                          .cmd file and a fault that ran nothing, which
+                                          must fail; the longest run in both orders
+op_states.py       Newton against gmin    a hand-read raw file; differences of 0.9 and
+                   and tight points       1.1 mV either side of the limit; the worst node
+                                          in both orders; a gmin run without stepping, a
+                                          Newton run with it, a missing or garbled raw file
+                                          and a deck without a control block, which must
+                                          fail
 =================  =====================  ===================================================
 
 Each strap alone does not meet I R / 2 within 10 % (0.66 to 1.47), because the rows' supply
@@ -1161,6 +1210,66 @@ measured 101 core-minutes on 6 cores, where each run met less contention. A run 
 cores, on an earlier commit of the last release, took 66 min 10 s (``make test`` 3966 s; spec
 3227 s, faults 635 s), over the 60 minutes that the architecture allows CI on a 2-core
 machine; it was not repeated for this release.
+
+Operating points
+----------------
+
+Every bench finds its operating points by plain Newton, without gmin or source stepping, at
+every corner and in every mismatch sample. ``make signoff`` runs
+``characterisation/bench_cost.py`` on signoff's run folders after the sign-off; it prints
+the cost table below and fails when any run's log holds ngspice's note of gmin stepping,
+source stepping or an operating point found by a transient. The sources and startup decks
+used to skip plain Newton (``option noopiter``), which forced gmin stepping on every run.
+Without it, plain Newton converges on every matched run, and did so on the sources deck at
+tt at the earlier commits tried (a3b5287, 1037d14 and 35e4b13). From its 0 V start, though,
+where every unit's gate is fully on, it cycled in 22 of the 120 mismatch samples of the
+sources bench and still failed after 500 iterations in one of them. Both decks therefore
+start VBIAS, VCAS and IREF near their bias point (``.nodeset`` at 0.98, 0.19 and 1.29 V), and
+all 22 samples then converge in 34 to 58 iterations.
+
+The switch_cell and switch_cell_hold decks start every latch where D low leaves it after a
+clock edge (QM low, S high) with ``.nodeset`` lines, so the first clock edge changes
+nothing; without them the one-unit cell's slave came up with S low. The probe sweeps of
+cell16 and switch_cell stay slow ramps. A DC sweep converges, but the parked side of each
+switch pair and the tile's parked aid rows hold every point to about 56 Newton iterations,
+and the cell16 probe's 481 points took 116 s at tt against 6 s for the ramp.
+
+``make op-states`` takes the sources deck's circuit from the last sign-off at each corner and
+in one sample (tt_sample_2) and finds its operating point three ways: plain Newton as the deck
+does, gmin stepping as the decks did before, and plain Newton at reltol 1e-6. It fails when the
+Newton point lies more than 1 mV from the tight one at any node. The table below came from the
+matched circuits of the sign-off run of commit 5420822, which lacked the nodeset; plain
+Newton converged on them without it.
+
+=======  ==========  ==========  ==========================  ==========================
+Corner   Newton      gmin        Newton - gmin (mV), tile,   Newton - reltol 1e-6 (mV),
+         iterations  iterations  all nodes                   all nodes
+=======  ==========  ==========  ==========================  ==========================
+tt       60          111         +0.0004, -0.099             -0.0005
+ss_cold  50          105         -0.259, -0.818              +0.0052
+ff_hot   74          127         -2.511, -2.511              -0.0006
+=======  ==========  ==========  ==========================  ==========================
+
+The largest differences outside the tile are at the reference pair's parked node
+(``xpair.xn``). At ff_hot the gmin-stepped point stopped with the matrix's and the tile's
+VDDA nodes 2.51 mV above the 3.3 V supply, because its last Newton pass ends on the 1e-3
+relative tolerance; at reltol 1e-6 the two ways agree within 0.6 uV. The Newton point is
+therefore within 1 mV of the gmin point at tt and ss_cold, and at ff_hot the gmin point is
+the one in error.
+
+Run cost
+--------
+
+``characterisation/bench_cost.py`` reads every run folder that signoff leaves under
+``build/signoff/dac10`` and takes a run's start from its log's birth time, because signoff
+writes the ``.cmd`` file before the run waits for a core. Load, operating-point and transient
+figures are ngspice's own (``rusage``). A fault counts its build and every extraction and
+bench run of its own sign-off, each on one core.
+
+The sign-off run of commit 5420822 on 8 cores, measured from the ``.cmd`` files, used 128.4
+core-minutes in the spec step (sources 87.1, switch_cell 19.2, startup 15.1, hold 6.6, cell16
+and bias 0.5) and 29.5 in the faults step (8.6 to 9.5 for each of the three faults on the
+sources bench, 0.7 to 1.2 for the others), 157.9 in all.
 
 Rules for parts not built yet
 -----------------------------
