@@ -113,7 +113,7 @@ Xgate vdda gate gatedrain vdda unit_source
 Vcap captop 0 dc 1 ac 0
 Xcap captop vdda mos_decap
 
-* Newton from 0 V puts every unit's gate fully on and, in 22 of the 120 mismatch samples,
+* Newton from 0 V puts every unit's gate fully on and, in 22 of the sources bench's 120 samples,
 * cycles without converging; starting the tile's outputs near their bias point avoids that
 .nodeset v(vbias)=0.98 v(vcas)=0.19 v(iref)=1.29
 

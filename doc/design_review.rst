@@ -11,7 +11,7 @@ who had no part in them, with the requirements and the architecture, and nine mo
 came back. The work on the source matrix found four more cases and its independent review
 seven; the sources bench found two and its independent review four, the bias tile
 found seven and its independent review twelve, the repair of the well tie found seven
-and its independent review six, and the measurement of the benches' cost found seven. Each row gives the
+and its independent review six, the measurement of the benches' cost found five and its independent review seven. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -962,8 +962,8 @@ Found while measuring the benches' cost
        the repair asked for.
      - low
      - None in the decks. At reltol 1e-6 gmin stepping and Newton agree within 0.6 uV at
-       ff_hot, and the Newton point lies within 7 uV of the tight one at every corner, so the
-       gmin point was the one in error.
+       ff_hot, and the Newton point lies within 28 uV of the tight one at every corner and in
+       tt_sample_2, so the gmin point was the one in error.
      - make op-states
    * - 83
      - The switch cells' latches were left undecided: the operating point put the one-unit
@@ -1007,3 +1007,52 @@ Found while measuring the benches' cost
      - bench_cost.py takes a run's start from its log's birth time, which signoff makes once
        the run holds its core. The earlier baseline of the faults kept the old measure.
      - tests/test_bench_cost.py (the birth time of a new file and of none)
+
+Review of the operating-point repair
+------------------------------------
+
+The decks, bench_cost.py, op_states.py, their tests, the step studies and the docs of this
+step were given to one reviewer who had no part in them. Its case of the 22 samples is in
+row 81, and rows 84 and 87 above are its cases too; these are the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 88
+     - One stepping note stopped bench_cost.py before it printed the table, although the
+       Makefile says the table is printed either way.
+     - medium
+     - The script lists every stepping run after the table and then fails.
+     - tests/test_bench_cost.py (one gmin note prints the table and fails)
+   * - 89
+     - A bench that runs a command instead of a deck writes no run.log, so bench_cost.py would
+       fail with "no runs" and fail the sign-off.
+     - low
+     - None; no bench runs a command, and such a bench would need its own cost lines.
+     - none
+   * - 90
+     - op_states.py studied only matched runs, where Newton converges, and its test faked a
+       gmin note in a Newton run that ngspice can't print with stepping off.
+     - low
+     - ``make op-states`` adds tt_sample_2, and the test's Newton run falls back to a
+       transient operating point, ngspice's last resort.
+     - tests/test_op_states.py; make op-states
+   * - 91
+     - The manual said the delays moved by over 0.5 ps at every corner, and the decks' step
+       comments gave the earlier studies' figures only.
+     - low
+     - The manual says at tt and ss_cold; the switch_cell and hold comments give the new
+       figures.
+     - doc/manual.rst; benches/switch_cell.sp; benches/switch_cell_hold.sp
+   * - 92
+     - No test held source stepping, a transient operating point or a log that names gmin
+       without stepping.
+     - low
+     - Cases for each.
+     - tests/test_bench_cost.py

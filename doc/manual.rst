@@ -614,9 +614,9 @@ same 26.559 uS at tt. ``benches/vbias.py`` adds the extracted wiring
 capacitance of the VBIAS net in ``dac10_sources`` and ``bias_tile`` (every capacitor with one
 end on a VBIAS piece), ten ``mos_decap`` and 1034 gate loads (the matrix's 1024 units and the
 replica's ten), and prints gm / (2 pi C) and its ratio to the AC corner. A run loads the
-extracted matrix in about 26 s and finds its operating point in about 6 s, and the AC sweep
-adds about 10 s, so the mismatch samples stop after the cell currents, and the script prints
-nothing for them.
+extracted matrix in about 26 s and finds its operating point in about 5 s, and the AC sweep
+adds about 15 s (44 to 49 s a matched run in the last sign-off), so the mismatch samples stop
+after the cell currents, and the script prints nothing for them.
 
 =================  ============================  ==============  ===================
 Project row        Figure                        Limit           Meaning
@@ -1199,17 +1199,12 @@ expected failure and listed in ``signoff/pending``.
 
 Signoff's checks on ``dac10_sources`` alone, run one at a time on 8 cores with only
 ``unit_source`` and ``dummy_ring`` beside it, took 9 s for DRC, 13 s for LVS and 49 s for the
-"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone of this release
-(commit fa0fe28, empty HOME, all 8 cores) took 29 min 38 s: ``make test`` 1773 s, of which
-the spec check took 1279 s and the faults 424 s. The repair of the well tie added no run. In
-the sign-off run of the same code on 8 cores the benches used about 129 core-minutes under
-the full load: the sources bench 88 (123 runs, 43 s each on average, because an operating
-point of the extracted matrix with the tile still ends in gmin stepping), the switch_cell bench
-19, the startup bench 15, the hold bench 6.6, cell16 and bias under 0.5. The last release
-measured 101 core-minutes on 6 cores, where each run met less contention. A run pinned to 2
-cores, on an earlier commit of the last release, took 66 min 10 s (``make test`` 3966 s; spec
-3227 s, faults 635 s), over the 60 minutes that the architecture allows CI on a 2-core
-machine; it was not repeated for this release.
+"rc" extraction; the LEF check took 2 s. ``.ci/run`` on a fresh clone of
+commit b0922b6 (empty HOME, all 8 cores) took 22 min 2 s: ``make test`` 1318 s, of which the
+spec check took 996 s and the faults 258 s. The release before took 29 min 38 s (spec
+1279 s, faults 424 s). Pinned to two cores with the other six idle, the same clone took 57 min
+42 s (``make test`` 3456 s; spec 2783 s, faults 513 s), within the 60 minutes that the
+architecture allows CI on a 2-core machine; the release before took 66 min 10 s there.
 
 Operating points
 ----------------
@@ -1238,24 +1233,25 @@ and the cell16 probe's 481 points took 116 s at tt against 6 s for the ramp.
 in one sample (tt_sample_2) and finds its operating point three ways: plain Newton as the deck
 does, gmin stepping as the decks did before, and plain Newton at reltol 1e-6. It fails when the
 Newton point lies more than 1 mV from the tight one at any node. The table below came from the
-matched circuits of the sign-off run of commit 5420822, which lacked the nodeset; plain
-Newton converged on them without it.
+circuits of the sign-off in ``.ci/run`` of commit b0922b6.
 
-=======  ==========  ==========  ==========================  ==========================
-Corner   Newton      gmin        Newton - gmin (mV), tile,   Newton - reltol 1e-6 (mV),
-         iterations  iterations  all nodes                   all nodes
-=======  ==========  ==========  ==========================  ==========================
-tt       60          111         +0.0004, -0.099             -0.0005
-ss_cold  50          105         -0.259, -0.818              +0.0052
-ff_hot   74          127         -2.511, -2.511              -0.0006
-=======  ==========  ==========  ==========================  ==========================
+===========  ==========  ==========  ==========================  ==========================
+Run          Newton      gmin        Newton - gmin (mV), tile,   Newton - reltol 1e-6 (mV),
+             iterations  iterations  all nodes                   all nodes
+===========  ==========  ==========  ==========================  ==========================
+tt           36          114         -0.024, -0.122              -0.024
+ss_cold      34          107         -0.268, -0.828              +0.028
+ff_hot       57          126         -2.511, -2.511              -0.011
+tt_sample_2  34          132         +0.004, -0.077              +0.004
+===========  ==========  ==========  ==========================  ==========================
 
 The largest differences outside the tile are at the reference pair's parked node
 (``xpair.xn``). At ff_hot the gmin-stepped point stopped with the matrix's and the tile's
 VDDA nodes 2.51 mV above the 3.3 V supply, because its last Newton pass ends on the 1e-3
-relative tolerance; at reltol 1e-6 the two ways agree within 0.6 uV. The Newton point is
-therefore within 1 mV of the gmin point at tt and ss_cold, and at ff_hot the gmin point is
-the one in error.
+relative tolerance, while the Newton point lies within 11 uV of the tight one. An earlier run
+of the same study at reltol 1e-6 for both ways had them agree within 0.6 uV at ff_hot. The
+Newton point is therefore within 1 mV of the gmin point at tt, ss_cold and in the sample, and
+at ff_hot the gmin point is the one in error.
 
 Run cost
 --------
@@ -1266,10 +1262,67 @@ writes the ``.cmd`` file before the run waits for a core. Load, operating-point 
 figures are ngspice's own (``rusage``). A fault counts its build and every extraction and
 bench run of its own sign-off, each on one core.
 
+The table comes from the sign-off in ``.ci/run`` on a fresh clone of commit b0922b6 with all
+8 cores. Times are means over a bench's runs, under the full load of the sign-off.
+
+================  ====  ========  ======  =======  ======  =====  ===========  ======
+Bench             Runs  Core-min  Wall s  Longest  Load s  Op s   Op           Tran
+                                          s                       iterations   points
+================  ====  ========  ======  =======  ======  =====  ===========  ======
+sources           123   63.1      29.5    49.6     25.8    4.6    39           0
+switch_cell       3     18.2      363.5   389.2    3.9     0.7    57           17223
+startup           3     11.3      225.0   235.6    26.0    5.2    44           472
+switch_cell_hold  3     7.0       139.3   143.4    1.0     0.0    27           89065
+cell16            3     0.5       9.3     9.8      2.8     0.3    51           488
+bias              3     0.2       3.0     3.5      2.3     0.3    51           0
+================  ====  ========  ======  =======  ======  =====  ===========  ======
+
+The transients took 356 s a run in switch_cell, 164 s in startup, 138 s in the hold bench
+and 5 s in cell16. The spec step used 100.2 core-minutes and the faults 15.1 (4.1 each for
+feed_strap, feed_strap_mean and unary_short_dnl, whose builds take about 41 s of cargo
+each, 1.4 for unary_short_lvs and 0.7 each for ring_removed and tail_swap), 115.4 in all.
+The longest run was switch_cell at ff_hot, 389 s.
+
 The sign-off run of commit 5420822 on 8 cores, measured from the ``.cmd`` files, used 128.4
 core-minutes in the spec step (sources 87.1, switch_cell 19.2, startup 15.1, hold 6.6, cell16
-and bias 0.5) and 29.5 in the faults step (8.6 to 9.5 for each of the three faults on the
-sources bench, 0.7 to 1.2 for the others), 157.9 in all.
+and bias 0.5) and 29.5 in the faults step, 157.9 in all. Measured the same way, this release
+uses 97.8 and 18.8, 116.7 in all, which is 74 % of the earlier figure and not the 60 % that
+was aimed at (``codtile:miss:cost_target``). Each sources run spends about 26 s loading the
+extracted matrix under load. Most of that is the expansion of its 2376 thick-oxide devices,
+each an instance of the kit's subcircuit with 22 model bins, and the rest reads its 66,000
+resistors and capacitors. The bias tile's "rc" netlist takes about three quarters of each switch_cell
+time step, at the 5 ps step that the study keeps.
+
+These row figures moved against the sign-off of commit 5420822:
+
+==========================  ========  ==================  ==================  =====================
+Row                         Corner    Before              After               Cause
+==========================  ========  ==================  ==================  =====================
+startup (settle_us)         tt        3.0475 us           3.0662 us           100 ns step, start
+startup (settle_us)         ff_hot    2.1934 us           2.1931 us           100 ns step
+startup_check               tt        1.2385              1.2508              100 ns step, start
+startup_check               ss_cold   0.8960              0.8959              100 ns step
+pd_iref                     tt        30.11 mV            30.39 mV            start
+pd_iref                     ss_cold   26.49 mV            26.80 mV            start
+pd_iref                     ff_hot    36.28 mV            36.60 mV            start
+transition_charge           ss_cold   3.746 ps            3.317 ps            latch state
+transition_charge           ff_hot    3.300 ps            3.306 ps            latch state
+transition_cross_check      tt        1.0246              1.0316              latch state
+transition_cross_check      ss_cold   0.9759              0.9896              latch state
+transition_cross_check      ff_hot    0.9978              1.0072              latch state
+transition_odd_check        ss_cold   -0.063 ps           -0.050 ps           latch state
+transition_odd_check        ff_hot    0.130 ps            0.138 ps            latch state
+weight_skew                 ss_cold   12.50 ps            12.59 ps            latch state
+held_transition_charge      ss_cold   -10.63 ps           -10.73 ps           latch state
+crossing                    ss_cold   0.12749 V           0.12747 V           latch state
+==========================  ========  ==================  ==================  =====================
+
+In the old runs the one-unit cell's latch came up the other way and flipped at the first
+clock edge, so its measured edges had another history; the new figures are the bench's
+intended ones. knee_margin moved by 9 uV at most, because the unit's Vsd now passes through
+a string of six digits; vbias_corner_check by 0.00002 (gm from the AC response); the sources
+figures by 1e-7 relative or less (Newton against gmin stepping); ss_cold's settle_us by
+0.00001 us.
 
 Rules for parts not built yet
 -----------------------------

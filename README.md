@@ -16,7 +16,7 @@ replica mirror, VCAS, power-down, start-up aid and decoupling) with its parts
 
     make        # builds the compiler and writes build/gds, build/lef and build/spice
     make test   # cargo test, the Python tests, the budget, the ring and order checks, the feed network,
-                # then signoff run and the pending list
+                # then signoff run, the pending list and the benches' cost table
 
 `make test` needs a machine with the sky130A PDK in `$PDK_ROOT`, ngspice, Magic, netgen,
 KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `make test`.
@@ -32,6 +32,8 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 | `codtile check-order descriptions/dac10.toml` | traces every tail pin of `build/gds/dac10_sources.gds` to the block that the sequence gives it |
 | `python3 characterisation/feed_network.py` | solves the VDDA feed's resistor network and rewrites its report |
 | `make feed-points` | extracts the matrix and compares the VDDA drop at four source contacts with the feed calculation |
+| `make op-states` | finds the sources bench's operating point by plain Newton, by gmin stepping and at a tight tolerance, from the last sign-off's runs |
+| `python3 characterisation/bench_cost.py build/signoff/dac10` | prints the core time of every bench and fault of the last sign-off, and fails on any operating point that needed stepping |
 | `make fit` | reruns the unit-source Monte Carlo fit and rewrites `characterisation/unit_fit.toml` |
 | `make update-views` | copies the built LEF into `views/lef`, where signoff holds them to the build |
 
@@ -44,6 +46,8 @@ project's benches (cell16, switch_cell, switch_cell_hold, bias, startup and sour
 last with 40 mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
 project's faults. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
-run. The specification's limits are the locked copies in `signoff/*.limits.toml`.
+run. After the verdict, `make test` prints the benches' cost table and fails if any
+operating point needed gmin or source stepping. The specification's limits are the locked
+copies in `signoff/*.limits.toml`.
 
 The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
