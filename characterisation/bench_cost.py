@@ -80,8 +80,16 @@ def every(pattern, text, log, what):
     return found
 
 
+def run_log(folder):
+    """A deck's log, or the log of a bench that runs a command and prints ngspice's output."""
+    for name in ("run.log", "command.log"):
+        if (folder / (name + ".cmd")).exists():
+            return folder / name
+    return None
+
+
 def read_run(folder):
-    log = folder / "run.log"
+    log = run_log(folder) or folder / "run.log"
     wall = seconds(log)
     text = log.read_text(errors="replace")
     stepping = [match[0].strip() for match in STEPPING.finditer(text)]
@@ -99,7 +107,7 @@ def read_run(folder):
 def read_benches(spec):
     benches = []
     for folder in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = sorted(path for path in folder.iterdir() if (path / "run.log.cmd").exists())
+        runs = sorted(path for path in folder.iterdir() if path.is_dir() and run_log(path))
         if not runs:
             raise CostError(f"{folder}: no runs")
         benches.append(Bench(folder.name, [read_run(run) for run in runs]))
@@ -116,7 +124,8 @@ def fault_cost(folder):
     if not logs:
         raise CostError(f"{folder}: nothing was run")
     stepping = [f"{log}: {STEPPING.search(log.read_text(errors='replace'))[0].strip()}"
-                for log in sorted((folder / "run" / "spec").rglob("run.log"))
+                for log in sorted(log for name in ("run.log", "command.log")
+                                  for log in (folder / "run" / "spec").rglob(name))
                 if STEPPING.search(log.read_text(errors="replace"))]
     return sum(seconds(log) for log in logs), stepping
 

@@ -11,7 +11,7 @@ who had no part in them, with the requirements and the architecture, and nine mo
 came back. The work on the source matrix found four more cases and its independent review
 seven; the sources bench found two and its independent review four, the bias tile
 found seven and its independent review twelve, the repair of the well tie found seven
-and its independent review six, the measurement of the benches' cost found five and its independent review seven. Each row gives the
+and its independent review six, the measurement of the benches' cost found five and its independent review seven, and the switch block found nine and its independent review thirteen. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -1056,3 +1056,169 @@ row 81, and rows 84 and 87 above are its cases too; these are the rest.
      - low
      - Cases for each.
      - tests/test_bench_cost.py
+
+Switch block
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 93
+     - With one clock buffer a row on met2 supply trunks alone, the rising clock edge at the
+       latches slowed from 240 ps in row 0 to 361 ps in row 8 and the arrivals spread by 31 ps
+       at tt, because every buffer's current came up the trunk.
+     - high
+     - Trunks on met2, met3 and met4 tied at every rail, and met5 straps over the gutter with
+       via4 stacks onto the VSS trunk and the buffers' VDDD rails; the pins are the straps'
+       feet.
+     - bench switches (clock_skew, clock_edge); the history in the manual
+   * - 94
+     - The clock buffer was sized on a schematic rib of 14 fF of wiring, but the extracted rib
+       and stubs carry about 66 fF, so one buffer a row gave 177 to 224 ps edges.
+     - high
+     - Two buffers a row, the second mirrored onto the first's VDDD rail, a 0.5 um rib and two
+       root buffers. The edges are 119 to 151 ps, still over 120 ps at tt and ff_hot.
+     - bench switches; dac10:spec:clock_edge and codtile:miss:clock_edge_rate
+   * - 95
+     - The D jogs ran 0.6 um from the OUTN bus of the row below and the rib coupled 4.6 fF into
+       IOUTN alone, so data and clock reached one output.
+     - medium
+     - The channel holds the D jogs next to their row, then the rib, then a VSS met3 line tied
+       to every column's met4 shield, before the buses of the row below.
+     - extraction of the block (couplings of clkr and the T nets);
+       codtile:miss:output_coupling_symmetry
+   * - 96
+     - The deck's nodeset put every master against D, and ss_cold's operating point needed gmin
+       stepping (197 iterations); one cell then missed its first transition.
+     - high
+     - The masters take no nodeset; S and SB of every slave start in the state that D low
+       leaves, the dummies' through pairs found by their keepers.
+     - tests/test_switches.py (the deck's nodesets); bench_cost.py on the sign-off
+   * - 97
+     - The clock inverter's gate node of the extraction read up to 5.4 ps late in three cells
+       whose S and SB crossed on time, so the arrival there was no arrival of the latch.
+     - medium
+     - A latch's arrival is the mean of its two slave clock gates.
+     - tests/test_switches.py (a latch with one clock device fails; the mean of two inputs)
+   * - 98
+     - The five dummies stand in row 0 on the same nets, so the extraction gives their nets no
+       names and the deck can't name their slaves.
+     - low
+     - dummy_slaves finds each dummy's S and SB as the switch gates on VSS that its keepers
+       join; which of the two is S is not known, so a dummy may flip at the first edge.
+     - tests/test_switches.py (the fixture's dummy)
+   * - 99
+     - The block takes the matrix's 144.03 um and has 0.36 um to spare; the test description
+       good.toml, with a narrower unit, drew cells too wide for its matrix.
+     - low
+     - good.toml takes dac10's load finger and keeper length and a smaller clock buffer; the
+       width check names switches.columns.
+     - tests/cli.rs (wide_block.toml)
+   * - 100
+     - The switch block bench runs about 14 minutes of one core at each corner (1 s an
+       operating-point iteration, 1,250 time points), the longest run of the sign-off, and the
+       planted fault runs it three more times.
+     - medium
+     - reltol 1e-3 (13 % faster, within 0.5 ps), its rows first among the project's so that its
+       runs start early, and the run cost in the manual.
+     - bench_cost.py on the sign-off
+   * - 101
+     - Row 0, nearest the supply pins, crosses about 8 ps ahead of the other rows, and five
+       column-0 cells 5 ps early on one transition and 10 ps late on the other; with the binary
+       cells' lag that makes 29 to 31 ps of cell skew.
+     - high
+     - None yet; the causes of the column-0 cells were not found in their couplings.
+     - dac10:spec:cell_skew
+
+Review of the switch block
+--------------------------
+
+The generator, the netlister, the clock buffer, the bench script, its tests, the fault and the
+manual's sections of this step were given to one reviewer who had no part in them. These are
+its cases; its case of the dummies' nodesets is in row 98 and that of the run cost in row 100,
+and row 109 holds two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 102
+     - Tail wires over the block carry 10 fF (row 8) to 67 fF (row 0) each, up to 47 fF of it
+       to other tails, and that moved a unary cell's switching time by 82 to 96 ps in the
+       reviewer's runs of the extracted cell; the bench feeds ideal tail currents and times the
+       gates, so it can't see this.
+     - high
+     - None in this step; equal tail wires (stubs to row 0) or a weight-scaled capacitance need
+       the matrix's own tails too, which dac10 joins.
+     - codtile:miss:tail_capacitance_spread; dac10's carry and dynamic benches
+   * - 103
+     - bench_cost.py read only run.log, and a command bench writes command.log, so make signoff
+       failed on the new bench and its stepping notes went unread.
+     - high
+     - bench_cost.py reads command.log too, in the spec and in the faults.
+     - tests/test_bench_cost.py (a command bench, a fault's command log with a gmin note)
+   * - 104
+     - The early_clock patch no longer applied without fuzz, and with cell_skew failing on the
+       clean block a fault on it could catch nothing.
+     - high
+     - The patch is written against the tree, and the fault is judged on clock_skew, which
+       passes without it.
+     - tests/test_faults.py; codtile:miss:early_clock_on_cell_skew
+   * - 105
+     - The latch delay was counted from the mean arrival of all latches, not the latch's own,
+       and the comparison with the switch_cell bench misses the 20 ps window by 6 to 11 ps and
+       was recorded nowhere.
+     - medium
+     - Each cell's delay counts from its own latch's arrival; the comparison is in the manual
+       and listed as a miss.
+     - tests/test_switches.py (two latches of different arrival);
+       codtile:miss:latch_delay_check
+   * - 106
+     - IOUTP and IOUTN are not alike: 460 and 540 fF of wiring, 88 and 153 fF to VSS, 21 and 48
+       fF to VCAS, and 33.2 and 28.1 fF from the data lines.
+     - medium
+     - None in this step; the dynamic bench will show the cost.
+     - codtile:miss:output_coupling_symmetry
+   * - 107
+     - clock.fingers = 2 drew VDDD stacks over column 0's data tracks, and wide clock strips or
+       a short switch cell stopped the compiler with a panic.
+     - medium
+     - The stacks are placed between the spine and the first column, as many as fit; strips too
+       wide for the rails and buffers taller than a row are refused with the key named.
+     - tests/cli.rs (wide_clock.toml)
+   * - 108
+     - The ideal VCAS source hides kicks from the data lines that cross every row's VCAS line
+       (30 fF in all).
+     - low
+     - None; the stand-in is named in the deck, and dac10's benches take VCAS from the tile.
+     - none yet
+   * - 109
+     - The step of the deck had no study behind it, and the manual's drawing figures (spine,
+       straps, right gutter) were out of date.
+     - low
+     - The study (20 ps against 5 ps, reltol 1e-3 against 1e-4) and the figures are in the
+       manual.
+     - doc/manual.rst
+   * - 110
+     - STACK_WIDTH, the unary weight and the VCAS values are fixed in switches.py, so another
+       description's block would need the script changed.
+     - low
+     - None; dac8's block will take them from its description.
+     - none yet
+   * - 111
+     - main() had no tests of its error paths, and --analyse skipped the latch count.
+     - low
+     - Tests of missing settings, a missing header and a garbled wave file; the count is
+       checked before either path.
+     - tests/test_switches.py (Command)

@@ -351,8 +351,10 @@ Device            Nets (D G S)                         W / L (um)
 XD1, XD2          ND IREF VSS, IREF IREF ND            8 / 4, and 4 fingers of 8 / 1
 XL1, XL2          NL IREF VSS, VBIAS IREF NL           8.025 / 4, 4 fingers of 8.025 / 1
 XU1 to XU10       ``unit_source`` on VBIAS, drains T   0.42 / 3.05, two in series
-XU0, XU11         dummy ``unit_source``, all on the well tie
-XP                ``switch_pair_10``: T, S on VSS, SB on VDDA, both outputs on VBIAS
+XU0, XU11         dummy ``unit_source``, all on the     0.42 / 3.05, two in series
+                  well tie
+XP                ``switch_pair_10``: T, S on VSS,     4.2 / 0.5
+                  SB on VDDA, both outputs on VBIAS
 ================  ===================================  ===============================
 
 Each NMOS side is a composite on one 8 um strip: the long device at VSS, then the four
@@ -466,6 +468,109 @@ the legs' gates parked on GN, the step is about 0.5 %.
 
 The VBIAS line's 1/gm and its capacitance set the flicker-noise filter of the bias. Its corner
 from an AC run of the sources bench is printed as ``vbias_corner_khz``.
+
+clock_buffer
+~~~~~~~~~~~~
+
+Two inverters in series, A to Z, on one NMOS strip and one PMOS strip with shared gates. The
+first stage is one finger, the second six, every finger 3.5 um (NMOS) or 5 um (PMOS) wide at
+0.5 um. The sources are strapped in met1 to the rails, and the rails lie at the latch
+driver's heights (VSS 0 to 0.67 um, VDDD 11.615 to 13.235 um), so that a buffer abuts a row
+of switch cells and their rails join. The cell is 8.48 um by 13.235 um.
+
+======  ==============================
+Port    Use
+======  ==============================
+A       input, met1 pad for a via
+Z       output, met1 bar over the gap
+VDDD    supply rail
+VSS     ground rail
+======  ==============================
+
+The sizes come from a schematic study of one buffer a row, with 8 latch_driver loads and a
+1 um met3 rib of 135 um: 100 to 104 ps from 20 to 80 % at tt, ss_cold and ff_hot. The first stage drives
+six times its own gate, and its slow output (170 to 350 ps) limits the second; more fingers
+made the latch edge slower, and a wider cell would not fit the switch block's gutter. The
+hot corners are the slow ones for these devices at 3.3 V: at ss and 125 C, which is not a
+corner of the specification, the same tree gave 149 ps. The extracted rows carry more than
+the study's load (about 66 fF of rib and stub wiring where the study had 14 fF), so the
+switch block places two buffers on each row.
+
+dac10_switches
+~~~~~~~~~~~~~~
+
+The 67 switch cells under the matrix, with the buffered clock tree, the output buses, the
+VCAS lines and the tail band. The block is as wide as the matrix, 144.03 um, so that dac10
+stacks the two with their tail pins in line.
+
+=======================  ==============================================================
+Port                     Use
+=======================  ==============================================================
+TU0 to TU62, TB0 to TB3  tails, met2 pins on the top edge under the matrix's pins
+T0 to T62, B0 to B3      data of the cell with the same tail, met4 pins on the bottom edge
+CLK                      clock, met2 pin on the bottom edge
+VCAS                     cascode bias, met4 pin on the right edge at the top
+IOUTP, IOUTN             outputs, met4 pins on the bottom edge at the right
+VDDD                     latch and clock supply, met5 pin on the bottom edge
+VSS                      ground, met5 pin on the bottom edge
+=======================  ==============================================================
+
+Floorplan. Eight columns of switch cells at the cell's own pitch (8 x 16.41 um) stand in nine
+rows, 72 slots, between a gutter of 11.38 um at the left and 1.37 um at the right. The block is
+144.03 um by 300.855 um, 43,332 um2 (signoff's area figure), against the architecture's estimate
+of about 0.031 mm2 with a 15 um tail band. The difference is the two buffers a row, which need
+26.47 um of the row's height in the gutter, the channels of 2.4 and 2.9 um between the rows,
+and the band of the root buffers at the bottom. The matrix's
+unary tail pins stand in eight groups, one over each block column, and each group feeds the
+column under it. The binary cells take the top slot of columns 3, 4, 2 and 5 (8, 4, 2 and 1
+units), the unary cells of each group fill the rows below in the order of their pins, and the
+remaining five slots, all in row 0, hold dummies: unary cells with D, TAIL and both outputs on
+VSS, so that every row has eight latches on its clock. From the bottom, the block holds a band
+with the two root buffers and two ``mos_decap`` on VCAS, then for each row a channel of 2.4 um,
+the row of cells (24.165 um) and a channel of 2.9 um, and at the top the tail band.
+
+=================  =========  ==============================================================
+Part               Layer      Place
+=================  =========  ==============================================================
+D jog              met3       0.5 um under its row, from the cell's data track to its D pin
+clock rib          met3       1.25 um under its row, 0.5 um wide, one via2 on each CLK pin
+channel shield     met3       2.1 um under its row on VSS, between the rib and the buses
+OUTP, OUTN buses   met3       over each row, 1 um wide each, to the trunks at the right
+VCAS line          met3       through each row over the cells' VCAS bars
+data tracks        met4       0.3 to 6.3 um of each column, straight up from the bottom edge
+shield             met4       6.6 to 7.0 um of each column on VSS, tied to every row's rail
+tail tracks        met4       7.3 to 13.3 um of each column, down from the tail band
+IOUTP, IOUTN       met4       trunks over the free part of column 7
+VCAS trunk         met4       in the right gutter, with via3 onto every VCAS line
+supply trunks      met2-met4  VSS and VDDD in the left gutter, tied to every rail
+supply straps      met5       VSS 2.4 um and VDDD 7 um wide over the left gutter
+=================  =========  ==============================================================
+
+Each column's data track and tail track of a row sit at the row's own offset, so that no two
+cells share a track. The tail band above the last row carries each tail from its pin on a met2
+stub down to a met3 track and across to its column's met4 track; tracks are shared by tails
+that do not overlap (a left-edge assignment). A tail wire adds capacitance to its cell's tail
+node and to its neighbours, and the longest, to row 0, runs about 270 um over the block: the
+tails carry 10 fF (row 8) to 67 fF (row 0) of wiring each, up to 47 fF of it to other tails.
+The review of the block found that this spread moves a unary cell's switching time by 82 to
+96 ps, which the switch block bench can't see (``codtile:miss:tail_capacitance_spread``). The shields keep the
+data tracks, which change every period, away from the tails, and the channel shield keeps the
+data jogs and the rib away from the output buses of the row below.
+
+Clock tree. The CLK pin feeds two root buffers in parallel, the second mirrored above the
+first so that their VDDD rails lie on each other. Their output drives a met4 spine, 2.95 um
+wide (just under the width at which met4 needs 0.4 um of space), up the left gutter. In each
+row two more buffers, stacked the same way, take the spine and drive the row's rib, which
+reaches the eight latches. Every rib has the same length, load and buffers. With a 1 um spine
+row 0 switched about 5 ps ahead of the rows above it.
+
+Supplies. The rows' met1 rails join the cells and the buffers. In the left gutter, trunks on
+met2, met3 and met4 (1 um each) are tied to every rail, and met5 straps over the gutter (VSS
+4.5 um, VDDD 5.1 um wide) reach the VSS trunk and the buffers' VDDD rails through via4 stacks.
+The pins are the straps' feet, so dac10 must bring VDDD and VSS on met5.
+With the first drawing, met2 trunks alone, the rising edge at the latches slowed from 240 ps
+in row 0 to 361 ps in row 8 and the arrivals spread by 31 ps, because every buffer's current
+came up the trunk.
 
 Switching sequence
 ------------------
@@ -894,6 +999,88 @@ With an ideal VCAS at the tile's 0.1917 V the switch_cell transient at tt took 8
 424 s, because the bias tile's "rc" netlist enlarges every time step, and the unary charge
 moved by up to 0.19 ps; the bench keeps the tile.
 
+Switch block bench
+------------------
+
+The ``switches`` bench runs the extracted switch block ("rc", so that the tree's wire
+resistance is in it) at every corner. signoff runs ``benches/switches.py`` with the block's
+extracted netlist, because the latches' clock inputs have no names of their own there: the
+script takes each latch's two slave clock devices (the NMOS of 4 um on a clock net) and each
+cell's switch gates (the PMOS switches whose source is a tail pin) from the netlist, writes
+the deck, runs ngspice and prints the figures. The dummies' nets have no names either, so
+their slaves are found as the pairs of switch gates on VSS that the slave's keepers join.
+
+Until dac10 exists the deck holds stand-ins, which it names: each tail fed by an ideal source
+of its cell's current, VCAS from an ideal source at the bias tile's value at the corner
+(0.19166, 0.18906 and 0.20411 V, the bias bench's ``vcas_v``), both outputs at 0.51 V and every
+data pin on one source. CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1
+and 21 ns. D is high at the operating point and falls at 6 ns, so every cell's S falls after
+the first rising edge and rises after the second. The slaves start in the state that D low
+leaves (a nodeset on S and SB); the masters follow D and take no nodeset, because a nodeset
+against D sent ss_cold's operating point into gmin stepping.
+
+===============  ===========================================================================
+Figure           Meaning
+===============  ===========================================================================
+clock_skew_ps    largest less smallest clock arrival at the 72 latches, on each of the three
+                 clock edges, the worst edge; a latch's arrival is the mean of its two slave
+                 clock gates at VDDD/2
+clock_edge_ps    slowest 20 to 80 % edge at any latch clock gate, rising or falling
+cell_skew_ps     largest less smallest crossing of S and SB over the 67 cells and both
+                 transitions, each counted from the pin's clock edge at VDDD/2, so it holds
+                 the tree's delay as well as the latch's
+clock_delay_ps   mean arrival after the pin's rising edge
+latch_*_psW      mean delay of the cells of weight W from their own latch's arrival to the
+                 crossing, for S falling and S rising
+===============  ===========================================================================
+
+The arrival is taken at the slave's clock gates and not at the clock inverter's, because in
+three cells the inverter's gate node of the extraction read up to 5.4 ps late while their S
+and SB crossed on time.
+
+========================  ======================  =============
+Project row               Figure                  Limit
+========================  ======================  =============
+clock_skew                clock_skew_ps           at most 10 ps
+cell_skew                 cell_skew_ps            at most 25 ps
+clock_edge                clock_edge_ps           at most 120 ps
+========================  ======================  =============
+
+The figures below come from runs of the script on the block's extraction by ``signoff
+extract`` before the last change of the VDDD stacks and of the tolerance (reltol 1e-4); the
+sign-off's own are in Run cost and in the closing figures of this release.
+
+=======  ==========  ==========  ==========  ===========  ==================  ==================
+Corner   clock_skew  clock_edge  cell_skew   clock_delay  latch 16 fall/rise  latch 1 fall/rise
+=======  ==========  ==========  ==========  ===========  ==================  ==================
+tt       8.3 ps      130.0 ps    29.4 ps     694.8 ps     229.4 / 237.6 ps    236.8 / 242.2 ps
+ss_cold  8.0 ps      118.6 ps    30.9 ps     654.5 ps     213.8 / 222.8 ps    215.7 / 220.8 ps
+ff_hot   8.9 ps      150.8 ps    29.6 ps     772.3 ps     257.1 / 263.1 ps    274.1 / 278.8 ps
+=======  ==========  ==========  ==========  ===========  ==================  ==================
+
+cell_skew and clock_edge miss their rows and stand in ``signoff/pending``. In the tt run, row 0,
+nearest the supply pins, crosses about 8 ps ahead of the rows above; five cells of column 0
+cross 5 ps early on the first transition and 10 ps late on the second, which their couplings
+(the same as their neighbours') do not explain; and the binary cells lag the unary ones by 2
+to 8 ps. The latch delay of the unary cells is 26 to 31 ps longer than the switch_cell bench's
+delay of the same weight (208.2, 196.6 and 232.7 ps for S rising), past the 20 ps that the
+comparison allows, because the tree's edges are slower than the bench's 120 ps and the 72
+latches switch together on one supply (``codtile:miss:latch_delay_check``).
+
+The block's history, at tt: with one buffer a row and met2 supply trunks the edges ran from
+240 ps in row 0 to 361 ps in row 8 and clock_skew read 31 ps; with met2 to met4 trunks and the
+larger buffer, 197 ps at the slowest latch and 9.7 ps; with two buffers a row, met5 straps and
+a 0.5 um rib, 126 ps and 14.3 ps; with the wider spine and the arrival at the slave gates,
+130 ps and 8.3 ps.
+
+Step and tolerance. The deck integrates with gear, a largest step of 20 ps and reltol 1e-3.
+On the first drawing at tt, 20 ps with reltol 1e-4 read within 1.1 ps of 5 ps on every figure
+(cell_skew 64.90 against 63.85 ps, clock_skew 31.17 against 31.01 ps, clock_edge 361.4 against
+360.6 ps, the latch delays within 1.2 ps) with 1215 time points against 4547, and reltol 1e-3
+read within 0.5 ps of 1e-4 at 20 ps (1162 points, 13 % faster). A run takes about 14 minutes of
+one core alone: 24 s to load the 44,000 resistors and 38,000 capacitors, 39 s for the
+operating point (about 1 s an iteration) and 750 s for about 1,250 time points.
+
 Bias tile benches
 -----------------
 
@@ -1045,11 +1232,17 @@ sequence.file                     switching sequence, written by ``codtile seque
 sequence.seed, sequence.trials    the search's seed and number of trials
 feed.bus_w_um                     height of the met3 VDDA bus
 feed.strap_w_um                   width of the met3 strap over each block column
+switches.columns                  columns of switch cells under the matrix
+switches.binary_columns           column of each binary cell, largest weight first
+clock.l_um                        length of the clock buffer's devices
+clock.n_w_um, clock.p_w_um        NMOS and PMOS finger widths of the clock buffer
+clock.fingers                     fingers of the buffer's output stage, an even number
 ================================  ==========================================================
 
 The cells are unit_source, latch_driver, switch_pair_W and switch_cell_W for every weight W
-(the unary weight 2^(bits - unary_bits) and each binary weight below it), the declared rings
-and NAME_sources. The unary switch width is 16 x 0.42 = 6.72 um for dac10.
+(the unary weight 2^(bits - unary_bits) and each binary weight below it), the declared rings,
+NAME_sources, the bias tile and its parts, clock_buffer and NAME_switches. The unary switch
+width is 16 x 0.42 = 6.72 um for dac10.
 
 A missing, unreadable or garbled description, an unknown or missing key, 0 bits, more unary
 bits than bits, a unit current of 0 or a length off the 5 nm grid stops the compiler with a
@@ -1061,7 +1254,9 @@ may differ. The matrix must be square in blocks of 16 units, so the binary bits 
 and the unary bits even. A binary block off the centre slots, a ring that is unknown or
 declared twice, a block shape other than the nearer-square one, a strap that leaves less
 than 0.4 um between columns and a missing or garbled sequence file are refused in the same
-way. Views are written to temporary names and renamed only when every cell has been built.
+way, and so are a switch block wider than the matrix (``switches.columns``), a binary weight
+without a column or a column with no slot left for its binary cell
+(``switches.binary_columns``) and an odd number of output fingers (``clock.fingers``). Views are written to temporary names and renamed only when every cell has been built.
 
 The layout generators live in ``src/primitives`` and the netlister in ``src/netlist.rs``. They
 share nothing below the description, so a drawing error does not reappear in the schematic.

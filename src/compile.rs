@@ -42,7 +42,12 @@ pub fn layout(description: &Description, name: &str) -> Result<Cell, String> {
     if name == description.sources_name() {
         return array::tiler::draw(description, &Sequence::read(description)?);
     }
+    if name == description.switches_name() {
+        let matrix = array::tiler::draw(description, &Sequence::read(description)?)?;
+        return primitives::switch_block::draw(description, &matrix);
+    }
     match name {
+        "clock_buffer" => Ok(primitives::clock_buffer::draw(description.clock)),
         "unit_source" => Ok(primitives::unit_source::draw(description.unit)),
         "latch_driver" => Ok(primitives::latch_driver::draw(description.latch)),
         "mos_decap" => Ok(primitives::mos_decap::draw(primitives::mos_decap::cell_size())),
@@ -81,7 +86,13 @@ pub fn schematic(description: &Description, name: &str) -> Result<Subckt, String
     if name == description.sources_name() {
         return Ok(netlist::sources(description, &Sequence::read(description)?));
     }
+    if name == description.switches_name() {
+        let matrix = array::tiler::draw(description, &Sequence::read(description)?)?;
+        let plan = primitives::switch_block::plan(description, &matrix)?;
+        return Ok(netlist::switches(description, &plan));
+    }
     match name {
+        "clock_buffer" => Ok(netlist::clock_buffer(description.clock)),
         "unit_source" => Ok(netlist::unit_source(description.unit)),
         "latch_driver" => Ok(netlist::latch_driver(description.latch)),
         "mos_decap" => Ok(netlist::mos_decap()),

@@ -43,6 +43,28 @@ pub struct Raw {
     pub matrix: RawMatrix,
     pub sequence: RawSequence,
     pub feed: RawFeed,
+    pub switches: RawSwitches,
+    pub clock: RawClock,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RawSwitches {
+    /// columns of switch cells at the cell's own pitch under the matrix
+    pub columns: u32,
+    /// column of each binary cell, largest weight first
+    pub binary_columns: Vec<u32>,
+}
+
+/// One clock buffer: two inverters on one NMOS and one PMOS strip, the second of `fingers`
+/// fingers, every finger of the strip's width.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RawClock {
+    pub l_um: f64,
+    pub n_w_um: f64,
+    pub p_w_um: f64,
+    pub fingers: u32,
 }
 
 #[derive(Debug, Deserialize)]
@@ -161,6 +183,15 @@ pub struct LoadSize {
     pub length: i64,
 }
 
+/// Clock buffer sizes in nanometres.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ClockSize {
+    pub length: i64,
+    pub n_width: i64,
+    pub p_width: i64,
+    pub fingers: usize,
+}
+
 /// Rings around the source matrix, innermost first.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Ring {
@@ -214,6 +245,9 @@ pub struct Description {
     pub trials: u64,
     pub bus_width: i64,
     pub strap_width: i64,
+    pub columns: u32,
+    pub binary_columns: Vec<u32>,
+    pub clock: ClockSize,
 }
 
 impl Description {
@@ -278,8 +312,13 @@ impl Description {
         cells.extend(self.rings.iter().map(|ring| ring.name().to_string()));
         cells.push(self.sources_name());
         cells.push(crate::bias::replica_pair(self));
-        cells.extend(["mos_decap", "diode_mirror", "aid_mirror", "bias_tile"].map(str::to_string));
+        cells.extend(["mos_decap", "diode_mirror", "aid_mirror", "bias_tile", "clock_buffer"].map(str::to_string));
+        cells.push(self.switches_name());
         cells
+    }
+
+    pub fn switches_name(&self) -> String {
+        format!("{}_switches", self.name)
     }
 }
 
@@ -416,6 +455,48 @@ pub fn read(path: &Path) -> Result<Description, Error> {
     let bus_width = length(path, "feed.bus_w_um", raw.feed.bus_w_um, crate::tech::MET3_1.value)?;
     let strap_width = length(path, "feed.strap_w_um", raw.feed.strap_w_um, crate::tech::MET3_1.value)?;
 
+    if raw.switches.columns == 0 {
+        return Err(error(path, "switches.columns", "no columns"));
+    }
+    let binary_bits = (raw.bits - raw.unary_bits) as usize;
+    if raw.switches.binary_columns.len() != binary_bits {
+        let have = raw.switches.binary_columns.len();
+        let message = if have < binary_bits {
+            format!("weight {} has no switch cell: {} columns for {} binary weights", 1u32 << (binary_bits - have - 1), have, binary_bits)
+        } else {
+            format!("{} columns for {} binary weights", have, binary_bits)
+        };
+        return Err(error(path, "switches.binary_columns", message));
+    }
+    if let Some(column) = raw.switches.binary_columns.iter().find(|&&c| c >= raw.switches.columns) {
+        return Err(error(
+            path,
+            "switches.binary_columns",
+            format!("column {} is past the {} columns", column, raw.switches.columns),
+        ));
+    }
+    let fingers = raw.clock.fingers;
+    if fingers == 0 || fingers % 2 != 0 {
+        return Err(error(path, "clock.fingers", format!("{} fingers: the output stage takes an even number", fingers)));
+    }
+    let clock = ClockSize {
+        length: length(path, "clock.l_um", raw.clock.l_um, poly_13)?,
+        n_width: length(path, "clock.n_w_um", raw.clock.n_w_um, LEAST_WIDTH)?,
+        p_width: length(path, "clock.p_w_um", raw.clock.p_w_um, LEAST_WIDTH)?,
+        fingers: fingers as usize,
+    };
+    if clock.n_width + clock.p_width > crate::primitives::clock_buffer::STRIPS {
+        return Err(error(
+            path,
+            "clock.p_w_um",
+            format!(
+                "{} um of NMOS and PMOS strip do not fit between the rails ({} um)",
+                (clock.n_width + clock.p_width) as f64 / 1000.0,
+                crate::primitives::clock_buffer::STRIPS as f64 / 1000.0
+            ),
+        ));
+    }
+
     let base = path.parent().unwrap_or(Path::new("."));
     let sequence_path = base.join(&raw.sequence.file);
     let fit_path = base.join(&raw.unit.fit);
@@ -458,6 +539,9 @@ pub fn read(path: &Path) -> Result<Description, Error> {
         trials: raw.sequence.trials,
         bus_width,
         strap_width,
+        columns: raw.switches.columns,
+        binary_columns: raw.switches.binary_columns,
+        clock,
     })
     .and_then(|description| check_loads(path, description))
 }
@@ -562,12 +646,13 @@ mod tests {
         assert_eq!(description.bits, 10);
         assert_eq!(description.binary_bits(), 4);
         assert_eq!(description.unit, UnitSize { width: 500, length: 3000, devices: 2 });
-        assert_eq!(description.latch.keeper_p_length, 1000);
+        assert_eq!(description.latch.keeper_p_length, 500);
     }
 
     #[test]
     fn weights_scale_the_pair_and_the_load() {
-        let description = read(&case("good.toml")).unwrap();
+        let mut description = read(&case("good.toml")).unwrap();
+        description.load_finger_width = 1600;
         assert_eq!(description.weights(), vec![16, 8, 4, 2, 1]);
         let unary = description.pair(16);
         assert_eq!((unary.switch_width, unary.cascode_width), (6720, 6720));
@@ -597,6 +682,7 @@ mod tests {
     fn loads_split_into_the_fewest_fingers() {
         let mut description = read(&case("good.toml")).unwrap();
         description.load_unit_width = 580;
+        description.load_finger_width = 1600;
         // 8 x 0.58 = 4.64 um in three fingers of 1.545 um (a 5 nm sliver is lost to the grid),
         // 15 x 0.58 = 8.7 um in six of 1.45 um
         let load = description.load(8).unwrap();

@@ -1,6 +1,7 @@
 use crate::array::sequence::Sequence;
 use crate::bias;
-use crate::description::{Description, LatchSize, LoadSize, Ring, SwitchSize, UnitSize, BLOCK_UNITS};
+use crate::primitives::switch_block::Plan;
+use crate::description::{ClockSize, Description, LatchSize, LoadSize, Ring, SwitchSize, UnitSize, BLOCK_UNITS};
 
 pub const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
 pub const NFET: &str = "sky130_fd_pr__nfet_g5v0d10v5";
@@ -170,6 +171,56 @@ pub fn switch_cell(size: SwitchSize, load: Option<LoadSize>) -> Subckt {
             instance("X2", "TAIL S SB VCAS OUTP OUTN", &switch_pair_name(size.weight)),
         ],
         devices,
+    }
+}
+
+/// Two inverters in series: one finger, then `fingers` fingers of the same widths.
+pub fn clock_buffer(size: ClockSize) -> Subckt {
+    let (l, wn, wp) = (size.length, size.n_width, size.p_width);
+    let mut devices = vec![nfet("XM1", "Y", "A", "VSS", wn, l), pfet("XM2", "Y", "A", "VDDD", "VDDD", wp, l)];
+    let mut output = vec![nfet("XM3", "Z", "Y", "VSS", wn, l), pfet("XM4", "Z", "Y", "VDDD", "VDDD", wp, l)];
+    for device in &mut output {
+        device.multiplier = size.fingers;
+    }
+    devices.extend(output);
+    Subckt {
+        name: "clock_buffer".to_string(),
+        ports: ports("A Z VDDD VSS"),
+        instances: Vec::new(),
+        devices,
+    }
+}
+
+/// The switch block: two root buffers drive the spine CLKT, two buffers in each row its rib
+/// CLKR{row}, and every slot its switch cell; dummies have D, TAIL and outputs on VSS.
+pub fn switches(description: &Description, plan: &Plan) -> Subckt {
+    let mut port_names: Vec<String> = (0..description.unary_cells()).map(|n| format!("TU{}", n)).collect();
+    port_names.extend((0..description.binary_bits()).map(|bit| format!("TB{}", bit)));
+    port_names.extend((0..description.unary_cells()).map(|n| format!("T{}", n)));
+    port_names.extend((0..description.binary_bits()).map(|bit| format!("B{}", bit)));
+    port_names.extend(ports("CLK VCAS IOUTP IOUTN VDDD VSS"));
+
+    let mut instances: Vec<Instance> = (0..2).map(|n| instance(&format!("XR{}", n), "CLK CLKT VDDD VSS", "clock_buffer")).collect();
+    for row in 0..plan.rows {
+        for n in 0..2 {
+            instances.push(instance(&format!("XB{}_{}", row, n), &format!("CLKT CLKR{} VDDD VSS", row), "clock_buffer"));
+        }
+    }
+    for slot in &plan.slots {
+        let rib = format!("CLKR{}", slot.row);
+        let nets = match (slot.kind.tail(), slot.kind.data()) {
+            (Some(tail), Some(data)) => format!("{} {} {} VCAS IOUTP IOUTN VDDD VSS", tail, data, rib),
+            _ => format!("VSS VSS {} VCAS VSS VSS VDDD VSS", rib),
+        };
+        let cell = switch_cell_name(slot.kind.weight(description.unary_weight()));
+        instances.push(instance(&format!("XS{}_{}", slot.column, slot.row), &nets, &cell));
+    }
+    instances.extend((1..=2).map(|n| instance(&format!("XD{}", n), "VCAS VSS", "mos_decap")));
+    Subckt {
+        name: description.switches_name(),
+        ports: port_names,
+        instances,
+        devices: Vec::new(),
     }
 }
 

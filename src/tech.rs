@@ -24,6 +24,14 @@ pub const VIA2: Layer = Layer { name: "via2", gds: (69, 44) };
 pub const MET3: Layer = Layer { name: "met3", gds: (70, 20) };
 pub const MET3_LABEL: Layer = Layer { name: "met3.label", gds: (70, 5) };
 pub const MET3_PIN: Layer = Layer { name: "met3.pin", gds: (70, 16) };
+pub const VIA3: Layer = Layer { name: "via3", gds: (70, 44) };
+pub const MET4: Layer = Layer { name: "met4", gds: (71, 20) };
+pub const MET4_LABEL: Layer = Layer { name: "met4.label", gds: (71, 5) };
+pub const MET4_PIN: Layer = Layer { name: "met4.pin", gds: (71, 16) };
+pub const VIA4: Layer = Layer { name: "via4", gds: (71, 44) };
+pub const MET5: Layer = Layer { name: "met5", gds: (72, 20) };
+pub const MET5_LABEL: Layer = Layer { name: "met5.label", gds: (72, 5) };
+pub const MET5_PIN: Layer = Layer { name: "met5.pin", gds: (72, 16) };
 pub const NPC: Layer = Layer { name: "npc", gds: (95, 20) };
 pub const HVI: Layer = Layer { name: "hvi", gds: (75, 20) };
 pub const PSDM: Layer = Layer { name: "psdm", gds: (94, 20) };
@@ -36,6 +44,8 @@ pub fn label_layers(layer: Layer) -> Option<(Layer, Layer)> {
         MET1 => Some((MET1_LABEL, MET1_PIN)),
         MET2 => Some((MET2_LABEL, MET2_PIN)),
         MET3 => Some((MET3_LABEL, MET3_PIN)),
+        MET4 => Some((MET4_LABEL, MET4_PIN)),
+        MET5 => Some((MET5_LABEL, MET5_PIN)),
         LI => Some((LI_LABEL, LI_LABEL)),
         _ => None,
     }
@@ -120,6 +130,21 @@ rules! {
     MET3_3 = "m3.3cd", 400, "spacing of met3 wider than 3 um";
     MET3_4 = "m3.4", 65, "met3 enclosure of via2";
     MET3_6 = "m3.6", 240000, "met3 area";
+    VIA3_1 = "via3.1", 200, "via3 size";
+    VIA3_2 = "via3.2", 200, "via3 spacing";
+    VIA3_4 = "via3.4", 60, "met3 enclosure of via3";
+    VIA3_5 = "via3.5", 90, "met3 enclosure of via3 on two adjacent edges";
+    MET4_1 = "m4.1", 300, "met4 width";
+    MET4_2 = "m4.2", 300, "met4 spacing";
+    MET4_3 = "m4.3", 65, "met4 enclosure of via3";
+    MET4_4 = "m4.4a", 240000, "met4 area";
+    MET4_5 = "m4.5ab", 400, "spacing of met4 wider than 3 um";
+    VIA4_1 = "via4.1", 800, "via4 size";
+    VIA4_2 = "via4.2", 800, "via4 spacing";
+    VIA4_4 = "via4.4", 190, "met4 enclosure of via4";
+    MET5_1 = "m5.1", 1600, "met5 width";
+    MET5_2 = "m5.2", 1600, "met5 spacing";
+    MET5_3 = "m5.3", 310, "met5 enclosure of via4";
     LU_3 = "LU.3", 15000, "p-diffusion to the centre of an n-tap licon, at most";
 }
 

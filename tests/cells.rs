@@ -23,6 +23,7 @@ fn cells_match_the_description() {
         .map(|ring| ring.name().to_string())
         .chain(std::iter::once(description.sources_name()))
         .chain(std::iter::once(bias::replica_pair(&description)))
+        .chain(std::iter::once(description.switches_name()))
         .chain(["mos_decap", "diode_mirror", "aid_mirror", "bias_tile"].map(str::to_string))
         .collect();
     for name in description.cells().into_iter().filter(|name| !generated.contains(name)) {

@@ -69,6 +69,11 @@ fn bad_descriptions_stop_with_file_and_key_and_write_nothing() {
         ("unknown_matrix_key.toml", "key matrix.channels"),
         ("no_sequence.toml", "can't read the sequence"),
         ("wide_strap.toml", "key feed.strap_w_um"),
+        ("wide_block.toml", "key switches.columns"),
+        ("missing_binary.toml", "key switches.binary_columns"),
+        ("full_column.toml", "key switches.binary_columns"),
+        ("odd_clock_fingers.toml", "key clock.fingers"),
+        ("wide_clock.toml", "key clock.p_w_um"),
     ] {
         let out = scratch(name);
         let result = codtile(&["build", &case(name), "--out", out.to_str().unwrap()]);

@@ -49,6 +49,23 @@ class BenchCostTest(unittest.TestCase):
             place("run.log", self.work / "spec" / "sources" / f"tt_sample_{k}", case, wall)
         return bench_cost.read_benches(self.work / "spec")[0]
 
+    def test_a_command_bench_is_read_from_its_command_log(self):
+        place("command.log", self.work / "spec" / "switches" / "tt", "run.txt", 800)
+        place("command.log", self.work / "spec" / "switches" / "ff_hot", "gmin.txt", 900)
+        bench = bench_cost.read_benches(self.work / "spec")[0]
+        self.assertEqual(bench.name, "switches")
+        self.assertEqual(len(bench.runs), 2)
+        self.assertAlmostEqual(bench.longest().wall_s, 900)
+        self.assertEqual(len(bench_cost.stepped([bench], {})), 1)
+
+    def test_stepping_in_a_faults_command_log_is_found(self):
+        fault = self.work / "faults" / "early_clock"
+        place("build.log", fault, "run.txt", 40)
+        place("command.log", fault / "run" / "spec" / "switches" / "tt", "gmin.txt", 800)
+        cost, stepping = bench_cost.fault_cost(fault)
+        self.assertAlmostEqual(cost, 840)
+        self.assertEqual(len(stepping), 1)
+
     def test_figures_of_one_run_against_the_log(self):
         place("run.log", self.work / "spec" / "startup" / "tt", "run.txt", 90, post=2)
         run = bench_cost.read_benches(self.work / "spec")[0].runs[0]

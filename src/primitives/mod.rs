@@ -1,4 +1,5 @@
 pub mod bias_tile;
+pub mod clock_buffer;
 pub mod device;
 pub mod diode_mirror;
 pub mod latch_driver;
@@ -6,6 +7,7 @@ pub mod mos;
 pub mod mos_decap;
 pub mod rings;
 pub mod router;
+pub mod switch_block;
 pub mod switch_cell;
 pub mod switch_pair;
 pub mod unit_source;

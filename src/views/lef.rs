@@ -1,5 +1,5 @@
 use crate::geometry::{Cell, Rect};
-use crate::tech::{LI, MET1, MET2, MET3};
+use crate::tech::{LI, MET1, MET2, MET3, MET4, MET5};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
@@ -57,7 +57,7 @@ pub fn library(cell: &Cell) -> LefLibrary {
     // a composed cell is covered whole, layer by layer; a primitive lists its shapes
     if !cell.references.is_empty() {
         let flat = cell.flatten();
-        for layer in [LI, MET1, MET2, MET3] {
+        for layer in [LI, MET1, MET2, MET3, MET4, MET5] {
             let cover = flat.shapes_on(layer).fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))));
             if let Some(cover) = cover {
                 lef_macro.obs.push(LefLayerGeometries {
@@ -75,7 +75,7 @@ pub fn library(cell: &Cell) -> LefLibrary {
     }
 
     // every metal shape that is not a pin is an obstruction
-    for layer in [LI, MET1, MET2, MET3] {
+    for layer in [LI, MET1, MET2, MET3, MET4, MET5] {
         let geometries: Vec<LefGeometry> = cell
             .shapes_on(layer)
             .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r))

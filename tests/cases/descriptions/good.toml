@@ -19,11 +19,11 @@ l_um = 0.5
 stack_w_um = 4.0
 keeper_n_w_um = 2.0
 keeper_p_w_um = 0.42
-keeper_p_l_um = 1.0
+keeper_p_l_um = 0.5
 inverter_n_w_um = 0.5
 inverter_p_w_um = 1.0
 load_unit_w_um = 0.42
-load_finger_w_um = 1.6
+load_finger_w_um = 4.2
 
 [matrix]
 block = [2, 8]
@@ -38,3 +38,15 @@ trials = 200000
 [feed]
 bus_w_um = 10.0
 strap_w_um = 14.4
+
+# the switch block: columns of switch cells under the matrix, and where the binary cells go
+[switches]
+columns = 8
+binary_columns = [3, 4, 2, 5]
+
+# clock buffer: one input finger, then an output stage of this many fingers
+[clock]
+l_um = 0.5
+n_w_um = 2.0
+p_w_um = 4.0
+fingers = 4

@@ -38,3 +38,15 @@ trials = 200000
 [feed]
 bus_w_um = 10.0
 strap_w_um = 14.8
+
+# the switch block: columns of switch cells under the matrix, and where the binary cells go
+[switches]
+columns = 8
+binary_columns = [3, 4, 2, 5]
+
+# clock buffer: one input finger, then an output stage of this many fingers
+[clock]
+l_um = 0.5
+n_w_um = 2.0
+p_w_um = 4.0
+fingers = 4

@@ -10,7 +10,9 @@ every weight: 16, 8, 4, 2 and 1 units) and the source matrix `dac10_sources` wit
 switching sequence, dummy ring, n-well and substrate rings and VDDA feed, with its INL, DNL
 and spread from the extracted matrix, and the bias tile `bias_tile` (20 uA reference input,
 replica mirror, VCAS, power-down, start-up aid and decoupling) with its parts
-`diode_mirror`, `aid_mirror`, `mos_decap` and `switch_pair_10`.
+`diode_mirror`, `aid_mirror`, `mos_decap` and `switch_pair_10`, and the switch block
+`dac10_switches` (the 67 switch cells under the matrix with a buffered clock tree of
+`clock_buffer` cells, output buses, VCAS lines and the tails brought up to the matrix's pins).
 
 ## Use
 
@@ -42,8 +44,8 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 The project's sign-off is the machine's `signoff` command, which the project needs and does
 not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
 Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
-project's benches (cell16, switch_cell, switch_cell_hold, bias, startup and sources, the
-last with 40 mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
+project's benches (switches, cell16, switch_cell, switch_cell_hold, bias, startup and sources,
+the last with 40 mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
 project's faults. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
 run. After the verdict, `make test` prints the benches' cost table and fails if any
