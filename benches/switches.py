@@ -20,14 +20,15 @@ OUTPUT_V = 0.51
 # VCAS of the bias tile at each corner, vcas_v of the bias bench (bias.sp) on the extracted tile
 VCAS_V = {"tt": 0.19166, "ss_cold": 0.18906, "ff_hot": 0.20411}
 
-# the operating point has D high behind an open master and S high in the closed slave; the
-# clock rises at 1 and 21 ns and falls at 11 ns, D falls at 6 ns, so S falls after the first
-# rising edge and rises after the second; a transition is named by S's edge
-CLOCK_EDGES = ((1e-9, "rise"), (11e-9, "fall"), (21e-9, "rise"))
-TRANSITIONS = ((1e-9, "fall"), (21e-9, "rise"))
+# two runs, one for each direction of S: each starts from the state that the other D leaves,
+# D changes at 0.1 ns while the master is open, and the 50 MHz clock rises at 1 ns and falls
+# at 2.8 ns; a run is named by S's edge
+RUNS = {"fall": (0.0, "{vdd}"), "rise": ("{vdd}", 0.0)}
+CLOCK_EDGES = ((1e-9, "rise"), (2.8e-9, "fall"))
+TRANSITION = 1e-9
 RAMP = 200e-12
-STOP = 22.5e-9
-WINDOW = 1.5e-9
+STOP = 4.2e-9
+WINDOW = 1.4e-9
 
 # largest internal step and tolerance, from the step study in the manual
 MAX_STEP = 20e-12
@@ -144,7 +145,7 @@ def weight(tail):
     return 16 if match[1].lower() == "u" else 1 << int(match[2])
 
 
-def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL, dummies=()):
+def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL, dummies=(), run="fall"):
     if corner not in VCAS_V:
         raise BenchError(f"no VCAS for corner {corner}")
     nets = []
@@ -175,15 +176,17 @@ def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL,
         f"Vcas vcas 0 {VCAS_V[corner]}",
         f"Voutp ioutp 0 {OUTPUT_V}",
         f"Voutn ioutn 0 {OUTPUT_V}",
-        "Vclk clk 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)",
-        "Vd d 0 pwl(0 {vdd} 6n {vdd} 6.2n 0)",
+        "Vclk clk 0 pulse(0 {vdd} 1n 200p 200p 1.6n 20n)",
+        f"Vd d 0 pwl(0 {RUNS[run][0]} 0.1n {RUNS[run][0]} 0.3n {RUNS[run][1]})",
         f"Xdut {' '.join(nets)} {CELL}",
     ]
-    # every slave starts in the state that D low leaves; the masters follow D, and a nodeset
-    # on them against D sent ss_cold's operating point into gmin stepping
+    # every slave starts in the state that the starting D leaves (S high for D low); the
+    # masters follow D, and a nodeset on them against D sent ss_cold's operating point into
+    # gmin stepping
+    high, low = ("s", "sb") if run == "fall" else ("sb", "s")
     for cell in gates.values():
         slot = cell["slot"]
-        lines.append(f".nodeset v(xdut.{slot}s)={{vdd}} v(xdut.{slot}sb)=0")
+        lines.append(f".nodeset v(xdut.{slot}{high})={{vdd}} v(xdut.{slot}{low})=0")
     for high, low in dummies:
         lines.append(f".nodeset v(xdut.{high})={{vdd}} v(xdut.{low})=0")
     saved = ["v(clk)"] + [f"v(xdut.{node})" for _, nodes in clocks for node in nodes]
@@ -198,7 +201,7 @@ def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL,
         f"tran 1p {STOP:g} 0 {max_step:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt " + " ".join(saved),
+        f"wrdata waves_{run}.txt " + " ".join(saved),
         "rusage netloadtime netpreptime netparsetime time totiter trantime tranpoints",
         ".endc",
         ".end",
@@ -245,49 +248,51 @@ def spread(values):
     return max(values) - min(values)
 
 
-def figures(time, waves, clock_names, cells, vdd):
-    """clock_skew_ps, clock_edge_ps, cell_skew_ps and each weight's latch delay.
+def figures(runs, clock_names, cells, vdd):
+    """clock_skew_ps, clock_edge_ps, cell_skew_ps and each weight's latch delay, from the runs
+    {name: (time, waves)}, one for each direction of S.
 
     A latch's arrival is the mean over its clock inputs, and every input's edge counts.
-    Arrivals and edges are taken at every latch on all three clock edges, crossings of S and
-    SB on both data edges of every cell that has a tail; cell skew is counted from the clock
-    pin's own edge, so that it holds the tree's delay as well as the latch's.
+    Arrivals and edges are taken at every latch on both clock edges of both runs, crossings of
+    S and SB in both runs in every cell that has a tail; cell skew is counted from the clock
+    pin's own edge, so that it holds the tree's delay as well as the latch's, and each latch
+    delay from the latch's own arrival.
     """
     values = {}
-    skews, edges = [], []
-    arrival = {}
-    for edge_time, sense in CLOCK_EDGES:
-        rising = sense == "rise"
-        window = (edge_time, edge_time + WINDOW)
-        times = {}
-        for latch, names in clock_names:
-            inputs = []
-            for name in names:
-                wave = waves[name]
-                inputs.append(crossing(time, wave, vdd / 2, *window, rising))
-                low = crossing(time, wave, 0.2 * vdd if rising else 0.8 * vdd, *window, rising)
-                high = crossing(time, wave, 0.8 * vdd if rising else 0.2 * vdd, *window, rising)
-                edges.append(high - low)
-            times[latch] = np.mean(inputs)
-        arrival[edge_time] = times
-        skews.append(spread(list(times.values())))
-    values["clock_skew_ps"] = max(skews) * 1e12
-    values["clock_edge_ps"] = max(edges) * 1e12
-    first = CLOCK_EDGES[0][0]
-    values["clock_delay_ps"] = (np.mean(list(arrival[first].values())) - first - RAMP / 2) * 1e12
-
-    delays = []
+    skews, edges, delays, first = [], [], [], []
     latch = {}
-    for edge_time, sense in TRANSITIONS:
-        window = (edge_time, edge_time + WINDOW)
+    for run, (time, waves) in sorted(runs.items()):
+        arrival = {}
+        for edge_time, sense in CLOCK_EDGES:
+            rising = sense == "rise"
+            window = (edge_time, edge_time + WINDOW)
+            times = {}
+            for key, names in clock_names:
+                inputs = []
+                for name in names:
+                    wave = waves[name]
+                    inputs.append(crossing(time, wave, vdd / 2, *window, rising))
+                    low = crossing(time, wave, 0.2 * vdd if rising else 0.8 * vdd, *window, rising)
+                    high = crossing(time, wave, 0.8 * vdd if rising else 0.2 * vdd, *window, rising)
+                    edges.append(high - low)
+                times[key] = np.mean(inputs)
+            arrival[edge_time] = times
+            skews.append(spread(list(times.values())))
+        first.append(np.mean(list(arrival[TRANSITION].values())))
+
+        window = (TRANSITION, TRANSITION + WINDOW)
         for tail, (s_name, sb_name, key) in cells.items():
             difference = waves[s_name] - waves[sb_name]
-            cross = crossing(time, difference, 0.0, *window, sense == "rise")
-            delays.append(cross - edge_time - RAMP / 2)
-            if key not in arrival[edge_time]:
+            cross = crossing(time, difference, 0.0, *window, run == "rise")
+            delays.append(cross - TRANSITION - RAMP / 2)
+            if key not in arrival[TRANSITION]:
                 raise BenchError(f"{tail}: its latch {key} has no clock input")
-            latch.setdefault((weight(tail), sense), []).append(cross - arrival[edge_time][key])
-    values["cell_skew_ps"] = spread(delays) * 1e12
+            latch.setdefault((weight(tail), run), []).append(cross - arrival[TRANSITION][key])
+    values["clock_skew_ps"] = max(skews) * 1e12
+    values["clock_edge_ps"] = max(edges) * 1e12
+    values["clock_delay_ps"] = (np.mean(first) - TRANSITION - RAMP / 2) * 1e12
+    if len(runs) == len(RUNS):
+        values["cell_skew_ps"] = spread(delays) * 1e12
     for (w, sense), times in sorted(latch.items()):
         values[f"latch_{sense}_ps{w}"] = np.mean(times) * 1e12
     return values
@@ -297,7 +302,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     parser.add_argument("--reltol", type=float, default=RELTOL)
-    parser.add_argument("--analyse", type=Path, help="only read this wrdata file of an earlier run")
+    parser.add_argument("--analyse", type=Path, help="only read the wrdata files of an earlier run in this folder")
+    parser.add_argument("--runs", nargs="+", choices=sorted(RUNS), default=sorted(RUNS),
+                        help="the clock figures need one run, cell_skew both")
     args = parser.parse_args(argv)
     try:
         netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
@@ -317,22 +324,24 @@ def main(argv=None):
         dummies = dummy_slaves(devices)
         if len(dummies) + len(gates) != len(clocks):
             raise BenchError(f"{len(clocks)} latches for {len(gates)} cells and {len(dummies)} dummies")
-        if args.analyse is None:
-            (work / "switches.sp").write_text(deck(header, netlist, ports, clocks, gates, corner, args.max_step,
-                                                   args.reltol, dummies))
-            run = subprocess.run(["ngspice", "-b", "switches.sp"], cwd=work, capture_output=True, text=True)
-            print(run.stdout)
-            print(run.stderr)
-            if run.returncode != 0 or re.search(r"(?mi)^\s*error", run.stdout + run.stderr):
-                raise BenchError(f"ngspice failed with status {run.returncode}")
-        time, waves = read_waves(args.analyse or work / "waves.txt")
+        for run in args.runs if args.analyse is None else ():
+            (work / f"switches_{run}.sp").write_text(deck(header, netlist, ports, clocks, gates, corner,
+                                                           args.max_step, args.reltol, dummies, run))
+            result = subprocess.run(["ngspice", "-b", f"switches_{run}.sp"], cwd=work, capture_output=True, text=True)
+            print(result.stdout)
+            print(result.stderr)
+            if result.returncode != 0 or re.search(r"(?mi)^\s*error", result.stdout + result.stderr):
+                raise BenchError(f"ngspice failed on the {run} run with status {result.returncode}")
+        folder = args.analyse or work
+        runs = {run: read_waves(folder / f"waves_{run}.txt") for run in args.runs}
         clock_names = [(latch, [f"v(xdut.{node})".lower() for node in nodes]) for latch, nodes in clocks]
         cells = {tail: (f"v(xdut.{cell['s']})".lower(), f"v(xdut.{cell['sb']})".lower(), cell["slot"])
                  for tail, cell in gates.items()}
-        for name in [n for _, names in clock_names for n in names] + [n for c in cells.values() for n in c[:2]]:
-            if name not in waves:
-                raise BenchError(f"{name} was not written")
-        values = figures(time, waves, clock_names, cells, vdd)
+        for _, waves in runs.values():
+            for name in [n for _, names in clock_names for n in names] + [n for c in cells.values() for n in c[:2]]:
+                if name not in waves:
+                    raise BenchError(f"{name} was not written")
+        values = figures(runs, clock_names, cells, vdd)
     except BenchError as error:
         print(f"switches: {error}", file=sys.stderr)
         return 1

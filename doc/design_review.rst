@@ -11,7 +11,7 @@ who had no part in them, with the requirements and the architecture, and nine mo
 came back. The work on the source matrix found four more cases and its independent review
 seven; the sources bench found two and its independent review four, the bias tile
 found seven and its independent review twelve, the repair of the well tie found seven
-and its independent review six, the measurement of the benches' cost found five and its independent review seven, and the switch block found nine and its independent review thirteen. Each row gives the
+and its independent review six, the measurement of the benches' cost found five and its independent review seven, and the switch block found ten and its independent review thirteen. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -1135,6 +1135,14 @@ Switch block
      - high
      - None yet; the causes of the column-0 cells were not found in their couplings.
      - dac10:spec:cell_skew
+   * - 102
+     - The first sign-off of the block took 65 minutes in .ci/run, over the hour that CI may
+       take: 41 of them in the faults, because signoff runs a fault's corners one after another
+       and the planted early clock ran three transients of 13 minutes.
+     - high
+     - The deck is split into two short runs, one for each direction of S, and a tree bench runs
+       the first only for the clock rows, on which the fault is judged.
+     - .ci/run on a fresh clone (CI time in the closing figures)
 
 Review of the switch block
 --------------------------
@@ -1142,7 +1150,7 @@ Review of the switch block
 The generator, the netlister, the clock buffer, the bench script, its tests, the fault and the
 manual's sections of this step were given to one reviewer who had no part in them. These are
 its cases; its case of the dummies' nodesets is in row 98 and that of the run cost in row 100,
-and row 109 holds two.
+and row 110 holds two.
 
 .. list-table::
    :header-rows: 1
@@ -1153,7 +1161,7 @@ and row 109 holds two.
      - Severity
      - Fix
      - Covered by
-   * - 102
+   * - 103
      - Tail wires over the block carry 10 fF (row 8) to 67 fF (row 0) each, up to 47 fF of it
        to other tails, and that moved a unary cell's switching time by 82 to 96 ps in the
        reviewer's runs of the extracted cell; the bench feeds ideal tail currents and times the
@@ -1162,20 +1170,20 @@ and row 109 holds two.
      - None in this step; equal tail wires (stubs to row 0) or a weight-scaled capacitance need
        the matrix's own tails too, which dac10 joins.
      - codtile:miss:tail_capacitance_spread; dac10's carry and dynamic benches
-   * - 103
+   * - 104
      - bench_cost.py read only run.log, and a command bench writes command.log, so make signoff
        failed on the new bench and its stepping notes went unread.
      - high
      - bench_cost.py reads command.log too, in the spec and in the faults.
      - tests/test_bench_cost.py (a command bench, a fault's command log with a gmin note)
-   * - 104
+   * - 105
      - The early_clock patch no longer applied without fuzz, and with cell_skew failing on the
        clean block a fault on it could catch nothing.
      - high
      - The patch is written against the tree, and the fault is judged on clock_skew, which
        passes without it.
      - tests/test_faults.py; codtile:miss:early_clock_on_cell_skew
-   * - 105
+   * - 106
      - The latch delay was counted from the mean arrival of all latches, not the latch's own,
        and the comparison with the switch_cell bench misses the 20 ps window by 6 to 11 ps and
        was recorded nowhere.
@@ -1184,39 +1192,39 @@ and row 109 holds two.
        and listed as a miss.
      - tests/test_switches.py (two latches of different arrival);
        codtile:miss:latch_delay_check
-   * - 106
+   * - 107
      - IOUTP and IOUTN are not alike: 460 and 540 fF of wiring, 88 and 153 fF to VSS, 21 and 48
        fF to VCAS, and 33.2 and 28.1 fF from the data lines.
      - medium
      - None in this step; the dynamic bench will show the cost.
      - codtile:miss:output_coupling_symmetry
-   * - 107
+   * - 108
      - clock.fingers = 2 drew VDDD stacks over column 0's data tracks, and wide clock strips or
        a short switch cell stopped the compiler with a panic.
      - medium
      - The stacks are placed between the spine and the first column, as many as fit; strips too
        wide for the rails and buffers taller than a row are refused with the key named.
      - tests/cli.rs (wide_clock.toml)
-   * - 108
+   * - 109
      - The ideal VCAS source hides kicks from the data lines that cross every row's VCAS line
        (30 fF in all).
      - low
      - None; the stand-in is named in the deck, and dac10's benches take VCAS from the tile.
      - none yet
-   * - 109
+   * - 110
      - The step of the deck had no study behind it, and the manual's drawing figures (spine,
        straps, right gutter) were out of date.
      - low
      - The study (20 ps against 5 ps, reltol 1e-3 against 1e-4) and the figures are in the
        manual.
      - doc/manual.rst
-   * - 110
+   * - 111
      - STACK_WIDTH, the unary weight and the VCAS values are fixed in switches.py, so another
        description's block would need the script changed.
      - low
      - None; dac8's block will take them from its description.
      - none yet
-   * - 111
+   * - 112
      - main() had no tests of its error paths, and --analyse skipped the latch count.
      - low
      - Tests of missing settings, a missing header and a garbled wave file; the count is

@@ -1013,22 +1013,29 @@ their slaves are found as the pairs of switch gates on VSS that the slave's keep
 Until dac10 exists the deck holds stand-ins, which it names: each tail fed by an ideal source
 of its cell's current, VCAS from an ideal source at the bias tile's value at the corner
 (0.19166, 0.18906 and 0.20411 V, the bias bench's ``vcas_v``), both outputs at 0.51 V and every
-data pin on one source. CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1
-and 21 ns. D is high at the operating point and falls at 6 ns, so every cell's S falls after
-the first rising edge and rises after the second. The slaves start in the state that D low
-leaves (a nodeset on S and SB); the masters follow D and take no nodeset, because a nodeset
-against D sent ss_cold's operating point into gmin stepping.
+data pin on one source. The script runs the deck twice, once for each direction of S. In each
+run CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1 ns and falling at
+2.8 ns, and D changes at 0.1 ns while the master is open: it rises in the run where S falls and
+falls in the other. The ``tree`` bench runs the same script with the first run only, which
+holds both clock edges, and judges clock_skew and clock_edge; ``switches`` runs both and judges
+cell_skew. The planted early clock is judged on the tree bench, because signoff runs a fault's
+corners one after another. The slaves start in the state that the starting D leaves (a nodeset on S and SB);
+the masters follow D and take no nodeset, because a nodeset against D sent ss_cold's operating
+point into gmin stepping. The first form of the deck ran one transient of 22.5 ns with both
+transitions a period apart, and spent two thirds of its 1,162 time points on the flat stretches
+between them; breakpoints that held the step only in the active windows made it slower, and a
+free step of 50 ps moved cell_skew by 5 ps and clock_edge by 14 ps.
 
 ===============  ===========================================================================
 Figure           Meaning
 ===============  ===========================================================================
-clock_skew_ps    largest less smallest clock arrival at the 72 latches, on each of the three
-                 clock edges, the worst edge; a latch's arrival is the mean of its two slave
-                 clock gates at VDDD/2
+clock_skew_ps    largest less smallest clock arrival at the 72 latches, on each clock edge of
+                 each run (two in tree, four in switches), the worst edge; a latch's arrival is
+                 the mean of its two slave clock gates at VDDD/2
 clock_edge_ps    slowest 20 to 80 % edge at any latch clock gate, rising or falling
-cell_skew_ps     largest less smallest crossing of S and SB over the 67 cells and both
-                 transitions, each counted from the pin's clock edge at VDDD/2, so it holds
-                 the tree's delay as well as the latch's
+cell_skew_ps     largest less smallest crossing of S and SB over the 67 cells and both runs,
+                 each counted from the pin's clock edge at VDDD/2, so it holds the tree's
+                 delay as well as the latch's
 clock_delay_ps   mean arrival after the pin's rising edge
 latch_*_psW      mean delay of the cells of weight W from their own latch's arrival to the
                  crossing, for S falling and S rising
@@ -1041,30 +1048,37 @@ and SB crossed on time.
 ========================  ======================  =============
 Project row               Figure                  Limit
 ========================  ======================  =============
-clock_skew                clock_skew_ps           at most 10 ps
-cell_skew                 cell_skew_ps            at most 25 ps
-clock_edge                clock_edge_ps           at most 120 ps
+clock_skew                tree.clock_skew_ps      at most 10 ps
+cell_skew                 switches.cell_skew_ps   at most 25 ps
+clock_edge                tree.clock_edge_ps      at most 120 ps
 ========================  ======================  =============
 
-The figures below come from runs of the script on the block's extraction by ``signoff
-extract`` before the last change of the VDDD stacks and of the tolerance (reltol 1e-4); the
-sign-off's own are in Run cost and in the closing figures of this release.
+The figures below come from the sign-off in ``.ci/run`` on a fresh clone of commit bb47033,
+whose deck still ran one transient of 22.5 ns (rising edges at 1 and 21 ns, D falling at 6 ns).
+That sign-off took 65 minutes, 41 of them in the faults, because the planted fault ran its three
+corners of 13 minutes one after another; the decks were split and shortened for that reason.
+A first form of the split deck (clock edges at 2 and 4 ns, D at 0.2 ns) read, at tt on the
+same netlist, clock_skew 7.53 ps, clock_edge 129.7 ps and cell_skew 27.48 ps, so the history of
+the latches (D changed 10 ns before the edge in the old deck and under 2 ns in the new) moves
+cell_skew by about 3 ps.
 
 =======  ==========  ==========  ==========  ===========  ==================  ==================
 Corner   clock_skew  clock_edge  cell_skew   clock_delay  latch 16 fall/rise  latch 1 fall/rise
 =======  ==========  ==========  ==========  ===========  ==================  ==================
-tt       8.3 ps      130.0 ps    29.4 ps     694.8 ps     229.4 / 237.6 ps    236.8 / 242.2 ps
-ss_cold  8.0 ps      118.6 ps    30.9 ps     654.5 ps     213.8 / 222.8 ps    215.7 / 220.8 ps
-ff_hot   8.9 ps      150.8 ps    29.6 ps     772.3 ps     257.1 / 263.1 ps    274.1 / 278.8 ps
+tt       8.21 ps     131.6 ps    30.80 ps    695.3 ps     229.6 / 238.2 ps    236.4 / 242.2 ps
+ss_cold  7.96 ps     120.1 ps    32.98 ps    655.1 ps     213.4 / 223.3 ps    215.3 / 221.1 ps
+ff_hot   8.78 ps     150.9 ps    29.39 ps    772.3 ps     257.5 / 264.4 ps    273.7 / 278.5 ps
 =======  ==========  ==========  ==========  ===========  ==================  ==================
 
-cell_skew and clock_edge miss their rows and stand in ``signoff/pending``. In the tt run, row 0,
+cell_skew and clock_edge miss their rows and stand in ``signoff/pending``. In a run of the
+script at tt before the last change of the VDDD stacks and the tolerance, row 0,
 nearest the supply pins, crosses about 8 ps ahead of the rows above; five cells of column 0
 cross 5 ps early on the first transition and 10 ps late on the second, which their couplings
 (the same as their neighbours') do not explain; and the binary cells lag the unary ones by 2
-to 8 ps. The latch delay of the unary cells is 26 to 31 ps longer than the switch_cell bench's
-delay of the same weight (208.2, 196.6 and 232.7 ps for S rising), past the 20 ps that the
-comparison allows, because the tree's edges are slower than the bench's 120 ps and the 72
+to 8 ps. The latch delay of the unary cells is 26.7 to 31.7 ps longer for S rising, and 23.1
+to 31.1 ps for S falling, than the switch_cell bench's delay of the same weight in the same
+sign-off (208.2, 196.6 and 232.7 ps rising, 201.9, 190.3 and 226.4 ps falling), past the 20 ps
+that the comparison allows, because the tree's edges are slower than the bench's 120 ps and the 72
 latches switch together on one supply (``codtile:miss:latch_delay_check``).
 
 The block's history, at tt: with one buffer a row and met2 supply trunks the edges ran from

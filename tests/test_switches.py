@@ -28,41 +28,42 @@ def clock(time, delay, length):
     """Latch clock: the pin's edges of CLOCK_EDGES, each `delay` later, with ramps of `length`."""
     wave = np.zeros_like(time)
     for edge, sense in switches.CLOCK_EDGES:
-        if sense == "rise":
-            wave = np.where(time >= edge, ramp(time, edge + delay, length), wave)
-        else:
-            wave = np.where(time >= edge, ramp(time, edge + delay, length, rising=False), wave)
+        wave = np.where(time >= edge, ramp(time, edge + delay, length, rising=sense == "rise"), wave)
     return wave
 
 
-def gates(time, delays):
-    """S and SB of one cell: S falls after the first transition's edge and rises after the
-    second, SB the other way, crossing at the given delays after each edge."""
-    (first, _), (second, _) = switches.TRANSITIONS
-    s = np.where(time < second, ramp(time, first + delays[0] - 50e-12, 100e-12, rising=False),
-                 ramp(time, second + delays[1] - 50e-12, 100e-12))
+def gates(time, delay, run):
+    """S and SB of one cell in one run: S falls (or rises) after the transition's edge,
+    crossing SB at the given delay after it."""
+    s = ramp(time, switches.TRANSITION + delay - 50e-12, 100e-12, rising=run == "rise")
     return s, VDD - s
 
 
 class Block:
-    """Synthetic waves of a block: latch clocks with their delays, cells with theirs."""
+    """Synthetic waves of a block in both runs: latch clocks with their delays, cells with
+    their delays in the fall and the rise run."""
 
     def __init__(self, clock_delays, cell_delays, edge=100e-12):
         self.time = np.arange(0, switches.STOP, 1e-12)
-        self.waves = {}
+        self.runs = {run: (self.time, {}) for run in switches.RUNS}
         self.clock_names = []
         for i, delay in enumerate(clock_delays):
-            name = f"clk{i}"
-            self.waves[name] = clock(self.time, delay, edge)
-            self.clock_names.append((f"latch{i}", [name]))
+            for _, waves in self.runs.values():
+                waves[f"clk{i}"] = clock(self.time, delay, edge)
+            self.clock_names.append((f"latch{i}", [f"clk{i}"]))
         self.cells = {}
         for i, (tail, delays) in enumerate(cell_delays.items()):
-            s, sb = gates(self.time, delays)
-            self.waves[f"s{i}"], self.waves[f"sb{i}"] = s, sb
+            for run, delay in zip(("fall", "rise"), delays):
+                s, sb = gates(self.time, delay, run)
+                self.runs[run][1][f"s{i}"], self.runs[run][1][f"sb{i}"] = s, sb
             self.cells[tail] = (f"s{i}", f"sb{i}", f"latch{min(i, len(clock_delays) - 1)}")
 
+    def set(self, name, wave):
+        for _, waves in self.runs.values():
+            waves[name] = wave
+
     def figures(self):
-        return switches.figures(self.time, self.waves, self.clock_names, self.cells, VDD)
+        return switches.figures(self.runs, self.clock_names, self.cells, VDD)
 
 
 class Netlist(unittest.TestCase):
@@ -115,7 +116,10 @@ class Netlist(unittest.TestCase):
         self.assertIn(".nodeset v(xdut.xs0_1_s)={vdd} v(xdut.xs0_1_sb)=0", text)
         self.assertIn("v(xdut.clkr0__a_1_1t4)", text)
         self.assertIn("Xdut tu0 tb0 d d clk vcas ioutp ioutn vddd 0 dac10_switches", text)
-        self.assertIn("tran 1p 2.25e-08 0 5e-12", text)
+        self.assertIn("tran 1p 4.2e-09 0 5e-12", text)
+        rise = switches.deck(Path("h.sp"), Path("n.spice"), ports, clocks, gates, "tt", 5e-12, run="rise")
+        self.assertIn(".nodeset v(xdut.xs0_1_sb)={vdd} v(xdut.xs0_1_s)=0", rise)
+        self.assertIn("wrdata waves_rise.txt", rise)
         self.assertIn(".options reltol=0.001 method=gear", text)
 
     def test_unknown_corner_fails(self):
@@ -149,7 +153,7 @@ class Command(unittest.TestCase):
     def test_a_garbled_wave_file_fails(self):
         netlist = str(CASES / "block.spice")
         environment = {"SIGNOFF_VDD": "3.3", "SIGNOFF_NETLIST": netlist, "SIGNOFF_HEADER": netlist}
-        status, errors = self.run_main(environment, ["--analyse", str(CASES / "nan.txt")])
+        status, errors = self.run_main(environment, ["--analyse", str(CASES / "garbled_run")])
         self.assertEqual(status, 1)
         self.assertIn("switches:", errors)
 
@@ -177,11 +181,13 @@ class Figures(unittest.TestCase):
     def test_rc_edge_is_rc_ln4(self):
         tau = 50e-12
         block = Block([100e-12], {"tu0": (300e-12, 320e-12)})
+        wave = block.runs["fall"][1]["clk0"]
         for edge, sense in switches.CLOCK_EDGES:
             after = np.clip(block.time - edge, 0, None)
             step = 1 - np.exp(-after / tau)
             part = VDD * step if sense == "rise" else VDD * (1 - step)
-            block.waves["clk0"] = np.where(block.time >= edge, part, block.waves["clk0"])
+            wave = np.where(block.time >= edge, part, wave)
+        block.set("clk0", wave)
         self.assertAlmostEqual(block.figures()["clock_edge_ps"], tau * math.log(4) * 1e12, delta=0.2)
 
     def test_clock_skew_is_largest_less_smallest_in_either_order(self):
@@ -203,9 +209,17 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["latch_rise_ps1"], 430 - 190, delta=0.05)
         self.assertAlmostEqual(figures["clock_delay_ps"], 120 + 50 - 100, delta=0.05)
 
+    def test_one_run_gives_the_clock_figures_and_no_cell_skew(self):
+        block = Block([100e-12, 104e-12], {"tu0": (300e-12, 320e-12)})
+        del block.runs["rise"]
+        figures = block.figures()
+        self.assertNotIn("cell_skew_ps", figures)
+        self.assertAlmostEqual(figures["clock_skew_ps"], 4.0, delta=0.01)
+
     def test_a_swapped_edge_fails(self):
         block = Block([100e-12], {"tu0": (300e-12, 320e-12)})
-        block.waves["s0"], block.waves["sb0"] = block.waves["sb0"], block.waves["s0"]
+        waves = block.runs["rise"][1]
+        waves["s0"], waves["sb0"] = waves["sb0"], waves["s0"]
         with self.assertRaises(switches.BenchError):
             block.figures()
 
@@ -217,7 +231,7 @@ class Figures(unittest.TestCase):
 
     def test_a_latch_that_misses_an_edge_fails(self):
         block = Block([100e-12, 100e-12], {"tu0": (300e-12, 320e-12)})
-        block.waves["clk1"] = np.zeros_like(block.time)
+        block.runs["fall"][1]["clk1"] = np.zeros_like(block.time)
         with self.assertRaises(switches.BenchError):
             block.figures()
 

@@ -44,7 +44,7 @@ KLayout, Rust and Python 3 with numpy. `.ci/run` installs the rest and runs `mak
 The project's sign-off is the machine's `signoff` command, which the project needs and does
 not contain. `make test` runs `signoff run signoff/dac10.toml`: the kit's KLayout DRC deck and
 Magic's full rules, netgen LVS with device sizes, Magic extraction, the LEF check and the
-project's benches (switches, cell16, switch_cell, switch_cell_hold, bias, startup and sources,
+project's benches (switches, tree, cell16, switch_cell, switch_cell_hold, bias, startup and sources,
 the last with 40 mismatch samples a corner) on the extracted netlists at tt, ss_cold and ff_hot, the rebuilt check of the committed LEF, sequence and feed report, and the
 project's faults. The last line of its output is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints after the
