@@ -128,7 +128,7 @@ def probes(devices):
 def dummy_slaves(devices):
     """S and SB of every dummy, whose nets have no schematic names: the gates of the PMOS
     switches with source and body on VSS, paired by the slave's NMOS keepers (each one's drain
-    on the other's gate). Which of a pair is S is not known, and does not matter to a nodeset."""
+    on the other's gate). Which of a pair is S is not known; a dummy held the other way flips at the first edge."""
     switches = set()
     for (drain, gate, source, body), model, width in devices:
         if "pfet" in model and base(body) == "vss" and "vss" in (base(drain), base(source)) and base(gate) != "vcas":
@@ -180,15 +180,15 @@ def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL,
         f"Vd d 0 pwl(0 {RUNS[run][0]} 0.1n {RUNS[run][0]} 0.3n {RUNS[run][1]})",
         f"Xdut {' '.join(nets)} {CELL}",
     ]
-    # every slave starts in the state that the starting D leaves (S high for D low); the
-    # masters follow D, and a nodeset on them against D sent ss_cold's operating point into
-    # gmin stepping
+    # every slave is held in the state that the starting D leaves (S high for D low) while the
+    # operating point is found, and released at the start; with nodesets alone Newton failed
+    # at ss_cold in the run that starts with S low, whatever the masters were given
     high, low = ("s", "sb") if run == "fall" else ("sb", "s")
     for cell in gates.values():
         slot = cell["slot"]
-        lines.append(f".nodeset v(xdut.{slot}{high})={{vdd}} v(xdut.{slot}{low})=0")
+        lines.append(f".ic v(xdut.{slot}{high})={{vdd}} v(xdut.{slot}{low})=0")
     for high, low in dummies:
-        lines.append(f".nodeset v(xdut.{high})={{vdd}} v(xdut.{low})=0")
+        lines.append(f".ic v(xdut.{high})={{vdd}} v(xdut.{low})=0")
     saved = ["v(clk)"] + [f"v(xdut.{node})" for _, nodes in clocks for node in nodes]
     for cell in gates.values():
         saved += [f"v(xdut.{cell['s']})", f"v(xdut.{cell['sb']})"]

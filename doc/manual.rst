@@ -1019,9 +1019,9 @@ run CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1 ns and f
 falls in the other. The ``tree`` bench runs the same script with the first run only, which
 holds both clock edges, and judges clock_skew and clock_edge; ``switches`` runs both and judges
 cell_skew. The planted early clock is judged on the tree bench, because signoff runs a fault's
-corners one after another. The slaves start in the state that the starting D leaves (a nodeset on S and SB);
-the masters follow D and take no nodeset, because a nodeset against D sent ss_cold's operating
-point into gmin stepping. The first form of the deck ran one transient of 22.5 ns with both
+corners one after another. The slaves are held in the state that the starting D leaves (an ``.ic`` on S and SB, released
+at the start of the transient), because with nodesets alone ss_cold's operating point needed
+gmin stepping in the run that starts with S low, whatever nodeset the masters were given. The first form of the deck ran one transient of 22.5 ns with both
 transitions a period apart, and spent two thirds of its 1,162 time points on the flat stretches
 between them; breakpoints that held the step only in the active windows made it slower, and a
 free step of 50 ps moved cell_skew by 5 ps and clock_edge by 14 ps.
