@@ -128,7 +128,7 @@ def probes(devices):
 def dummy_slaves(devices):
     """S and SB of every dummy, whose nets have no schematic names: the gates of the PMOS
     switches with source and body on VSS, paired by the slave's NMOS keepers (each one's drain
-    on the other's gate). Which of a pair is S is not known; a dummy held the other way flips at the first edge."""
+    on the other's gate). Which of a pair is S is not known; a dummy started the other way flips at the first edge."""
     switches = set()
     for (drain, gate, source, body), model, width in devices:
         if "pfet" in model and base(body) == "vss" and "vss" in (base(drain), base(source)) and base(gate) != "vcas":
@@ -180,15 +180,16 @@ def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL,
         f"Vd d 0 pwl(0 {RUNS[run][0]} 0.1n {RUNS[run][0]} 0.3n {RUNS[run][1]})",
         f"Xdut {' '.join(nets)} {CELL}",
     ]
-    # every slave is held in the state that the starting D leaves (S high for D low) while the
-    # operating point is found, and released at the start; with nodesets alone Newton failed
-    # at ss_cold in the run that starts with S low, whatever the masters were given
+    # every slave starts in the state that the starting D leaves (S high for D low), and every
+    # master with QM low, which brought the fall run's operating point at ss_cold to plain
+    # Newton; the rise run's there still needs gmin stepping (see the manual)
     high, low = ("s", "sb") if run == "fall" else ("sb", "s")
     for cell in gates.values():
         slot = cell["slot"]
-        lines.append(f".ic v(xdut.{slot}{high})={{vdd}} v(xdut.{slot}{low})=0")
+        lines.append(f".nodeset v(xdut.{slot}{high})={{vdd}} v(xdut.{slot}{low})=0 "
+                     f"v(xdut.{slot}x1_qm)=0 v(xdut.{slot}x1_qmb)={{vdd}}")
     for high, low in dummies:
-        lines.append(f".ic v(xdut.{high})={{vdd}} v(xdut.{low})=0")
+        lines.append(f".nodeset v(xdut.{high})={{vdd}} v(xdut.{low})=0")
     saved = ["v(clk)"] + [f"v(xdut.{node})" for _, nodes in clocks for node in nodes]
     for cell in gates.values():
         saved += [f"v(xdut.{cell['s']})", f"v(xdut.{cell['sb']})"]

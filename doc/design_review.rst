@@ -11,7 +11,7 @@ who had no part in them, with the requirements and the architecture, and nine mo
 came back. The work on the source matrix found four more cases and its independent review
 seven; the sources bench found two and its independent review four, the bias tile
 found seven and its independent review twelve, the repair of the well tie found seven
-and its independent review six, the measurement of the benches' cost found five and its independent review seven, and the switch block found ten and its independent review thirteen. Each row gives the
+and its independent review six, the measurement of the benches' cost found five and its independent review seven, and the switch block found eleven and its independent review thirteen. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where that test is not built yet, the row names the part that will carry it.
 
@@ -1143,6 +1143,17 @@ Switch block
      - The deck is split into two short runs, one for each direction of S, and a tree bench runs
        the first only for the clock rows, on which the fault is judged.
      - .ci/run on a fresh clone (CI time in the closing figures)
+
+   * - 113
+     - The split decks' operating points at ss_cold need gmin stepping in the run that starts with
+       S low (190 iterations) with any nodeset tried on the masters, and in both runs without
+       one; holding the slaves by .ic made the fall runs at ss_cold and ff_hot step too.
+       bench_cost.py then fails make signoff, so .ci/run fails.
+     - high
+     - Open. The masters' nodeset (QM low) is in the deck and brings the fall run to plain
+       Newton; the rise run needs another start (the single transient of bb47033, from D high
+       with S high, converged everywhere).
+     - .ci/run (bench_cost.py after the sign-off)
 
 Review of the switch block
 --------------------------

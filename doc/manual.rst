@@ -1019,9 +1019,14 @@ run CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1 ns and f
 falls in the other. The ``tree`` bench runs the same script with the first run only, which
 holds both clock edges, and judges clock_skew and clock_edge; ``switches`` runs both and judges
 cell_skew. The planted early clock is judged on the tree bench, because signoff runs a fault's
-corners one after another. The slaves are held in the state that the starting D leaves (an ``.ic`` on S and SB, released
-at the start of the transient), because with nodesets alone ss_cold's operating point needed
-gmin stepping in the run that starts with S low, whatever nodeset the masters were given. The first form of the deck ran one transient of 22.5 ns with both
+corners one after another. The slaves start in the state that the starting D leaves and the masters with QM low
+(nodesets). This is not settled: in the sign-off of commit b7434b0, without the masters'
+nodeset, both runs' operating points at ss_cold needed gmin stepping (188 and 190 iterations),
+which fails ``make signoff`` through bench_cost.py; QM low brought the fall run there to plain
+Newton (42 iterations) in a probe, but not the rise run (190). Holding S and SB by ``.ic``
+(commit ac86c64) made it worse: the fall runs at ss_cold and ff_hot needed stepping. The
+single transient of commit bb47033, which starts from D high with S high, converged at every
+corner; the split decks must find a start as good for the run that starts with S low. The first form of the deck ran one transient of 22.5 ns with both
 transitions a period apart, and spent two thirds of its 1,162 time points on the flat stretches
 between them; breakpoints that held the step only in the active windows made it slower, and a
 free step of 50 ps moved cell_skew by 5 ps and clock_edge by 14 ps.
