@@ -20,11 +20,16 @@ OUTPUT_V = 0.51
 # VCAS of the bias tile at each corner, vcas_v of the bias bench (bias.sp) on the extracted tile
 VCAS_V = {"tt": 0.19166, "ss_cold": 0.18906, "ff_hot": 0.20411}
 
-# two runs, one for each direction of S: each starts from the state that the other D leaves,
-# D changes at 0.1 ns while the master is open, and the 50 MHz clock rises at 1 ns and falls
-# at 2.8 ns; a run is named by S's edge
+# two runs at 50 MHz, one for each direction of S, each with one data edge at 0.1 ns and S's
+# transition after the clock's rising edge at 1 ns; a run is named by S's edge. The fall run
+# starts with the clock low, the master open on D low and the slave holding S high, and its
+# clock falls again at 2.8 ns. The rise run starts with the clock high, the master holding the
+# state of D high and the slave following it, and its clock falls at 0.1 ns: started like the
+# fall run, with the slave holding S low, its operating point at ss_cold needed gmin stepping
 RUNS = {"fall": (0.0, "{vdd}"), "rise": ("{vdd}", 0.0)}
-CLOCK_EDGES = ((1e-9, "rise"), (2.8e-9, "fall"))
+CLOCKS = {"fall": "pulse(0 {vdd} 1n 200p 200p 1.6n 20n)", "rise": "pulse({vdd} 0 0.1n 200p 200p 0.7n 20n)"}
+EDGES = {"fall": ((1e-9, "rise"), (2.8e-9, "fall")), "rise": ((0.1e-9, "fall"), (1e-9, "rise"))}
+CLOCK_EDGES = EDGES["fall"]
 TRANSITION = 1e-9
 RAMP = 200e-12
 STOP = 4.2e-9
@@ -176,19 +181,17 @@ def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL,
         f"Vcas vcas 0 {VCAS_V[corner]}",
         f"Voutp ioutp 0 {OUTPUT_V}",
         f"Voutn ioutn 0 {OUTPUT_V}",
-        "Vclk clk 0 pulse(0 {vdd} 1n 200p 200p 1.6n 20n)",
+        f"Vclk clk 0 {CLOCKS[run]}",
         f"Vd d 0 pwl(0 {RUNS[run][0]} 0.1n {RUNS[run][0]} 0.3n {RUNS[run][1]})",
         f"Xdut {' '.join(nets)} {CELL}",
     ]
-    # every slave starts in the state that the starting D leaves (S high for D low), and every
-    # master with QM low, which brought the fall run's operating point at ss_cold to plain
-    # Newton; the rise run's there still needs gmin stepping (see the manual)
-    high, low = ("s", "sb") if run == "fall" else ("sb", "s")
+    # every master starts with QM low, the state of D high; in the fall run, whose slave is
+    # closed, every slave starts with S high
     for cell in gates.values():
         slot = cell["slot"]
-        lines.append(f".nodeset v(xdut.{slot}{high})={{vdd}} v(xdut.{slot}{low})=0 "
-                     f"v(xdut.{slot}x1_qm)=0 v(xdut.{slot}x1_qmb)={{vdd}}")
-    for high, low in dummies:
+        slave = f"v(xdut.{slot}s)={{vdd}} v(xdut.{slot}sb)=0 " if run == "fall" else ""
+        lines.append(f".nodeset {slave}v(xdut.{slot}x1_qm)=0 v(xdut.{slot}x1_qmb)={{vdd}}")
+    for high, low in dummies if run == "fall" else ():
         lines.append(f".nodeset v(xdut.{high})={{vdd}} v(xdut.{low})=0")
     saved = ["v(clk)"] + [f"v(xdut.{node})" for _, nodes in clocks for node in nodes]
     for cell in gates.values():
@@ -264,7 +267,7 @@ def figures(runs, clock_names, cells, vdd):
     latch = {}
     for run, (time, waves) in sorted(runs.items()):
         arrival = {}
-        for edge_time, sense in CLOCK_EDGES:
+        for edge_time, sense in EDGES[run]:
             rising = sense == "rise"
             window = (edge_time, edge_time + WINDOW)
             times = {}

@@ -1150,9 +1150,9 @@ Switch block
        one; holding the slaves by .ic made the fall runs at ss_cold and ff_hot step too.
        bench_cost.py then fails make signoff, so .ci/run fails.
      - high
-     - Open. The masters' nodeset (QM low) is in the deck and brings the fall run to plain
-       Newton; the rise run needs another start (the single transient of bb47033, from D high
-       with S high, converged everywhere).
+     - Open. The masters start with QM low and the rise run starts with its clock high and the
+       slave following the master; probes then reached plain Newton in five of the six
+       operating points, but the rise run at ff_hot still stepped (278 iterations).
      - .ci/run (bench_cost.py after the sign-off)
 
 Review of the switch block

@@ -1019,14 +1019,18 @@ run CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1 ns and f
 falls in the other. The ``tree`` bench runs the same script with the first run only, which
 holds both clock edges, and judges clock_skew and clock_edge; ``switches`` runs both and judges
 cell_skew. The planted early clock is judged on the tree bench, because signoff runs a fault's
-corners one after another. The slaves start in the state that the starting D leaves and the masters with QM low
-(nodesets). This is not settled: in the sign-off of commit b7434b0, without the masters'
-nodeset, both runs' operating points at ss_cold needed gmin stepping (188 and 190 iterations),
-which fails ``make signoff`` through bench_cost.py; QM low brought the fall run there to plain
-Newton (42 iterations) in a probe, but not the rise run (190). Holding S and SB by ``.ic``
-(commit ac86c64) made it worse: the fall runs at ss_cold and ff_hot needed stepping. The
-single transient of commit bb47033, which starts from D high with S high, converged at every
-corner; the split decks must find a start as good for the run that starts with S low. The first form of the deck ran one transient of 22.5 ns with both
+corners one after another. The fall run starts with the clock low, the master open on D low and the slave holding S high;
+the rise run starts with the clock high (its 50 MHz clock falls at 0.1 ns and rises at 1 ns),
+the master holding the state of D high and the slave following it. Every master starts with QM
+low by nodeset, and the fall run's slaves with S high. This is not settled. In the sign-off of
+commit b7434b0, whose runs both started with the clock low and had no nodeset on the masters,
+both operating points at ss_cold needed gmin stepping (188 and 190 iterations), which fails
+``make signoff`` through bench_cost.py; holding S and SB by ``.ic`` (commit ac86c64) made the
+fall runs at ss_cold and ff_hot step too. Probes of the present decks on the extraction of that
+sign-off reached plain Newton in 37, 42 and 38 iterations (fall run at tt, ss_cold, ff_hot) and
+63 and 55 (rise run at tt, ss_cold), but the rise run at ff_hot needed gmin stepping (278). The
+single transient of commit bb47033, which started from D high with the slave holding S high,
+converged at every corner. The first form of the deck ran one transient of 22.5 ns with both
 transitions a period apart, and spent two thirds of its 1,162 time points on the flat stretches
 between them; breakpoints that held the step only in the active windows made it slower, and a
 free step of 50 ps moved cell_skew by 5 ps and clock_edge by 14 ps.

@@ -39,6 +39,13 @@ def gates(time, delay, run):
     return s, VDD - s
 
 
+def clock_of(run, time, delay, length):
+    wave = np.full_like(time, VDD if run == "rise" else 0.0)
+    for edge, sense in switches.EDGES[run]:
+        wave = np.where(time >= edge, ramp(time, edge + delay, length, rising=sense == "rise"), wave)
+    return wave
+
+
 class Block:
     """Synthetic waves of a block in both runs: latch clocks with their delays, cells with
     their delays in the fall and the rise run."""
@@ -48,8 +55,8 @@ class Block:
         self.runs = {run: (self.time, {}) for run in switches.RUNS}
         self.clock_names = []
         for i, delay in enumerate(clock_delays):
-            for _, waves in self.runs.values():
-                waves[f"clk{i}"] = clock(self.time, delay, edge)
+            for run, (_, waves) in self.runs.items():
+                waves[f"clk{i}"] = clock_of(run, self.time, delay, edge)
             self.clock_names.append((f"latch{i}", [f"clk{i}"]))
         self.cells = {}
         for i, (tail, delays) in enumerate(cell_delays.items()):
@@ -118,7 +125,8 @@ class Netlist(unittest.TestCase):
         self.assertIn("Xdut tu0 tb0 d d clk vcas ioutp ioutn vddd 0 dac10_switches", text)
         self.assertIn("tran 1p 4.2e-09 0 5e-12", text)
         rise = switches.deck(Path("h.sp"), Path("n.spice"), ports, clocks, gates, "tt", 5e-12, run="rise")
-        self.assertIn(".nodeset v(xdut.xs0_1_sb)={vdd} v(xdut.xs0_1_s)=0 v(xdut.xs0_1_x1_qm)=0", rise)
+        self.assertIn(".nodeset v(xdut.xs0_1_x1_qm)=0 v(xdut.xs0_1_x1_qmb)={vdd}", rise)
+        self.assertIn("Vclk clk 0 pulse({vdd} 0 0.1n", rise)
         self.assertIn("wrdata waves_rise.txt", rise)
         self.assertIn(".options reltol=0.001 method=gear", text)
 
@@ -181,13 +189,14 @@ class Figures(unittest.TestCase):
     def test_rc_edge_is_rc_ln4(self):
         tau = 50e-12
         block = Block([100e-12], {"tu0": (300e-12, 320e-12)})
-        wave = block.runs["fall"][1]["clk0"]
-        for edge, sense in switches.CLOCK_EDGES:
-            after = np.clip(block.time - edge, 0, None)
-            step = 1 - np.exp(-after / tau)
-            part = VDD * step if sense == "rise" else VDD * (1 - step)
-            wave = np.where(block.time >= edge, part, wave)
-        block.set("clk0", wave)
+        for run, (_, waves) in block.runs.items():
+            wave = waves["clk0"]
+            for edge, sense in switches.EDGES[run]:
+                after = np.clip(block.time - edge, 0, None)
+                step = 1 - np.exp(-after / tau)
+                part = VDD * step if sense == "rise" else VDD * (1 - step)
+                wave = np.where(block.time >= edge, part, wave)
+            waves["clk0"] = wave
         self.assertAlmostEqual(block.figures()["clock_edge_ps"], tau * math.log(4) * 1e12, delta=0.2)
 
     def test_clock_skew_is_largest_less_smallest_in_either_order(self):
