@@ -65,7 +65,7 @@ pub struct Plan {
 const GROUP_GAP: i64 = 2000;
 
 // left gutter: VSS and VDDD trunks, then two clock buffers for each row, the second mirrored
-// above the first; the VSS trunk's met4 is wide enough for via4
+// above the first
 const TRUNK_WIDTH: i64 = 1000;
 const VSS_TRUNK: i64 = 200;
 const VDDD_TRUNK: i64 = 1600;
