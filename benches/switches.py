@@ -14,21 +14,20 @@ from pathlib import Path
 import numpy as np
 
 CELL = "dac10_switches"
-UNIT_A = 2e-6
+UNIT_SOURCE = Path(__file__).resolve().parent.parent / "cells" / "unit_source.spice"
 OUTPUT_V = 0.51
 
-# VCAS of the bias tile at each corner, vcas_v of the bias bench (bias.sp) on the extracted tile
+# VBIAS and VCAS of the bias tile at each corner, vbias_v and vcas_v of the bias bench (bias.sp)
+# on the extracted tile
+VBIAS_V = {"tt": 0.98243, "ss_cold": 0.95413, "ff_hot": 1.02515}
 VCAS_V = {"tt": 0.19166, "ss_cold": 0.18906, "ff_hot": 0.20411}
 
-# two runs at 50 MHz, one for each direction of S, each with one data edge at 0.1 ns and S's
-# transition after the clock's rising edge at 1 ns; a run is named by S's edge. The fall run
-# starts with the clock low, the master open on D low and the slave holding S high, and its
-# clock falls again at 2.8 ns. The rise run starts with the clock high, the master holding the
-# state of D high and the slave following it, and its clock falls at 0.1 ns: started like the
-# fall run, with the slave holding S low, its operating point at ss_cold needed gmin stepping
+# two runs at 50 MHz, one for each direction of S, named by S's edge. Each starts with the clock
+# low, the master open on D and the slave holding the S of the other level of D; D changes at
+# 0.1 ns, S follows the clock's rising edge at 1 ns, and the clock falls again at 2.8 ns
 RUNS = {"fall": (0.0, "{vdd}"), "rise": ("{vdd}", 0.0)}
-CLOCKS = {"fall": "pulse(0 {vdd} 1n 200p 200p 1.6n 20n)", "rise": "pulse({vdd} 0 0.1n 200p 200p 0.7n 20n)"}
-EDGES = {"fall": ((1e-9, "rise"), (2.8e-9, "fall")), "rise": ((0.1e-9, "fall"), (1e-9, "rise"))}
+CLOCK = "pulse(0 {vdd} 1n 200p 200p 1.6n 20n)"
+EDGES = {run: ((1e-9, "rise"), (2.8e-9, "fall")) for run in RUNS}
 CLOCK_EDGES = EDGES["fall"]
 TRANSITION = 1e-9
 RAMP = 200e-12
@@ -151,8 +150,8 @@ def weight(tail):
 
 
 def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL, dummies=(), run="fall"):
-    if corner not in VCAS_V:
-        raise BenchError(f"no VCAS for corner {corner}")
+    if corner not in VCAS_V or corner not in VBIAS_V:
+        raise BenchError(f"no VBIAS or VCAS for corner {corner}")
     nets = []
     for port in ports:
         name = port.lower()
@@ -170,29 +169,32 @@ def deck(header, netlist, ports, clocks, gates, corner, max_step, reltol=RELTOL,
         f".include {netlist}",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
-        "* stand-ins until dac10 exists: each tail fed by an ideal source of its cell's current,",
-        "* VCAS at the bias tile's value at this corner, outputs held at the full-scale voltage,",
-        "* every data pin on one source",
+        "* stand-ins until dac10 exists: each tail fed by as many unit sources (the matrix's own",
+        "* circuit, matched) as its cell's weight, on an ideal VBIAS at the bias tile's value at this",
+        "* corner; VCAS likewise; outputs held at the full-scale voltage; every data pin on one source",
+        f".include {UNIT_SOURCE}",
+        f"Vbias vbias 0 {VBIAS_V[corner]}",
     ]
     for port in ports:
         if TAIL.match(port):
-            lines.append(f"I{port.lower()} vdda {port.lower()} {weight(port) * UNIT_A:g}")
+            lines.append(f"X{port.lower()} vdda vbias {port.lower()} vdda unit_source m={weight(port)}")
     lines += [
         f"Vcas vcas 0 {VCAS_V[corner]}",
         f"Voutp ioutp 0 {OUTPUT_V}",
         f"Voutn ioutn 0 {OUTPUT_V}",
-        f"Vclk clk 0 {CLOCKS[run]}",
+        f"Vclk clk 0 {CLOCK}",
         f"Vd d 0 pwl(0 {RUNS[run][0]} 0.1n {RUNS[run][0]} 0.3n {RUNS[run][1]})",
         f"Xdut {' '.join(nets)} {CELL}",
     ]
-    # every master starts with QM low, the state of D high; in the fall run, whose slave is
-    # closed, every slave starts with S high
+    # every master starts on D (QM follows D), every slave holding the S of the other level of D;
+    # the dummies' D is on VSS and their slaves start as in the fall run
+    low, high = ("0", "{vdd}") if run == "fall" else ("{vdd}", "0")
     for cell in gates.values():
         slot = cell["slot"]
-        slave = f"v(xdut.{slot}s)={{vdd}} v(xdut.{slot}sb)=0 " if run == "fall" else ""
-        lines.append(f".nodeset {slave}v(xdut.{slot}x1_qm)=0 v(xdut.{slot}x1_qmb)={{vdd}}")
-    for high, low in dummies if run == "fall" else ():
-        lines.append(f".nodeset v(xdut.{high})={{vdd}} v(xdut.{low})=0")
+        lines.append(f".nodeset v(xdut.{slot}s)={high} v(xdut.{slot}sb)={low} "
+                     f"v(xdut.{slot}x1_qm)={low} v(xdut.{slot}x1_qmb)={high}")
+    for high_node, low_node in dummies:
+        lines.append(f".nodeset v(xdut.{high_node})={{vdd}} v(xdut.{low_node})=0")
     saved = ["v(clk)"] + [f"v(xdut.{node})" for _, nodes in clocks for node in nodes]
     for cell in gates.values():
         saved += [f"v(xdut.{cell['s']})", f"v(xdut.{cell['sb']})"]

@@ -1097,8 +1097,9 @@ Switch block
      - The deck's nodeset put every master against D, and ss_cold's operating point needed gmin
        stepping (197 iterations); one cell then missed its first transition.
      - high
-     - The masters take no nodeset; S and SB of every slave start in the state that D low
-       leaves, the dummies' through pairs found by their keepers.
+     - Every master starts on D and every slave holds the S of the other level of D, the
+       dummies' through pairs found by their keepers (row 113 for the rest of the operating
+       point's history).
      - tests/test_switches.py (the deck's nodesets); bench_cost.py on the sign-off
    * - 97
      - The clock inverter's gate node of the extraction read up to 5.4 ps late in three cells
@@ -1147,13 +1148,20 @@ Switch block
    * - 113
      - The split decks' operating points at ss_cold need gmin stepping in the run that starts with
        S low (190 iterations) with any nodeset tried on the masters, and in both runs without
-       one; holding the slaves by .ic made the fall runs at ss_cold and ff_hot step too.
-       bench_cost.py then fails make signoff, so .ci/run fails.
+       one; holding the slaves by .ic made the fall runs at ss_cold and ff_hot step too, and a
+       rise run that started with the clock high stepped at ff_hot (278 iterations).
+       bench_cost.py then fails make signoff, so .ci/run fails. The cause was the tails: each
+       was fed by an ideal current source, which drives its node without limit while Newton
+       passes through states with both switches of a cell off. With the sources at zero, or as
+       resistors from VDDA, the rise run at ff_hot took 43 iterations.
      - high
-     - Open. The masters start with QM low and the rise run starts with its clock high and the
-       slave following the master; probes then reached plain Newton in five of the six
-       operating points, but the rise run at ff_hot still stepped (278 iterations).
-     - .ci/run (bench_cost.py after the sign-off)
+     - Each tail is fed by as many unit sources (the matrix's own circuit) as its cell's weight,
+       on an ideal VBIAS at the bias bench's value at the corner, which is how dac10 will feed it.
+       Both runs start with the clock low, the master on D and the slave holding the S of the
+       other level of D, by nodeset. Probes of the six operating points on the extraction of
+       the sign-off of commit ac86c64 took 37 to 56 iterations, with no stepping in the
+       transients' own operating points.
+     - .ci/run (bench_cost.py after the sign-off); tests/test_switches.py (the deck)
 
 Review of the switch block
 --------------------------

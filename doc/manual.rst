@@ -1010,30 +1010,33 @@ cell's switch gates (the PMOS switches whose source is a tail pin) from the netl
 the deck, runs ngspice and prints the figures. The dummies' nets have no names either, so
 their slaves are found as the pairs of switch gates on VSS that the slave's keepers join.
 
-Until dac10 exists the deck holds stand-ins, which it names: each tail fed by an ideal source
-of its cell's current, VCAS from an ideal source at the bias tile's value at the corner
-(0.19166, 0.18906 and 0.20411 V, the bias bench's ``vcas_v``), both outputs at 0.51 V and every
-data pin on one source. The script runs the deck twice, once for each direction of S. In each
-run CLK runs at 50 MHz with 200 ps linear edges at the pin, rising at 1 ns and falling at
-2.8 ns, and D changes at 0.1 ns while the master is open: it rises in the run where S falls and
-falls in the other. The ``tree`` bench runs the same script with the first run only, which
+Until dac10 exists the deck holds stand-ins, which it names: each tail fed by as many
+``unit_source`` circuits (the matrix's own, matched) as its cell's weight, their gates on an
+ideal VBIAS at the bias tile's value at the corner (0.98243, 0.95413 and 1.02515 V at tt,
+ss_cold and ff_hot, the bias bench's ``vbias_v``), VCAS from an ideal source at the tile's
+value (0.19166, 0.18906 and 0.20411 V, ``vcas_v``), both outputs at 0.51 V and every data pin
+on one source. The script runs the deck twice, once for each direction of S. In each run CLK
+runs at 50 MHz with 200 ps linear edges at the pin, rising at 1 ns and falling at 2.8 ns, and D
+changes at 0.1 ns while the master is open: it rises in the run where S falls and falls in the
+other. Both runs start with the clock low, every master on D and every slave holding the S of
+the other level of D, set by nodeset (the dummies' slaves with S high, through the pairs that
+their keepers join). The ``tree`` bench runs the same script with the first run only, which
 holds both clock edges, and judges clock_skew and clock_edge; ``switches`` runs both and judges
 cell_skew. The planted early clock is judged on the tree bench, because signoff runs a fault's
-corners one after another. The fall run starts with the clock low, the master open on D low and the slave holding S high;
-the rise run starts with the clock high (its 50 MHz clock falls at 0.1 ns and rises at 1 ns),
-the master holding the state of D high and the slave following it. Every master starts with QM
-low by nodeset, and the fall run's slaves with S high. This is not settled. In the sign-off of
-commit b7434b0, whose runs both started with the clock low and had no nodeset on the masters,
-both operating points at ss_cold needed gmin stepping (188 and 190 iterations), which fails
-``make signoff`` through bench_cost.py; holding S and SB by ``.ic`` (commit ac86c64) made the
-fall runs at ss_cold and ff_hot step too. Probes of the present decks on the extraction of that
-sign-off reached plain Newton in 37, 42 and 38 iterations (fall run at tt, ss_cold, ff_hot) and
-63 and 55 (rise run at tt, ss_cold), but the rise run at ff_hot needed gmin stepping (278). The
-single transient of commit bb47033, which started from D high with the slave holding S high,
-converged at every corner. The first form of the deck ran one transient of 22.5 ns with both
-transitions a period apart, and spent two thirds of its 1,162 time points on the flat stretches
-between them; breakpoints that held the step only in the active windows made it slower, and a
-free step of 50 ps moved cell_skew by 5 ps and clock_edge by 14 ps.
+corners one after another.
+
+The tails were first fed by ideal current sources of each cell's current, and the operating
+points of the split decks needed gmin stepping at one corner or another whatever start the
+nodesets gave (design review, row 113): an ideal current source drives its node without limit
+while Newton passes through states where both switches of a cell are off. With the matrix's
+unit sources, which cannot pull a tail above VDDA, the six operating points (two runs at three
+corners) took 37, 42 and 38 Newton iterations in the fall run and 39, 56 and 38 in the rise run
+(tt, ss_cold, ff_hot), and none of the transients' own operating points stepped, in runs of the
+script on the extraction of the sign-off of commit ac86c64 (the same drawing). The first form
+of the deck ran one transient of 22.5 ns with both transitions a period apart, and spent two
+thirds of its 1,162 time points on the flat stretches between them; breakpoints that held the
+step only in the active windows made it slower, and a free step of 50 ps moved cell_skew by
+5 ps and clock_edge by 14 ps.
 
 ===============  ===========================================================================
 Figure           Meaning
