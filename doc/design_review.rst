@@ -1130,11 +1130,15 @@ Switch block
        runs start early, and the run cost in the manual.
      - bench_cost.py on the sign-off
    * - 101
-     - Row 0, nearest the supply pins, crosses about 8 ps ahead of the other rows, and five
-       column-0 cells 5 ps early on one transition and 10 ps late on the other; with the binary
-       cells' lag that makes 29 to 31 ps of cell skew.
+     - Row 0, nearest the supply pins, crosses 7 to 11 ps ahead of the other rows; two cells of
+       column 0 (which two changes from one extraction of the same drawing to the next) cross
+       4 to 7 ps early on one transition and 9 to 13 ps late on the other; the binary cells lag
+       by up to 7.5 ps at tt and 19 ps at ff_hot; S rising crosses 9 ps after S falling. That
+       makes 30.5 to 35.9 ps of cell skew (sign-off of commit a40a9ce).
      - high
-     - None yet; the causes of the column-0 cells were not found in their couplings.
+     - None yet; the causes of the column-0 cells were not found in their couplings, and the
+       binary cells' dummy loads (channels at VDDD, not at the tail) are the likely cause of
+       their lag, not yet separated by a run.
      - dac10:spec:cell_skew
    * - 102
      - The first sign-off of the block took 65 minutes in .ci/run, over the hour that CI may
@@ -1162,6 +1166,20 @@ Switch block
        the sign-off of commit ac86c64 took 37 to 56 iterations, with no stepping in the
        transients' own operating points.
      - .ci/run (bench_cost.py after the sign-off); tests/test_switches.py (the deck)
+
+   * - 114
+     - The unary latches in the block take 35 to 48 ps longer than the switch_cell bench's delay
+       of the same weight (sign-off of commit a40a9ce), where the step allowed 20. At tt with S
+       falling, about 19 ps of it is the switch cell's own wire and gate resistance: the
+       sign-off extracts the switch cells "c", and an "rc" extraction read their delays 19 to
+       26 ps longer and the 1-unit cell up to 7.4 ps behind the 16-unit cell. About 7.5 ps is
+       the 72 latches switching together (the block with one cell switching), and about 14 ps
+       the block's wiring and the tree's edge.
+     - high
+     - None yet: signing the switch cells off "rc" changes every switch_cell figure and is a
+       step of its own.
+     - codtile:miss:latch_delay_check; codtile:miss:switch_cell_rc; runs in the manual (Switch
+       block bench)
 
 Review of the switch block
 --------------------------

@@ -1065,33 +1065,67 @@ cell_skew                 switches.cell_skew_ps   at most 25 ps
 clock_edge                tree.clock_edge_ps      at most 120 ps
 ========================  ======================  =============
 
-The figures below come from the sign-off in ``.ci/run`` on a fresh clone of commit bb47033,
-whose deck still ran one transient of 22.5 ns (rising edges at 1 and 21 ns, D falling at 6 ns).
-That sign-off took 65 minutes, 41 of them in the faults, because the planted fault ran its three
-corners of 13 minutes one after another; the decks were split and shortened for that reason.
-A first form of the split deck (clock edges at 2 and 4 ns, D at 0.2 ns) read, at tt on the
-same netlist, clock_skew 7.53 ps, clock_edge 129.7 ps and cell_skew 27.48 ps, so the history of
-the latches (D changed 10 ns before the edge in the old deck and under 2 ns in the new) moves
-cell_skew by about 3 ps.
+The figures below come from the sign-off in ``.ci/run`` on a fresh clone of commit a40a9ce
+(the split decks with the unit sources on the tails). The tree bench's clock figures equal the
+switches bench's, which runs the same fall run first.
 
 =======  ==========  ==========  ==========  ===========  ==================  ==================
 Corner   clock_skew  clock_edge  cell_skew   clock_delay  latch 16 fall/rise  latch 1 fall/rise
 =======  ==========  ==========  ==========  ===========  ==================  ==================
-tt       8.21 ps     131.6 ps    30.80 ps    695.3 ps     229.6 / 238.2 ps    236.4 / 242.2 ps
-ss_cold  7.96 ps     120.1 ps    32.98 ps    655.1 ps     213.4 / 223.3 ps    215.3 / 221.1 ps
-ff_hot   8.78 ps     150.9 ps    29.39 ps    772.3 ps     257.5 / 264.4 ps    273.7 / 278.5 ps
+tt       7.14 ps     128.9 ps    30.49 ps    694.7 ps     241.8 / 251.4 ps    248.6 / 258.4 ps
+ss_cold  6.96 ps     117.6 ps    32.01 ps    654.8 ps     225.1 / 234.3 ps    226.3 / 234.7 ps
+ff_hot   7.53 ps     148.8 ps    35.86 ps    771.4 ps     271.4 / 280.7 ps    288.2 / 299.0 ps
 =======  ==========  ==========  ==========  ===========  ==================  ==================
 
-cell_skew and clock_edge miss their rows and stand in ``signoff/pending``. In a run of the
-script at tt before the last change of the VDDD stacks and the tolerance, row 0,
-nearest the supply pins, crosses about 8 ps ahead of the rows above; five cells of column 0
-cross 5 ps early on the first transition and 10 ps late on the second, which their couplings
-(the same as their neighbours') do not explain; and the binary cells lag the unary ones by 2
-to 8 ps. The latch delay of the unary cells is 26.7 to 31.7 ps longer for S rising, and 23.1
-to 31.1 ps for S falling, than the switch_cell bench's delay of the same weight in the same
-sign-off (208.2, 196.6 and 232.7 ps rising, 201.9, 190.3 and 226.4 ps falling), past the 20 ps
-that the comparison allows, because the tree's edges are slower than the bench's 120 ps and the 72
-latches switch together on one supply (``codtile:miss:latch_delay_check``).
+cell_skew and clock_edge miss their rows and stand in ``signoff/pending``. The crossings of
+that sign-off, taken apart by a short script on its wave files (scratch, not in the
+repository), each part against the median of the unary cells of rows 1 to 7 (spread: largest
+less smallest of those cells, without the two column-0 cells of the last column):
+
+========  ====  ======  =================  ==================  ==================
+Corner    Run   spread  binary cells       row 0 (3 cells)     two column-0 cells
+========  ====  ======  =================  ==================  ==================
+tt        fall  5.8 ps  +4.4 to +6.9 ps    -9.7 to -7.9 ps     -5.9 to -4.4 ps
+tt        rise  8.7 ps  +6.0 to +7.5 ps    -10.8 to -8.2 ps    +9.1 to +11.7 ps
+ss_cold   fall  6.3 ps  +0.6 to +1.3 ps    -10.7 to -8.5 ps    -6.5 to -4.9 ps
+ss_cold   rise  8.6 ps  -0.2 to +1.8 ps    -11.4 to -8.8 ps    +10.0 to +12.5 ps
+ff_hot    fall  4.2 ps  +10.2 to +17.1 ps  -8.2 to -6.2 ps     -4.8 to -3.7 ps
+ff_hot    rise  8.4 ps  +13.1 to +18.8 ps  -9.2 to -6.9 ps     +8.6 to +10.8 ps
+========  ====  ======  =================  ==================  ==================
+
+The median crossing with S rising is 9 ps later than with S falling at every corner, which the
+row counts as skew: the switch_cell bench shows 3 to 6 ps of the same asymmetry in the cell
+alone. Row 0, nearest the supply pins and with only three cells that switch beside five
+dummies, crosses 7 to 11 ps early; its latches also see the clock 2 ps earlier. The binary
+cells lag by up to 19 ps at ff_hot; the likely cause, not yet separated by a run, is that their
+dummy gate loads, whose channels sit at VDDD and not at the tail, match the unary load least
+there. Two cells of column 0 see the clock 4 ps late,
+cross 4 to 7 ps early with S falling and 9 to 13 ps late with S rising; they were column 0's
+rows 3 and 6 in this extraction but rows 2 and 4 in the extraction of the same drawing in the
+sign-off of commit ac86c64 (and five cells in an earlier drawing), so which cells read so
+changes from one extraction to the next, and its cause was not found.
+
+The latch delay of the unary cells is 43.2, 37.8 and 48.0 ps longer for S rising, and 39.9,
+34.8 and 45.1 ps for S falling, than the switch_cell bench's delay of the same weight in the
+same sign-off (208.2, 196.6 and 232.7 ps rising, 201.9, 190.3 and 226.4 ps falling, tt, ss_cold,
+ff_hot), past the 20 ps that the comparison allows (``codtile:miss:latch_delay_check``); the
+single 22.5 ns transient of commit bb47033 read 23 to 32 ps. Two runs at tt, outside CI, take
+the 40 ps with S falling apart:
+
+* the switch_cell deck of that sign-off with ``switch_cell_16`` and ``switch_cell_1`` from an
+  "rc" extraction (``signoff extract`` on a scratch configuration; the sign-off extracts the
+  switch cells "c") read 227.3 / 221.2 ps (rise / fall) for weight 16 and 230.8 / 228.6 ps for
+  weight 1, 19.1 to 26.4 ps longer than the "c" cells: the cell's own wire and gate
+  resistance, about 19 ps of the gap. The same run puts the 1-unit cell 3.5 ps (rise) and
+  7.4 ps (fall) behind the 16-unit cell, against 2.0 and -0.3 ps on "c"
+  (``codtile:miss:switch_cell_rc``);
+* the block's fall run with every data pin but T20 held low, so that only the cell of column 2,
+  row 1 switches, on the extraction of the sign-off of commit ac86c64: that cell's own delay was
+  235.2 ps against 242.7 ps with all 67 cells switching, and its clock edge 118.6 ps against
+  125.0 ps, so the 72 latches switching together on the block's grid cost about 7.5 ps.
+
+The remaining 14 ps (235.2 against the "rc" cell's 221.2 ps) lie in the block's wiring around
+the cell and the tree's edge at that latch; they were not taken apart further.
 
 The block's history, at tt: with one buffer a row and met2 supply trunks the edges ran from
 240 ps in row 0 to 361 ps in row 8 and clock_skew read 31 ps; with met2 to met4 trunks and the
@@ -1426,6 +1460,10 @@ spec check took 996 s and the faults 258 s. The release before took 29 min 38 s 
 1279 s, faults 424 s). Pinned to two cores with the other six idle, the same clone took 57 min
 42 s (``make test`` 3456 s; spec 2783 s, faults 513 s), within the 60 minutes that the
 architecture allows CI on a 2-core machine; the release before took 66 min 10 s there.
+With the switch block and its benches, ``.ci/run`` on a fresh clone of commit a40a9ce (empty
+HOME, all 8 cores) took 53 min 0 s: ``make test`` 3147 s, of which the spec check took
+1826 s. Two cores were not tried with the switch block; its 67 core-minutes alone would take
+it past 60 minutes there.
 
 Operating points
 ----------------
@@ -1483,26 +1521,36 @@ writes the ``.cmd`` file before the run waits for a core. Load, operating-point 
 figures are ngspice's own (``rusage``). A fault counts its build and every extraction and
 bench run of its own sign-off, each on one core.
 
-The table comes from the sign-off in ``.ci/run`` on a fresh clone of commit b0922b6 with all
+The table comes from the sign-off in ``.ci/run`` on a fresh clone of commit a40a9ce with all
 8 cores. Times are means over a bench's runs, under the full load of the sign-off.
 
 ================  ====  ========  ======  =======  ======  =====  ===========  ======
 Bench             Runs  Core-min  Wall s  Longest  Load s  Op s   Op           Tran
                                           s                       iterations   points
 ================  ====  ========  ======  =======  ======  =====  ===========  ======
-sources           123   63.1      29.5    49.6     25.8    4.6    39           0
-switch_cell       3     18.2      363.5   389.2    3.9     0.7    57           17223
-startup           3     11.3      225.0   235.6    26.0    5.2    44           472
-switch_cell_hold  3     7.0       139.3   143.4    1.0     0.0    27           89065
-cell16            3     0.5       9.3     9.8      2.8     0.3    51           488
-bias              3     0.2       3.0     3.5      2.3     0.3    51           0
+sources           123   91.2      42.8    65.5     38.2    6.6    39           0
+switches          3     44.3      886.1   928.2    37.8    69.7   39           241
+switch_cell       3     25.6      511.1   530.7    4.9     0.9    57           17223
+tree              3     22.8      455.0   464.4    34.5    67.1   39           241
+startup           3     14.6      289.9   301.3    36.8    6.5    44           472
+switch_cell_hold  3     11.1      222.0   230.0    1.5     0.0    27           89065
+cell16            3     0.6       11.9    13.2     3.6     0.4    51           488
+bias              3     0.2       4.7     5.8      3.6     0.3    51           0
 ================  ====  ========  ======  =======  ======  =====  ===========  ======
 
-The transients took 356 s a run in switch_cell, 164 s in startup, 138 s in the hold bench
-and 5 s in cell16. The spec step used 100.2 core-minutes and the faults 15.1 (4.1 each for
-feed_strap, feed_strap_mean and unary_short_dnl, whose builds take about 41 s of cargo
-each, 1.4 for unary_short_lvs and 0.7 each for ring_removed and tail_swap), 115.4 in all.
-The longest run was switch_cell at ff_hot, 389 s.
+The switches and tree figures are those of the fall run, the first in the log; switches runs
+the rise run as well, so its wall time holds two loads, two operating points of each run (the
+``op`` that prints the iterations and the transient's own) and two transients. The transients
+took 239 s a run in switches and 278 s in tree (the same run, at a different load), 501 s in
+switch_cell, 209 s in startup and 220 s in the hold bench. The spec step used 210.4
+core-minutes and the faults 40.2 (early_clock 19.9, its three tree runs one after another;
+5.3 each for feed_strap, feed_strap_mean and unary_short_dnl; 2.1 for unary_short_lvs; 1.1
+each for ring_removed and tail_swap), 250.6 in all, and ``make test`` took 3147 s of the
+3180 s of ``.ci/run``. The longest run was switches at ss_cold, 928 s. The switch block adds
+67.1 core-minutes to the spec step and 19.9 to the faults step.
+
+In the sign-off of commit b0922b6, before the switch block, the spec step used 100.2
+core-minutes and the faults 15.1.
 
 The sign-off run of commit 5420822 on 8 cores, measured from the ``.cmd`` files, used 128.4
 core-minutes in the spec step (sources 87.1, switch_cell 19.2, startup 15.1, hold 6.6, cell16
