@@ -1181,6 +1181,18 @@ Switch block
      - codtile:miss:latch_delay_check; codtile:miss:switch_cell_rc; runs in the manual (Switch
        block bench)
 
+   * - 115
+     - Two "rc" extractions of the same switch block layout differ: 14 of 45,044 resistor values
+       in the fourth or fifth digit, and which piece of a net each device terminal and label
+       lands on. Over three extractions of one drawing cell_skew read between 28.25 and 32.53 ps
+       at tt and 34.47 and 35.86 ps at ff_hot, and the two column-0 cells that cross off were
+       rows 2 and 4, 3 and 6, and 2 and 8.
+     - medium
+     - None: the extraction is the sign-off's; which difference of the networks moves those
+       cells was not found. The manual and the pending list name the sign-off each figure comes
+       from.
+     - codtile:miss:extraction_repeatability
+
 Review of the switch block
 --------------------------
 

@@ -1102,8 +1102,13 @@ dummy gate loads, whose channels sit at VDDD and not at the tail, match the unar
 there. Two cells of column 0 see the clock 4 ps late,
 cross 4 to 7 ps early with S falling and 9 to 13 ps late with S rising; they were column 0's
 rows 3 and 6 in this extraction but rows 2 and 4 in the extraction of the same drawing in the
-sign-off of commit ac86c64 (and five cells in an earlier drawing), so which cells read so
-changes from one extraction to the next, and its cause was not found.
+sign-off of commit ac86c64 and rows 2 and 8 in that of commit 7e79d16 (and five cells in an
+earlier drawing), so which cells read so changes from one extraction to the next, and its
+cause was not found. Two extractions of the same layout in a row (``signoff extract``) differ
+in 14 of 45,044 resistor values, in the fourth or fifth digit, and in which piece of a net each
+device terminal and label lands on; over the three extractions cell_skew read 28.25 to 32.53 ps
+at tt, 29.70 to 34.16 ps at ss_cold and 34.47 to 35.86 ps at ff_hot
+(``codtile:miss:extraction_repeatability``).
 
 The latch delay of the unary cells is 43.2, 37.8 and 48.0 ps longer for S rising, and 39.9,
 34.8 and 45.1 ps for S falling, than the switch_cell bench's delay of the same weight in the
